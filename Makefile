@@ -26,7 +26,7 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/home
 	cd xschem && HOME=$(CURDIR)/$(BUILD)/home PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) \
 	    -n -s -q -x -r -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $*.sch >/dev/null
-	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
 
 # ----------------------------------------------------------------------------
@@ -35,9 +35,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 
 rtl: $(SEQ_VVP)
 
+# d_cosim's Icarus bridge takes the one top module's ports as its pins, inputs
+# then outputs in declaration order, each vector MSB first
 $(SEQ_VVP): rtl/selftest_seq.sv
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $^
+	iverilog -g2012 -s selftest_seq -o $@ $<
 
 # ----------------------------------------------------------------------------
 # benches and tests

@@ -1,0 +1,163 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# sparam.py  five-port S-parameter figures from an ngspice sweep
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+import skrf
+
+PORTS = 5
+LANES = range(1, PORTS)
+BAND_HZ = (22e9, 26e9)
+CENTRE_HZ = 24e9
+Z0 = 50.0
+
+
+class SweepError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# reading
+# ----------------------------------------------------------------------------
+
+def read_sweep(path):
+    """Frequency vector and S matrices from a wrdata file of S_i_j vectors."""
+    if not os.path.isfile(path):
+        raise SweepError(f"{path}: file not found")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise SweepError(f"{path}: file is empty")
+
+    header = lines[0]
+    if header[0] != "frequency":
+        raise SweepError(f"{path}: header does not start with 'frequency'")
+    columns = {}
+    for index, name in enumerate(header[1:], start=1):
+        columns.setdefault(name, []).append(index)
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise SweepError(f"{path}: line {number} has {len(fields)} fields, "
+                             f"expected {len(header)} (truncated file)")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise SweepError(f"{path}: line {number} holds a non-numeric field")
+        if not all(math.isfinite(value) for value in values):
+            raise SweepError(f"{path}: line {number} holds a NaN or infinite value")
+        rows.append(values)
+    if not rows:
+        raise SweepError(f"{path}: no data rows")
+    data = np.array(rows)
+
+    freq = data[:, 0]
+    if np.any(np.diff(freq) <= 0):
+        raise SweepError(f"{path}: frequencies do not rise")
+    s = np.zeros((len(freq), PORTS, PORTS), dtype=complex)
+    for i in range(PORTS):
+        for j in range(PORTS):
+            name = f"S_{i + 1}_{j + 1}"
+            found = columns.get(name)
+            if not found or len(found) != 2:
+                raise SweepError(f"{path}: vector {name} missing or not complex")
+            s[:, i, j] = data[:, found[0]] + 1j * data[:, found[1]]
+    return freq, s
+
+
+def network(freq, s):
+    return skrf.Network(frequency=skrf.Frequency.from_f(freq, unit="hz"), s=s, z0=Z0)
+
+
+# ----------------------------------------------------------------------------
+# figures
+# ----------------------------------------------------------------------------
+
+def db(values):
+    return 20 * np.log10(np.abs(values))
+
+
+def band_mask(path, freq):
+    mask = (freq >= BAND_HZ[0] - 1) & (freq <= BAND_HZ[1] + 1)
+    if freq[0] > BAND_HZ[0] + 1 or freq[-1] < BAND_HZ[1] - 1 or mask.sum() < 2:
+        raise SweepError(f"{path}: sweep does not cover 22 to 26 GHz")
+    return mask
+
+
+def at_centre(path, freq, values):
+    if freq[0] > CENTRE_HZ or freq[-1] < CENTRE_HZ:
+        raise SweepError(f"{path}: sweep has no point at or around 24 GHz")
+    return np.interp(CENTRE_HZ, freq, values)
+
+
+def mu_factor(s2):
+    """Edwards-Sinsky mu of two-port S matrices, shape (n, 2, 2)."""
+    s11, s12, s21, s22 = s2[:, 0, 0], s2[:, 0, 1], s2[:, 1, 0], s2[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+
+
+def figures(path, freq, s):
+    ntwk = network(freq, s)
+    mask = band_mask(path, freq)
+    sb = ntwk.s[mask]
+
+    gain = min(db(sb[:, k, 0]).min() for k in LANES)
+    isolation = min(-db(sb[:, k, l]).max() for k in LANES for l in LANES if k != l)
+    s11 = at_centre(path, freq, db(ntwk.s[:, 0, 0]))
+    # the other lanes stay in their 50 ohm ports, so the two-port is a plain subnetwork
+    mu = min(mu_factor(ntwk.subnetwork([0, k]).s).min() for k in LANES)
+    s22 = max(db(sb[:, k, k]).max() for k in LANES)
+    return {
+        "gain_min_db": gain,
+        "isolation_min_db": isolation,
+        "s11_24g_db": s11,
+        "mu_min": mu,
+        "s22_max_db": s22,
+    }
+
+
+def imbalance(path, freq, s, max_db):
+    gains = [at_centre(path, freq, db(s[:, k, 0])) for k in LANES]
+    spread = max(gains) - min(gains)
+    return {"imbalance_db": spread, "within": 1 if spread <= max_db else 0}
+
+
+# ----------------------------------------------------------------------------
+# command line
+# ----------------------------------------------------------------------------
+
+def main():
+    default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sparam.dat")
+    parser = argparse.ArgumentParser(description="S-parameter figures of the five-port sweep.")
+    parser.add_argument("mode", nargs="?", choices=["figures", "imbalance"], default="figures")
+    parser.add_argument("file", nargs="?", default=default)
+    parser.add_argument("--max-db", type=float, default=None)
+    args = parser.parse_args()
+
+    try:
+        freq, s = read_sweep(args.file)
+        if args.mode == "figures":
+            result = figures(args.file, freq, s)
+        else:
+            if args.max_db is None:
+                raise SweepError("imbalance needs --max-db")
+            result = imbalance(args.file, freq, s, args.max_db)
+    except SweepError as error:
+        print(f"sparam.py: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
