@@ -1,0 +1,45 @@
+HELM-QUADSPLIT driver output admittance for the divider's absorption
+
+* ----------------------------------------------------------------------------
+* conditions
+* ----------------------------------------------------------------------------
+
+.param ibias=1.4m
+.include $ROOT/spice/inductor.spice
+
+* ----------------------------------------------------------------------------
+* driver alone, as placed in quadsplit
+* ----------------------------------------------------------------------------
+
+vdd     vdd     0  {vdd}
+iibias  vdd     ibias  {ibias}
+iith    vdd     ith    0
+vten    test_en 0  0
+xbias   ibias ith test_en vbq vrep vlane vbn vbp vdd 0  bias
+xdrv    rf_in rfb base emit col feed out vbq vdd 0  driver
+xlin    rfb   base  ind  l=450p
+xle     emit  0     ind  l=35p
+xlck    col   feed  ind  l=1n
+
+vp1  rf_in  0  dc 0 ac 1 portnum 1 z0 50
+vp2  out    0  dc 0 ac 0 portnum 2 z0 50
+
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
+
+* Y22 is read with the input in its 50 ohm port, Miller part included
+.control
+sp lin 3 22G 26G
+let yout = (1-S_2_2)/(1+S_2_2)/50
+let cout = imag(yout)/(2*pi*frequency)*1e15
+let gout = real(yout)*1e3
+let cout_22g_ff = cout[0]
+let cout_24g_ff = cout[1]
+let cout_26g_ff = cout[2]
+let gout_24g_ms = gout[1]
+let s21 = db(S_2_1)
+let drv_s21_24g_db = s21[1]
+print cout_22g_ff cout_24g_ff cout_26g_ff gout_24g_ms drv_s21_24g_db
+.endc
+.end

@@ -1,0 +1,48 @@
+HELM-QUADSPLIT driver collector peak at the largest rated input
+
+* ----------------------------------------------------------------------------
+* conditions
+* ----------------------------------------------------------------------------
+
+.param ibias=1.4m
+.param pin={pin_dbm}
+.param vsrc={sqrt(8*50*1e-3*pow(10, pin/10))}
+.include $ROOT/spice/quadsplit.spice
+
+* ----------------------------------------------------------------------------
+* macro in mission mode
+* ----------------------------------------------------------------------------
+
+vdd     vdd     0  {vdd}
+iibias  vdd     ibias  {ibias}
+iith    vdd     ith    0
+vten    test_en 0  0
+vsel0   sel0    0  {vdd}
+vsel1   sel1    0  0
+vsel2   sel2    0  0
+vsel3   sel3    0  0
+vsel4   sel4    0  0
+
+xdut rf_in lane1 lane2 lane3 lane4 ibias ith test_en sel0 sel1 sel2 sel3 sel4
++ comp vdd 0 quadsplit
+ccomp   comp    0  5f
+
+* 50 ohm source and lane loads
+vrf     src     0  sin(0 {vsrc} 24g)
+rsrc    src     rf_in  50
+rl1     lane1   0  50
+rl2     lane2   0  50
+rl3     lane3   0  50
+rl4     lane4   0  50
+
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
+
+* The peak is read after 25 ns, past the HBT's 5 ns thermal time constant
+.options method=gear reltol=1e-4
+.tran 1p 30n 0 1p
+.meas tran coll_peak_v max v(xdut.col) from=25n to=30n
+.meas tran coll_min_v min v(xdut.col) from=25n to=30n
+.meas tran lane1_pp_v pp v(lane1) from=25n to=30n
+.end

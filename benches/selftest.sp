@@ -1,0 +1,89 @@
+HELM-QUADSPLIT self-test decision with each lane driven from its own source
+
+* ----------------------------------------------------------------------------
+* conditions
+* ----------------------------------------------------------------------------
+
+.param ibias=1.4m
+.param pass_dbm={port_pass_dbm}
+.param fail_dbm={port_fail_dbm}
+.param ith={threshold_mv*1u}
+.param tclk={settle_ns*1n/2}
+.param apass={sqrt(8*50*1e-3*pow(10, pass_dbm/10))}
+.param afail={sqrt(8*50*1e-3*pow(10, fail_dbm/10))}
+.param tswitch={18*tclk}
+.include $ROOT/spice/quadsplit.spice
+.include $ROOT/spice/selftest_io.spice
+.model seqcore d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_seq.vvp"]
+
+* ----------------------------------------------------------------------------
+* tester
+* ----------------------------------------------------------------------------
+
+vdd     vdd     0      {vdd}
+iibias  vdd     ibias  {ibias}
+iith    vdd     ith    {ith}
+cith    ith     0      20p
+
+vclk    clks    0  pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+rclk    clks    tclk   50
+vrst    rsts    0  pwl(0 0 1.5n 0 1.6n {vdd})
+rrst    rsts    test_rst_n  50
+* Two runs, each started off the tclk grid
+vstart  starts  0  pwl(0 0 {1.55*tclk} 0 {1.55*tclk+100p} {vdd} {6*tclk} {vdd}
++ {6*tclk+100p} 0 {18.55*tclk} 0 {18.55*tclk+100p} {vdd} {23*tclk} {vdd} {23*tclk+100p} 0)
+rstart  starts  test_start  50
+
+* ----------------------------------------------------------------------------
+* macro, sequencer and lane sources
+* ----------------------------------------------------------------------------
+
+xdut rf_in lane1 lane2 lane3 lane4 ibias ith test_en sel0 sel1 sel2 sel3 sel4
++ comp vdd 0 quadsplit
+xseq tclk test_rst_n test_start comp test_en sel0 sel1 sel2 sel3 sel4
++ pass0 pass1 pass2 pass3 done vdd 0 selftest_io
+
+rin     rf_in   0      50
+* Lanes 1 to 4 carry pass, fail, pass, fail in the first run and the complement after
+bs1     s1      0  v = (time < tswitch ? apass : afail) * sin(2*pi*24g*time)
+bs2     s2      0  v = (time < tswitch ? afail : apass) * sin(2*pi*24g*time)
+bs3     s3      0  v = (time < tswitch ? apass : afail) * sin(2*pi*24g*time)
+bs4     s4      0  v = (time < tswitch ? afail : apass) * sin(2*pi*24g*time)
+rs1     s1      lane1  50
+rs2     s2      lane2  50
+rs3     s3      lane3  50
+rs4     s4      lane4  50
+cp0     pass0   0      50f
+cp1     pass1   0      50f
+cp2     pass2   0      50f
+cp3     pass3   0      50f
+cdone   done    0      50f
+
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
+
+.options method=gear reltol=1e-4
+.tran 1p {36*tclk} 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let inp = v(xdut.muxout)
+let inn = v(xdut.detr)
+let comp = v(comp)
+let sel0 = v(sel0)
+let sel1 = v(sel1)
+let sel2 = v(sel2)
+let sel3 = v(sel3)
+let sel4 = v(sel4)
+let test_en = v(test_en)
+let test_done = v(done)
+let pass0 = v(pass0)
+let pass1 = v(pass1)
+let pass2 = v(pass2)
+let pass3 = v(pass3)
+wrdata selftest.dat inp inn comp sel0 sel1 sel2 sel3 sel4 test_en test_done pass0 pass1 pass2 pass3
+.endc
+.end

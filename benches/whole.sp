@@ -1,0 +1,80 @@
+HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
+
+* ----------------------------------------------------------------------------
+* conditions
+* ----------------------------------------------------------------------------
+
+.param ibias=1.4m
+.param ith=25u
+.param pin={pin_dbm}
+.param vsrc={sqrt(8*50*1e-3*pow(10, pin/10))}
+.param tclk=2n
+.include $ROOT/spice/quadsplit.spice
+.include $ROOT/spice/selftest_io.spice
+.model seqcore d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_seq.vvp"]
+
+* ----------------------------------------------------------------------------
+* tester
+* ----------------------------------------------------------------------------
+
+vdd     vdd     0      {vdd}
+iibias  vdd     ibias  {ibias}
+* The threshold current comes through a tester channel with 20 pF on the pin
+iith    vdd     ith    {ith}
+cith    ith     0      20p
+
+* CMOS drive through 50 ohm with 100 ps edges; test_start is not aligned to tclk
+vclk    clks    0  pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+rclk    clks    tclk   50
+vrst    rsts    0  pwl(0 0 1.5n 0 1.6n {vdd})
+rrst    rsts    test_rst_n  50
+vstart  starts  0  pwl(0 0 4.33n 0 4.43n {vdd} 14n {vdd} 14.1n 0)
+rstart  starts  test_start  50
+
+* ----------------------------------------------------------------------------
+* macro, sequencer and loads
+* ----------------------------------------------------------------------------
+
+xdut rf_in lane1 lane2 lane3 lane4 ibias ith test_en sel0 sel1 sel2 sel3 sel4
++ comp vdd 0 quadsplit
+xseq tclk test_rst_n test_start comp test_en sel0 sel1 sel2 sel3 sel4
++ pass0 pass1 pass2 pass3 done vdd 0 selftest_io
+
+vrf     src     0      sin(0 {vsrc} 24g)
+rsrc    src     rf_in  50
+rl1     lane1   0      50
+rl2     lane2   0      50
+rl3     lane3   0      50
+rl4     lane4   0      50
+cp0     pass0   0      50f
+cp1     pass1   0      50f
+cp2     pass2   0      50f
+cp3     pass3   0      50f
+cdone   done    0      50f
+
+* ----------------------------------------------------------------------------
+* analysis
+* ----------------------------------------------------------------------------
+
+* Lane gain is read over 38 to 44 ns, after the run has ended
+.options method=gear reltol=1e-4
+.tran 1p 44n 0 1p
+.meas tran dummy_comp_v find v(comp) when v(sel1)={vdd/2} rise=1
+.meas tran supply_ma avg par('-1000*i(vdd)') from=38n to=44n
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let lane1 = v(lane1)
+let lane2 = v(lane2)
+let lane3 = v(lane3)
+let lane4 = v(lane4)
+let pass0 = v(pass0)
+let pass1 = v(pass1)
+let pass2 = v(pass2)
+let pass3 = v(pass3)
+let done = v(done)
+wrdata whole.dat lane1 lane2 lane3 lane4 pass0 pass1 pass2 pass3 done
+.endc
+.end
