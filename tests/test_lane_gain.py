@@ -1,0 +1,120 @@
+# ----------------------------------------------------------------------------
+# test_lane_gain.py  lane gain post script
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "lane_gain.py")
+CASES  = os.path.join(ROOT, "tests", "cases")
+WINDOW = "0.02e-9:0.33e-9"
+
+
+def run(name, *options, env=None):
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, name),
+               "--vdd", "1.2", "--pin-dbm", "-10", "--window", WINDOW, *options]
+    return subprocess.run(command, capture_output=True, text=True, env=env)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Known answer
+# ----------------------------------------------------------------------------
+
+def test_known_gains():
+    values = figures(run("lane_known.dat"))
+    for lane, gain in enumerate([1.0, -2.0, 3.0, 0.5], start=1):
+        assert values[f"gain_lane{lane}_db"] == pytest.approx(gain, abs=0.05)
+    assert values["gain_min_db"] == pytest.approx(-2.0, abs=0.05)
+
+
+def test_logic_read_at_end():
+    values = figures(run("lane_known.dat"))
+    assert values["test_pass"] == 0b1011
+    assert values["test_done"] == 1
+    assert values["lanes_ok"] == 2
+
+
+def test_window_cut_to_whole_periods():
+    whole = figures(run("lane_known.dat"))
+    ragged = figures(run("lane_known.dat", "--window", "0.02e-9:0.3295e-9"))
+    for lane in range(1, 5):
+        assert ragged[f"gain_lane{lane}_db"] == pytest.approx(
+            whole[f"gain_lane{lane}_db"], abs=0.05)
+
+
+def test_pin_dbm_shifts_gain():
+    values = figures(run("lane_known.dat", "--pin-dbm", "-13"))
+    assert values["gain_lane1_db"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_environment_defaults(tmp_path):
+    with open(os.path.join(CASES, "lane_known.dat")) as source:
+        (tmp_path / "whole.dat").write_text(source.read())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2",
+               SIGNOFF_PIN_DBM="-13")
+    command = [sys.executable, SCRIPT, "--window", WINDOW]
+    values = figures(subprocess.run(command, capture_output=True, text=True,
+                                    env=env, cwd=ROOT))
+    assert values["gain_lane1_db"] == pytest.approx(4.0, abs=0.05)
+    assert values["test_pass"] == 0b1011
+
+
+def test_not_done_gives_no_lanes():
+    values = figures(run("lane_not_done.dat"))
+    assert values["test_done"] == 0
+    assert values["lanes_ok"] == 0
+
+
+# ----------------------------------------------------------------------------
+# Worst case in both orders
+# ----------------------------------------------------------------------------
+
+def test_worst_lane_both_orders():
+    forward = figures(run("lane_order_a.dat"))
+    reverse = figures(run("lane_order_b.dat"))
+    assert forward["gain_min_db"] == pytest.approx(-1.5, abs=0.05)
+    assert reverse["gain_min_db"] == pytest.approx(-1.5, abs=0.05)
+    assert forward["lanes_ok"] == reverse["lanes_ok"] == 3
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, fault", [
+    ("lane_garbled.dat", "not numeric"),
+    ("lane_truncated.dat", "fields"),
+    ("lane_no_lane3.dat", "missing columns lane3"),
+    ("absent.dat", "cannot read"),
+])
+def test_bad_input_fails(name, fault):
+    result = run(name)
+    assert result.returncode != 0
+    assert name in result.stderr and fault in result.stderr
+
+
+def test_window_outside_data_fails():
+    result = run("lane_known.dat", "--window", "0.2e-9:2e-9")
+    assert result.returncode != 0
+    assert "outside the data" in result.stderr
+
+
+def test_missing_pin_dbm_fails():
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_PIN_DBM"}
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "lane_known.dat"),
+               "--vdd", "1.2", "--window", WINDOW]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert result.returncode != 0

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# test_selftest_post.py  self-test post script
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SCRIPT = os.path.join(ROOT, "scripts", "selftest_post.py")
+CASES  = os.path.join(ROOT, "tests", "cases")
+
+
+def run(name, *options):
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, name),
+               "--vdd", "1.2", *options]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+# ----------------------------------------------------------------------------
+# Known answer
+# ----------------------------------------------------------------------------
+
+# The sel and comp ramps cross mid-supply 20 ps and 50 ps after they start
+KNOWN = {
+    "correct":         1,
+    "pass_margin_mv":  12.0,
+    "fail_margin_mv":  9.0,
+    "dummy_margin_mv": 15.0,
+    "crossing_ns":     2.13,
+    "runs":            2,
+}
+
+
+def test_known_answer():
+    values = figures(run("selftest_known.dat"))
+    for name, value in KNOWN.items():
+        assert values[name] == pytest.approx(value, abs=0.05), name
+
+
+def test_wrong_expectation_is_not_correct():
+    values = figures(run("selftest_known.dat", "--expect", "0101,1010"))
+    assert values["correct"] == 0
+    assert values["pass_margin_mv"] < 0
+    assert values["fail_margin_mv"] < 0
+
+
+def test_comp_never_reversing_counts_slot():
+    values = figures(run("selftest_stuck.dat"))
+    assert values["correct"] == 0
+    assert values["crossing_ns"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_dummy_reading_pass_is_not_correct():
+    values = figures(run("selftest_bad_dummy.dat"))
+    assert values["correct"] == 0
+    assert values["dummy_margin_mv"] == pytest.approx(-5.0, abs=0.05)
+
+
+def test_environment_defaults(tmp_path):
+    with open(os.path.join(CASES, "selftest_known.dat")) as source:
+        (tmp_path / "selftest.dat").write_text(source.read())
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    values = figures(subprocess.run([sys.executable, SCRIPT], capture_output=True,
+                                    text=True, env=env, cwd=ROOT))
+    assert values["correct"] == 1
+    assert values["runs"] == 2
+
+
+# ----------------------------------------------------------------------------
+# Worst case in both orders
+# ----------------------------------------------------------------------------
+
+def test_worst_values_both_orders():
+    forward = figures(run("selftest_known.dat"))
+    reverse = figures(run("selftest_swapped.dat", "--expect", "0101,1010"))
+    for name, value in KNOWN.items():
+        assert forward[name] == pytest.approx(value, abs=0.05), name
+        assert reverse[name] == pytest.approx(value, abs=0.05), name
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, fault", [
+    ("selftest_one_run.dat", "1 runs found, 2 expected"),
+    ("selftest_no_comp.dat", "missing columns comp"),
+    ("selftest_garbled.dat", "fields"),
+    ("absent.dat", "cannot read"),
+])
+def test_bad_input_fails(name, fault):
+    result = run(name)
+    assert result.returncode != 0
+    assert name in result.stderr and fault in result.stderr
+
+
+def test_more_patterns_than_runs_fails():
+    result = run("selftest_known.dat", "--expect", "1010,0101,1111")
+    assert result.returncode != 0
+
+
+def test_bad_pattern_fails():
+    result = run("selftest_known.dat", "--expect", "10a0,0101")
+    assert result.returncode != 0
