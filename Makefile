@@ -4,7 +4,7 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
-PYTHON     ?= python3
+PYTHON     ?= build/venv/bin/python
 BUILD      := build
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -54,3 +54,41 @@ test: all
 
 clean:
 	rm -rf $(BUILD)
+
+# ----------------------------------------------------------------------------
+# design runs outside CI
+# ----------------------------------------------------------------------------
+
+.PHONY: compression offset comp-cm testpath y22
+
+# lane gain from -15 to -6 dBm at every corner
+compression: all
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	    signoff sim signoff/quadsplit.toml power --corner $$corner --at pin_dbm=-15,-12,-9,-6 \
+	        --out $(BUILD)/runs/compression_$$corner || exit 1; \
+	done
+
+# lane minus replica over 40 seeds at ss_hot with RF off
+offset: all
+	signoff sim benches/design_runs.toml offset --corner ss_hot --samples 40 --out $(BUILD)/runs/offset
+
+# comparator tail current against input common mode
+comp-cm: all
+	for corner in ss_hot ss_cold; do \
+	    signoff sim benches/design_runs.toml comp_cm --corner $$corner --samples 0 \
+	        --out $(BUILD)/runs/comp_cm_$$corner || exit 1; \
+	done
+
+# test path alone with hand-stepped selects
+testpath: all
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	    signoff sim benches/design_runs.toml testpath --corner $$corner --samples 0 \
+	        --out $(BUILD)/runs/testpath_$$corner || exit 1; \
+	done
+
+# driver output admittance at 22, 24 and 26 GHz, for the absorption
+y22: all
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	    signoff sim benches/design_runs.toml driver_y22 --corner $$corner \
+	        --out $(BUILD)/runs/y22_$$corner || exit 1; \
+	done

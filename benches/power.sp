@@ -44,4 +44,8 @@ rl4     lane4   0  50
 .tran 1p 10n 0 1p
 .meas tran supply_ma avg par('-1000*i(vdd)') from=8n to=10n
 .meas tran mission_mw param='supply_ma*vdd'
+
+* lane 1 gain from its swing, for the compression sweep
+.meas tran lane1_pp_v pp v(lane1) from=8n to=10n
+.meas tran lane1_gain_db param='10*log10(lane1_pp_v*lane1_pp_v/400/(1e-3*pow(10, pin/10)))'
 .end

@@ -15,6 +15,7 @@ HELM-QUADSPLIT self-test decision with each lane driven from its own source
 .include $ROOT/spice/quadsplit.spice
 .include $ROOT/spice/selftest_io.spice
 .model seqcore d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_seq.vvp"]
++ delay=10p
 
 * ----------------------------------------------------------------------------
 * tester
@@ -45,10 +46,10 @@ xseq tclk test_rst_n test_start comp test_en sel0 sel1 sel2 sel3 sel4
 
 rin     rf_in   0      50
 * Lanes 1 to 4 carry pass, fail, pass, fail in the first run and the complement after
-bs1     s1      0  v = (time < tswitch ? apass : afail) * sin(2*pi*24g*time)
-bs2     s2      0  v = (time < tswitch ? afail : apass) * sin(2*pi*24g*time)
-bs3     s3      0  v = (time < tswitch ? apass : afail) * sin(2*pi*24g*time)
-bs4     s4      0  v = (time < tswitch ? afail : apass) * sin(2*pi*24g*time)
+bs1     s1      0  v = (time < {tswitch} ? {apass} : {afail}) * sin(2*pi*24g*time)
+bs2     s2      0  v = (time < {tswitch} ? {afail} : {apass}) * sin(2*pi*24g*time)
+bs3     s3      0  v = (time < {tswitch} ? {apass} : {afail}) * sin(2*pi*24g*time)
+bs4     s4      0  v = (time < {tswitch} ? {afail} : {apass}) * sin(2*pi*24g*time)
 rs1     s1      lane1  50
 rs2     s2      lane2  50
 rs3     s3      lane3  50
@@ -63,13 +64,14 @@ cdone   done    0      50f
 * analysis
 * ----------------------------------------------------------------------------
 
+* One transient only, because the Icarus process cannot be restarted.
+* reltol 1e-3 stalls on the bias reference when test_en rises, so 1e-4 stays.
 .options method=gear reltol=1e-4
-.tran 1p {36*tclk} 0 1p
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 1p 72n 0 1p
 let inp = v(xdut.muxout)
 let inn = v(xdut.detr)
 let comp = v(comp)

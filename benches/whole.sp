@@ -12,6 +12,7 @@ HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
 .include $ROOT/spice/quadsplit.spice
 .include $ROOT/spice/selftest_io.spice
 .model seqcore d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_seq.vvp"]
++ delay=10p
 
 * ----------------------------------------------------------------------------
 * tester
@@ -56,16 +57,16 @@ cdone   done    0      50f
 * analysis
 * ----------------------------------------------------------------------------
 
-* Lane gain is read over 38 to 44 ns, after the run has ended
+* One transient only, because the Icarus process cannot be restarted.
+* Lane gain is read over 38 to 44 ns, after the run has ended.
 .options method=gear reltol=1e-4
-.tran 1p 44n 0 1p
-.meas tran dummy_comp_v find v(comp) when v(sel1)={vdd/2} rise=1
-.meas tran supply_ma avg par('-1000*i(vdd)') from=38n to=44n
 
 .control
 set wr_singlescale
 set wr_vecnames
-run
+tran 1p 44n 0 1p
+meas tran dummy_comp_v find v(comp) when v(sel1)=0.55 rise=1
+print dummy_comp_v
 let lane1 = v(lane1)
 let lane2 = v(lane2)
 let lane3 = v(lane3)

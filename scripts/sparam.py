@@ -31,7 +31,8 @@ def read_sweep(path):
     if not os.path.isfile(path):
         raise SweepError(f"{path}: file not found")
     with open(path) as handle:
-        lines = [line.split() for line in handle if line.strip()]
+        lines = [line.split() for line in handle
+                 if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise SweepError(f"{path}: file is empty")
 

@@ -1,0 +1,156 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst  HELM-QUADSPLIT review findings and their runs
+.. ----------------------------------------------------------------------------
+
+HELM-QUADSPLIT design review
+============================
+
+1 Findings
+----------
+
+The plan was reviewed before any circuit existed, by hand calculation. The
+table below keeps each finding with its failing case, severity, fix, the test
+or run that covers it, the figure that run gave and its status. Every figure
+comes from the schematics with estimated wire loads; none is from an
+extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 20 18 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - DR1
+     - At -10 dBm the driver leaves class A and the lanes compress below
+       0 dB at ss_hot.
+     - high
+     - Driver at 14 mA, swing budget rederived.
+     - whole at every corner (rows function_tt, function); compression
+       sweep ``make compression``.
+     - FIG_DR1
+     - STATUS_DR1
+   * - DR2
+     - Collector peak of 1.51 to 1.66 V at ff_cold, 1.26 V, -6 dBm.
+     - high
+     - Collector DC 1.0 V at 1.26 V from Rfeed and the choke.
+     - overdrive at every corner (row collector_peak).
+     - FIG_DR2
+     - STATUS_DR2
+   * - DR3
+     - A series Cin and Lin cannot raise the base's real part, S11 -4.5 to
+       -7 dB.
+     - high
+     - Shunt Cm at rf_in and series Lin; 35 pH of emitter degeneration
+       raises the base's real part to 34 ohm.
+     - sparam at every corner (rows input_match, stability).
+     - FIG_DR3
+     - STATUS_DR3
+   * - DR4
+     - The driver's Miller output capacitance left out of the absorption.
+     - medium
+     - The driver's measured Im(Y22)/omega is taken out of 4C.
+     - ``make y22`` (driver alone, Y22 at 22, 24 and 26 GHz at every
+       corner); sparam isolation at every corner.
+     - FIG_DR4
+     - STATUS_DR4
+   * - DR5
+     - One device per detector gives 4.4 mV sigma per lane/replica pair at
+       85 C.
+     - high
+     - Eight separate Nx 1 instances per detector.
+     - ``make offset`` (lane minus replica, 40 seeds, ss_hot, RF off);
+       selftest (row test_decision).
+     - FIG_DR5
+     - STATUS_DR5
+   * - DR6
+     - The comparator is too slow for a 4 ns slot, and a bench driving every
+       lane alike never asks for a reversal.
+     - high
+     - Tail of 100 uA or more; the mux rests on the dummy; each lane driven
+       from its own source, pass and fail alternating, then the complement.
+     - selftest at ss_hot, ss_cold and ff_cold, 40 samples (row
+       test_decision), printing the worst crossing time.
+     - FIG_DR6
+     - STATUS_DR6
+   * - DR7
+     - With ith absent or reversed a -18 dBm lane passes; with ibias absent
+       the comparator output is undefined.
+     - medium
+     - Dummy detector checked at the end of wake; comparator output clamped
+       low when unbiased; tester measures the ith compliance voltage.
+     - selftest with ith absent, ith reversed and ibias absent, one run
+       each.
+     - FIG_DR7
+     - STATUS_DR7
+   * - DR8
+     - Detector outputs above the comparator pair's input ceiling at
+       ss_hot.
+     - high
+     - Detector bases about 0.1 V below vdd; the pair's n-well tied to its
+       sources.
+     - ``make comp-cm`` (tail current against input common mode at ss_hot
+       and ss_cold).
+     - FIG_DR8
+     - STATUS_DR8
+   * - DR9
+     - The CI time budget is optimistic for the selftest transient.
+     - medium
+     - One transient per sample with two patterns; sample timed first.
+     - One selftest sample timed at ss_hot; the wall time of the whole CI
+       run.
+     - FIG_DR9
+     - STATUS_DR9
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan found three more cases. Each held, and each is
+listed below with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 22 20 14 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - R1
+     - A lane whose divider branch is open is still fed through the star
+       resistors and passes the self-test at -6 dBm.
+     - high
+     - The self-test input level is set at -12 dBm in the tester
+       procedure.
+     - Own row open_branch: the whole-circuit bench with lane 4's inductor
+       removed, at ff_cold and -12 dBm, must report lane 4 failed.
+     - FIG_R1
+     - STATUS_R1
+   * - R2
+     - 20 pF of tester capacitance on ith, with ith on the lane bias node,
+       keeps the lanes unsettled through the wake, so a good part reads
+       0000.
+     - high
+     - ith enters an on-chip NMOS mirror whose switched 1:5 copy sinks from
+       the lane bias node through a 200 ohm RT, so the pin's capacitance
+       never moves.
+     - whole and selftest carry 20 pF on ith.
+     - FIG_R2
+     - STATUS_R2
+   * - R3
+     - A test_start edge inside a flop's setup window is lost while
+       test_done stays high with the old result.
+     - medium
+     - Two-flop synchronizer before the edge detector; minimum high and
+       low times and the test_done fall delay in the pin table.
+     - logic bench: test_start at many phases against tclk, including the
+       setup window and the minimum high and low times.
+     - FIG_R3
+     - STATUS_R3

@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------------
+# test_sparam.py  five-port sweep reader and figures
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+SCRIPT = os.path.join(ROOT, "scripts", "sparam.py")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, CASES)
+
+import sparam
+from gen_sparam_cases import LINE_DELAY_S, STAR_OHM
+
+LINE = os.path.join(CASES, "sparam_ideal_line.dat")
+STAR = os.path.join(CASES, "sparam_resistive_star.dat")
+
+
+def run_script(*args):
+    return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
+
+
+def star_s(l, k):
+    """S_kl of the resistive star, every port in 50 ohm."""
+    others = [STAR_OHM[m] + 50 for m in range(5) if m != l]
+    conductance = sum(1 / r for r in others)
+    source = 2.0
+    current = source / (50 + STAR_OHM[l] + 1 / conductance)
+    centre = current / conductance
+    if k == l:
+        port = source - 50 * current
+        return 2 * port / source - 1
+    return 2 * centre * 50 / (STAR_OHM[k] + 50) / source
+
+
+# ----------------------------------------------------------------------------
+# known answers
+# ----------------------------------------------------------------------------
+
+def test_matched_line_known_sparameters():
+    freq, s = sparam.read_sweep(LINE)
+    assert np.max(np.abs(s[:, 0, 0])) < 1e-6
+    assert np.max(np.abs(s[:, 1, 1])) < 1e-6
+    assert np.allclose(np.abs(s[:, 1, 0]), 1.0, atol=1e-6)
+    phase = np.angle(s[:, 1, 0] * np.exp(2j * np.pi * freq * LINE_DELAY_S))
+    assert np.max(np.abs(phase)) < 1e-4
+    assert np.allclose(s[:, 0, 1], s[:, 1, 0], atol=1e-9)
+
+
+def test_resistive_star_figures():
+    freq, s = sparam.read_sweep(STAR)
+    figures = sparam.figures(STAR, freq, s)
+    gains = [20 * math.log10(abs(star_s(0, k))) for k in range(1, 5)]
+    isolation = min(-20 * math.log10(abs(star_s(l, k)))
+                    for k in range(1, 5) for l in range(1, 5) if k != l)
+    assert figures["gain_min_db"] == pytest.approx(min(gains), abs=1e-3)
+    assert figures["isolation_min_db"] == pytest.approx(isolation, abs=1e-3)
+    assert figures["s11_24g_db"] == pytest.approx(20 * math.log10(abs(star_s(0, 0))), abs=1e-3)
+    s22 = max(20 * math.log10(abs(star_s(k, k))) for k in range(1, 5))
+    assert figures["s22_max_db"] == pytest.approx(s22, abs=1e-3)
+    # a passive lossy network is unconditionally stable
+    assert figures["mu_min"] > 1
+
+
+def test_mu_of_a_known_two_port():
+    # matched unilateral amplifier: mu = 1 / |S22| with S11 = S12 = 0
+    s2 = np.array([[[0, 0], [3, 0.5]]], dtype=complex)
+    assert sparam.mu_factor(s2)[0] == pytest.approx(2.0)
+    s2 = np.array([[[0, 0.2], [3, 0.5]]], dtype=complex)
+    assert sparam.mu_factor(s2)[0] == pytest.approx(1 / 1.1)
+
+
+# ----------------------------------------------------------------------------
+# worst cases in both orders
+# ----------------------------------------------------------------------------
+
+def test_unequal_lanes_same_worst_case_in_both_orders():
+    freq, s = sparam.read_sweep(STAR)
+    order = [0, 4, 3, 2, 1]
+    swapped = s[:, order][:, :, order]
+    first = sparam.figures(STAR, freq, s)
+    second = sparam.figures(STAR, freq, swapped)
+    for name in first:
+        assert first[name] == pytest.approx(second[name], abs=1e-9)
+    spread = sparam.imbalance(STAR, freq, s, 0.5)["imbalance_db"]
+    assert spread == pytest.approx(sparam.imbalance(STAR, freq, swapped, 0.5)["imbalance_db"])
+    assert spread > 0.5
+
+
+def test_imbalance_within_flag():
+    freq, s = sparam.read_sweep(STAR)
+    spread = sparam.imbalance(STAR, freq, s, 100)["imbalance_db"]
+    assert sparam.imbalance(STAR, freq, s, spread + 0.01)["within"] == 1
+    assert sparam.imbalance(STAR, freq, s, spread - 0.01)["within"] == 0
+
+
+def test_command_line_figures():
+    result = run_script("figures", STAR)
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert names == ["gain_min_db", "isolation_min_db", "s11_24g_db", "mu_min", "s22_max_db"]
+
+
+# ----------------------------------------------------------------------------
+# bad input
+# ----------------------------------------------------------------------------
+
+def damaged(tmp_path, edit):
+    with open(STAR) as handle:
+        lines = handle.readlines()
+    lines = edit(lines)
+    path = tmp_path / "damaged.dat"
+    path.write_text("".join(lines))
+    return str(path)
+
+
+def test_truncated_file_fails(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines[:-1] + [lines[-1][: len(lines[-1]) // 2] + "\n"])
+    result = run_script("figures", path)
+    assert result.returncode != 0
+    assert path in result.stderr and "truncated" in result.stderr
+    assert result.stdout == ""
+
+
+def test_short_sweep_fails(tmp_path):
+    path = damaged(tmp_path, lambda lines: lines[:20])
+    result = run_script("figures", path)
+    assert result.returncode != 0
+    assert path in result.stderr and "22 to 26 GHz" in result.stderr
+
+
+def test_garbled_file_fails(tmp_path):
+    def garble(lines):
+        fields = lines[30].split()
+        fields[7] = "1.2x3e-01"
+        lines[30] = " ".join(fields) + "\n"
+        return lines
+    path = damaged(tmp_path, garble)
+    result = run_script("figures", path)
+    assert result.returncode != 0
+    assert path in result.stderr and "non-numeric" in result.stderr
+    assert result.stdout == ""
+
+
+def test_nan_fails(tmp_path):
+    def poison(lines):
+        fields = lines[40].split()
+        fields[3] = "nan"
+        lines[40] = " ".join(fields) + "\n"
+        return lines
+    result = run_script("figures", damaged(tmp_path, poison))
+    assert result.returncode != 0
+    assert "NaN" in result.stderr
+
+
+def test_missing_vector_fails(tmp_path):
+    path = damaged(tmp_path, lambda lines: [line.replace("S_3_2", "S_3_9") for line in lines])
+    result = run_script("figures", path)
+    assert result.returncode != 0
+    assert "S_3_2" in result.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_script("figures", str(tmp_path / "none.dat"))
+    assert result.returncode != 0
+    assert "not found" in result.stderr
+
+
+def test_imbalance_needs_its_limit():
+    result = run_script("imbalance", STAR)
+    assert result.returncode != 0

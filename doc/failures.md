@@ -1,0 +1,81 @@
+# HELM-QUADSPLIT design failures
+
+Each entry gives what was seen, its cause, the fix and the run that showed the
+fix. All runs are on the schematics.
+
+## 1 Collector too low with a 2 nH choke
+
+Seen: the driver's collector sat at 0.77 V at 1.2 V (first driver run, tt).
+Cause: a 2 nH choke at a Q of 14 carries 21.5 ohm in the lumped model, on top
+of a 12 ohm feed resistor. Fix: a 1 nH choke (10.8 ohm) and an 8 ohm Rfeed,
+which put the collector at 0.95 V at 1.2 V and 14.7 mA. Shown by: the sparam
+and overdrive benches at all four corners.
+
+## 2 Wake too short for the detectors
+
+Seen: at the end of the 8 ns wake the replica and dummy detectors were still
+about 0.3 V from their final level, so the dummy read pass and every lane read
+0 (testpath, tt). Cause: with the whole test path off in mission mode, the
+bias currents, the base nodes behind the coupling capacitors and the detector
+emitters all started from their rails at test_en, and the emitters slewed down
+at only 80 mV/ns. Pulling the bases low in mission mode instead was slower
+still, because 6.6 pF of coupling capacitance then had to charge through the
+replica resistor (4 ns time constant). Fix: the detector bias (reference,
+sinks and base bias) stays on in mission mode and only the comparator tail is
+switched, at 0.9 mW of mission power. Shown by: testpath at tt, ss_cold and
+ff_cold, and whole at tt.
+
+## 3 Detector rise short of the plan
+
+Seen: a -12 dBm port raised its detector by 28.7 mV at tt against the 39 mV
+of the plan (testpath, tt). Cause: the 0.55 pF coupling capacitor lost about
+2 mV against the bases' capacitance, and the 0.5 pF hold capacitor lost
+about 1.5 mV to droop between peaks. Fix: 1.1 pF coupling and 1.35 pF hold,
+which gave 36.9 mV for 79 mV at the lane against 33.7 mV before (single
+detector run, tt). The pass margin at ss_hot is still short; see the
+pending list.
+
+## 4 Comparator clamped at the fast corner
+
+Seen: at ff_cold the comparator output stayed low with 13 mV of overdrive
+(testpath, ff_cold). Cause: the bias-sense node that releases the output
+clamp sat at 0.38 V, because the 0.15/4 um pull-down is strong at ff and cold
+against a 2/1 um sense PMOS. Fix: a 6/1 um sense PMOS and a 0.15/8 um
+pull-down. Shown by: testpath at ff_cold, all five decisions right.
+
+## 5 Sequencer dead in the whole-circuit run
+
+Seen: test_pass and test_done stayed 0 in the first whole-circuit run (whole,
+tt). Cause: the deck had a .tran card and a `run` in its control block, and
+the Icarus process behind d_cosim cannot be restarted for the second
+analysis. Fix: one `tran` command in the control block and no .tran card, in
+whole and selftest. Shown by: whole at tt, test_pass 1111.
+
+## 6 Start lost after reset
+
+Seen: in the logic bench, a test_start that rose during the two cycles of
+reset recovery was lost with test_done low. Cause: the start synchronizer
+reset high, so a start already high at release was never seen as an edge.
+Fix: the synchronizer resets low, so a start still high after recovery begins
+exactly one run. Shown by: logic_tb, four reset cases.
+
+## 7 Icarus time unit
+
+Seen: the sequencer ran at the wrong time scale under d_cosim. Cause: the
+bridge counts time in the top module's time unit. Fix: the RTL carries a
+1 ps time scale. Shown by: seq_cosim at all four corners.
+
+## 8 Time step too small on the bias reference
+
+Seen: the selftest transient stopped at 12 ns with a time step of 1e-24 s on
+the test-path reference npn (selftest, ss_hot, reltol 1e-3). Cause: the step
+at test_en, when the comparator tail gate is switched onto the reference
+node, with the looser tolerance. Fix: reltol 1e-4, as in the other
+transient benches.
+
+## 9 Negative mission power in the test-path bench
+
+Seen: the test path's mission power came out negative (testpath, tt). Cause:
+the lanes' 24 GHz reactive current in i(vdd), averaged over a fraction of a
+period. Fix: the average runs over exactly 18 periods; power.sp averages over
+48.
