@@ -59,7 +59,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22
+.PHONY: compression offset comp-cm testpath y22 plots
 
 # lane gain from -15 to -6 dBm at every corner
 compression: all
@@ -92,3 +92,13 @@ y22: all
 	    signoff sim benches/design_runs.toml driver_y22 --corner $$corner \
 	        --out $(BUILD)/runs/y22_$$corner || exit 1; \
 	done
+
+# datasheet S-parameter plot (needs matplotlib in the venv)
+plots: all
+	for corner in tt ss_hot ff_cold; do \
+	    signoff sim signoff/quadsplit.toml sparam --corner $$corner --out $(BUILD)/runs/sparam_$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/plot_sparam.py doc/sparam.png \
+	    tt=$(BUILD)/runs/sparam_tt/spec/sparam/tt/sparam.dat \
+	    ss_hot=$(BUILD)/runs/sparam_ss_hot/spec/sparam/ss_hot/sparam.dat \
+	    ff_cold=$(BUILD)/runs/sparam_ff_cold/spec/sparam/ff_cold/sparam.dat

@@ -65,8 +65,8 @@ cdone   done    0      50f
 * ----------------------------------------------------------------------------
 
 * One transient only, because the Icarus process cannot be restarted.
-* reltol 1e-3 stalls on the bias reference when test_en rises, so 1e-4 stays.
-.options method=gear reltol=1e-4
+* reltol 1e-3 keeps a sample near 2.5 minutes; decisions compare like detectors.
+.options method=gear reltol=1e-3 klu
 
 .control
 set wr_singlescale

@@ -13,16 +13,15 @@ T {2 pF keeps driver base noise and RF off vbq} 100 140 0 0 0.25 0.25 {}
 T {test-path reference} 600 -220 0 0 0.3 0.3 {}
 T {Degenerated npn off vbq gives 150 uA and stays on in mission mode, so the detector bias never has to start up inside the wake} 600 80 0 0 0.25 0.25 {}
 T {Self-heating off (selft=0) on Qt, a 150 uA reference where the model's self-heating only adds start-up trouble} 600 110 0 0 0.25 0.25 {}
-T {enables} 1200 -220 0 0 0.3 0.3 {}
 T {sinks and comparator tail} 100 200 0 0 0.3 0.3 {}
-T {60/1 um diode at 150 uA; the comparator tail is 5/6 of it} 100 420 0 0 0.25 0.25 {}
+T {60/1 um diode at 150 uA; the comparator tail is 5/6 of it and stays on, since the comparator output is clamped by test_en} 100 420 0 0 0.25 0.25 {}
 T {MN0 is four 10/1 um sink units at 160 uA, so each detector sink is a 1:4 copy; vbn stays up in mission mode, so the detectors are biased before the wake} 100 450 0 0 0.25 0.25 {}
 T {detector base bias} 700 200 0 0 0.3 0.3 {}
 T {Four sink units (200 uA at their 1 V drain) plus five times ith in Rrep (600 ohm) put vr0 0.2 V below vdd at tt, between the sinks' headroom at ss_cold and the comparator's input window at ss_hot} 700 420 0 0 0.25 0.25 {}
 T {RT is 200 ohm with a 1:5 ith mirror, so vlane = vrep - ith x 1 kohm; the five lane coupling capacitors (2.9 pF) then settle through RT in 0.6 ns} 700 450 0 0 0.25 0.25 {}
 T {Rm (1 kohm) gives the replica base the same 1.45 ns time constant as the lane bases, so the bias step at test_en cancels in the comparison} 700 480 0 0 0.25 0.25 {}
 T {threshold mirror} 100 560 0 0 0.3 0.3 {}
-T {The pin sits on a diode gate, so the tester's 20 pF never moves with test_en; five separate 5/2 um outputs give 5 x ith, and long L keeps the 0.5 V drain difference under 1% of current} 100 780 0 0 0.25 0.25 {}
+T {The pin sits on a diode gate, so the tester's 20 pF only sets how long after ith is applied the mirror settles; the mirror is not switched, so nothing moves at test_en. Five separate 5/2 um outputs give 5 x ith, and long L keeps the 0.5 V drain difference under 1% of current} 100 780 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=ith}
 C {ipin.sym} -200 -90 0 0 {name=p3 lab=test_en}
@@ -49,36 +48,21 @@ C {lab_pin.sym} 420 -30 0 0 {name=l7 lab=vbq}
 C {lab_pin.sym} 420 30 0 0 {name=l8 lab=gnd}
 C {sg13g2_pr/npn13G2.sym} 640 0 0 0 {name=Qt model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vbpi}
+C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=vbp}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vbq}
 C {lab_pin.sym} 660 30 0 0 {name=l11 lab=qe}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=gnd}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=Re w=1e-6 l=2.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=qe}
 C {lab_pin.sym} 780 30 0 0 {name=l14 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1250 0 0 0 {name=MPi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1270 -30 0 0 {name=l19 lab=vdd}
-C {lab_pin.sym} 1230 0 0 0 {name=l20 lab=test_en}
-C {lab_pin.sym} 1270 30 0 0 {name=l21 lab=tenb}
-C {lab_pin.sym} 1270 0 0 0 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1350 0 0 0 {name=MNi l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1370 -30 0 0 {name=l23 lab=tenb}
-C {lab_pin.sym} 1330 0 0 0 {name=l24 lab=test_en}
-C {lab_pin.sym} 1370 30 0 0 {name=l25 lab=gnd}
-C {lab_pin.sym} 1370 0 0 0 {name=l26 lab=gnd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MP0 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l27 lab=vdd}
-C {lab_pin.sym} 80 300 0 0 {name=l28 lab=vbpi}
-C {lab_pin.sym} 120 330 0 0 {name=l29 lab=vbpi}
+C {lab_pin.sym} 80 300 0 0 {name=l28 lab=vbp}
+C {lab_pin.sym} 120 330 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 120 300 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 180 300 0 0 {name=l32 lab=test_en}
-C {lab_pin.sym} 220 330 0 0 {name=l33 lab=vbp}
-C {lab_pin.sym} 220 300 0 0 {name=l34 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MP1 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 280 300 0 0 {name=l36 lab=vbpi}
+C {lab_pin.sym} 280 300 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} 320 330 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 320 300 0 0 {name=l38 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN0 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -121,43 +105,27 @@ C {lab_pin.sym} 80 650 0 0 {name=l70 lab=ith}
 C {lab_pin.sym} 120 680 0 0 {name=l71 lab=gnd}
 C {lab_pin.sym} 120 650 0 0 {name=l72 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MI1 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 620 0 0 {name=l73 lab=im}
+C {lab_pin.sym} 220 620 0 0 {name=l73 lab=vlane}
 C {lab_pin.sym} 180 650 0 0 {name=l74 lab=ith}
 C {lab_pin.sym} 220 680 0 0 {name=l75 lab=gnd}
 C {lab_pin.sym} 220 650 0 0 {name=l76 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 650 0 0 {name=MI2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 620 0 0 {name=l77 lab=im}
+C {lab_pin.sym} 320 620 0 0 {name=l77 lab=vlane}
 C {lab_pin.sym} 280 650 0 0 {name=l78 lab=ith}
 C {lab_pin.sym} 320 680 0 0 {name=l79 lab=gnd}
 C {lab_pin.sym} 320 650 0 0 {name=l80 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 650 0 0 {name=MI3 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 620 0 0 {name=l81 lab=im}
+C {lab_pin.sym} 420 620 0 0 {name=l81 lab=vlane}
 C {lab_pin.sym} 380 650 0 0 {name=l82 lab=ith}
 C {lab_pin.sym} 420 680 0 0 {name=l83 lab=gnd}
 C {lab_pin.sym} 420 650 0 0 {name=l84 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 650 0 0 {name=MI4 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 620 0 0 {name=l85 lab=im}
+C {lab_pin.sym} 520 620 0 0 {name=l85 lab=vlane}
 C {lab_pin.sym} 480 650 0 0 {name=l86 lab=ith}
 C {lab_pin.sym} 520 680 0 0 {name=l87 lab=gnd}
 C {lab_pin.sym} 520 650 0 0 {name=l88 lab=gnd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 650 0 0 {name=MI5 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 620 0 0 {name=l89 lab=im}
+C {lab_pin.sym} 620 620 0 0 {name=l89 lab=vlane}
 C {lab_pin.sym} 580 650 0 0 {name=l90 lab=ith}
 C {lab_pin.sym} 620 680 0 0 {name=l91 lab=gnd}
 C {lab_pin.sym} 620 650 0 0 {name=l92 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 750 650 0 0 {name=MIsw l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 770 620 0 0 {name=l93 lab=vlane}
-C {lab_pin.sym} 730 650 0 0 {name=l94 lab=test_en}
-C {lab_pin.sym} 770 680 0 0 {name=l95 lab=im}
-C {lab_pin.sym} 770 650 0 0 {name=l96 lab=gnd}
-T {The comparator tail alone is switched: a transmission gate passes vbpi to vbp in test mode and MPoff holds vbp at vdd otherwise} 1500 700 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 600 0 0 {name=MtgN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l90 lab=vbp}
-C {lab_pin.sym} 1480 600 0 0 {name=l91 lab=test_en}
-C {lab_pin.sym} 1520 630 0 0 {name=l92 lab=vbpi}
-C {lab_pin.sym} 1520 600 0 0 {name=l93 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MtgP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 570 0 0 {name=l94 lab=vbpi}
-C {lab_pin.sym} 1580 600 0 0 {name=l95 lab=tenb}
-C {lab_pin.sym} 1620 630 0 0 {name=l96 lab=vbp}
-C {lab_pin.sym} 1620 600 0 0 {name=l97 lab=vdd}

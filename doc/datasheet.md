@@ -1,0 +1,129 @@
+# HELM-QUADSPLIT datasheet
+
+## 1 Features
+
+HELM-QUADSPLIT distributes one 24 GHz clock to the four lanes of an
+optical-link transmitter in IHP SG13G2.
+
+- Four lane outputs with at least 0 dB of gain from rf_in over 22 to 26 GHz.
+- Lumped four-way Wilkinson divider, so each lane is isolated from the
+  others' load pulling.
+- 50 ohm input match with an L-network, AC-coupled inside.
+- Self-test with DC signals while the clock runs: six peak detectors, a 5:1
+  mux, a comparator and a sequencer report a pass bit for each lane.
+- One supply of 1.14 to 1.26 V, -5 to 85 C.
+
+## 2 Design
+
+A common-emitter npn13G2 stage with ten emitters at 14 mA drives the
+divider's common node. Its input is an L-match (a 100 fF shunt capacitor at
+rf_in and a 450 pH series inductor to the base) with 35 pH of emitter
+degeneration, which sets the gain and the base's real part. The collector is
+fed through a 1 nH choke and an 8 ohm resistor and carries a 50 ohm back
+termination through 2 pF.
+
+Each divider branch is the lumped pi of a 100 ohm quarter-wave line: 663 pH,
+66.3 fF at each end and 4C (265 fF) at the common node, with 50 ohm from
+each lane to a floating star node. The driver's output capacitance at 24 GHz
+(105 fF, Miller part included) and the inductors' ends are taken out of the
+common node's capacitor, and each detector's 36 fF is taken out of its
+lane's capacitor, so the test path and the driver cost the divider no
+bandwidth. The inductors are lumped models with a Q of 14.
+
+Every lane carries an emitter-follower peak detector of eight separate
+npn13G2 devices. A dummy detector (lane bias, no RF) and a replica (replica
+bias, no RF) complete the six. The lane bias sits ith times 1 kohm below the
+replica bias, so a lane passes when its rectified rise exceeds that
+threshold (25 mV at 25 uA). The detectors stay biased in both modes; the
+comparator output is clamped low while test_en is low.
+
+## 3 Pins
+
+The macro has one supply. Its pins are listed below.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| rf_in | input | 50 ohm, AC-coupled inside | 24 GHz clock, -15 to -6 dBm, nominal -10 dBm |
+| lane1 to lane4 | output | 50 ohm, DC at the lane load | lane clocks |
+| vdd | supply | 1.14 to 1.26 V | driver and test path |
+| gnd | ground | | |
+| ibias | input | current into a diode-connected npn, about 0.9 V | bias reference, 1.4 mA nominal, 2 mA at most |
+| ith | input | current into an on-chip NMOS mirror, about 0.5 V | self-test threshold, 1 uA per mV, 25 uA nominal |
+| tclk | input | CMOS | test clock, 500 MHz |
+| test_rst_n | input | CMOS | sequencer reset, active low, asynchronous assert, released on tclk |
+| test_start | input | CMOS, asynchronous | a rising edge starts one self-test run |
+| test_pass[3:0] | output | CMOS | lane k passed (bit k-1) |
+| test_done | output | CMOS | run finished, held until the next start or reset |
+
+The timing of test_start against tclk is given below, in tclk cycles, from
+the logic bench (benches/logic_tb.sv, Icarus).
+
+| Parameter | Min | Typ | Max |
+|---|---|---|---|
+| test_start high time | 2 | | |
+| test_start low time | 2 | | |
+| test_start rising to test_done falling | 2 | | 3.02 |
+| test_start rising to test_done rising | | 14.4 | |
+| test_start held high after test_rst_n rises, to start a run | 4 | | |
+
+## 4 Absolute ratings
+
+The ratings below must not be exceeded.
+
+| Parameter | Rating |
+|---|---|
+| vdd | 1.32 V |
+| collector peak of the driver | 1.5 V, reached at -6 dBm input (vce_max of the model is 1.6 V) |
+| rf_in | -6 dBm |
+| ibias | 2 mA |
+| ith | 60 uA |
+
+## 5 Electrical characteristics
+
+The table below gives the characteristics over the four sign-off corners
+(tt 1.20 V 27 C, ss 1.14 V 85 C, ss 1.14 V -5 C, ff 1.26 V -5 C) at
+ibias 1.4 mA, from the schematics with estimated wire loads. Each figure
+names the bench of `signoff run signoff/quadsplit.toml` that made it.
+
+CHAR_TABLE
+
+## 6 Curves
+
+The S-parameters at three corners are shown below (sparam bench, schematic).
+
+![S-parameters](sparam.png)
+
+## 7 Modes
+
+In mission mode test_en is low, the comparator output is clamped low and the
+sequencer is idle. The detectors and their bias stay on, so the lanes load
+the divider alike in both modes. A rising test_start passes a two-flop
+synchronizer, sets test_en with the mux on the dummy and waits out a 4-cycle
+wake. The comparator is then latched as the dummy check, which must read
+fail. Each lane is selected for 2 cycles and latched at the end of its slot,
+and after the last lane test_en falls and test_done rises. If the dummy read
+pass, test_pass reports 0000. test_rst_n clears test_pass and test_done at
+once, and a test_start during a run is ignored.
+
+## 8 Tester procedure
+
+The procedure below screens the four ports with DC signals.
+
+1. Apply vdd, ibias (1.4 mA) and ith (25 uA). Keep ith applied through the
+   test; its mirror needs about 1 us with 20 pF of channel capacitance on
+   the pin before a run.
+2. Measure the ith pin's compliance voltage. A voltage near 0.5 V shows that
+   the current enters the mirror; an open pin cannot be caught by the dummy
+   check alone.
+3. Apply the 24 GHz clock at rf_in at TESTER_LEVEL.
+4. Run tclk at 500 MHz, hold test_rst_n low for at least one cycle and
+   release it.
+5. Raise test_start for at least 2 cycles, then wait 16 cycles (32 ns) or
+   more.
+6. Read test_done, which must be 1, and test_pass, which must be 1111.
+
+TESTER_LEVEL_NOTE
+
+## 9 Layout
+
+The core is not drawn yet.
