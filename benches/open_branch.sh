@@ -5,7 +5,7 @@
 
 # The whole-circuit bench runs on a copy of the top level whose lane 4
 # inductor is removed. Lane 4 is then fed only through the star resistors,
-# and the self-test at the tester's -12 dBm must report it failed.
+# and the self-test at the tester's input level must report it failed.
 
 set -euo pipefail
 
@@ -38,8 +38,4 @@ ngspice -b open_branch.sp > open_branch.log 2>&1 || { tail -20 open_branch.log >
 [ -s whole.dat ] || { echo "open_branch.sh: no whole.dat written" >&2; exit 1; }
 
 cd "$root"
-figures="$(build/venv/bin/python scripts/lane_gain.py --window 38e-9:44e-9)"
-echo "$figures"
-test_pass="$(sed -n 's/^test_pass = \([0-9]*\)$/\1/p' <<< "$figures")"
-[ -n "$test_pass" ] || { echo "open_branch.sh: no test_pass figure" >&2; exit 1; }
-echo "lane4_pass = $(( (test_pass >> 3) & 1 ))"
+build/venv/bin/python scripts/lane_gain.py --window 38e-9:44e-9

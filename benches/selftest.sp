@@ -65,12 +65,14 @@ cdone   done    0      50f
 * ----------------------------------------------------------------------------
 
 * One transient only, because the Icarus process cannot be restarted.
-* reltol 1e-3 keeps a sample near 2.5 minutes; decisions compare like detectors.
-.options method=gear reltol=1e-3 klu
+* reltol 1e-3 stalls on the bias reference near 12 ns, so 2e-4 with looser
+* absolute tolerances keeps a sample near 4 minutes.
+.options method=gear reltol=2e-4 vntol=10u abstol=1n klu
 
 .control
 set wr_singlescale
 set wr_vecnames
+* 72 ns is 36 tclk cycles at settle_ns = 4, two runs of 16 cycles each
 tran 1p 72n 0 1p
 let inp = v(xdut.muxout)
 let inn = v(xdut.detr)

@@ -154,3 +154,36 @@ listed below with its fix and the run that covers it.
        setup window and the minimum high and low times.
      - FIG_R3
      - STATUS_R3
+
+3 Changes after the review
+--------------------------
+
+Two changes to the plan were made while the first circuits were simulated.
+They have not been through a separate review yet, and are listed here with
+the failing case that led to each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Change
+     - Run
+   * - C1
+     - With the test path off in mission mode, the detector bias, the base
+       nodes behind the 1.1 pF coupling capacitors and the emitters all
+       started from their rails at test_en and were not settled after the
+       8 ns wake, so the dummy read pass.
+     - The detector bias (reference, sinks and base bias) and the
+       comparator tail stay on in mission mode; only the comparator output
+       clamp follows test_en. Mission power rises by about 1 mW.
+     - testpath at four corners, whole at tt, power at tt.
+   * - C2
+     - With the threshold mirror switched by test_en, 125 uA stepped through
+       the replica resistor at wake, and the dummy and replica bases moved
+       apart by up to 33 mV before settling, so the comparator started the
+       dummy check from the wrong side.
+     - The threshold mirror is not switched; the tester applies ith before
+       the run, as the tester procedure states.
+     - selftest at ss_hot, two samples.

@@ -176,6 +176,8 @@ def main(argv=None):
         print(f"gain_lane{k}_db = {gain:.3f}")
     print(f"gain_min_db = {result['gain_min_db']:.3f}")
     print(f"test_pass = {result['test_pass']}")
+    for k in range(1, 5):
+        print(f"lane{k}_pass = {(result['test_pass'] >> (k - 1)) & 1}")
     print(f"test_done = {result['test_done']}")
     print(f"lanes_ok = {result['lanes_ok']}")
 

@@ -47,6 +47,11 @@ def test_logic_read_at_end():
     assert values["lanes_ok"] == 2
 
 
+def test_lane_pass_bits_in_lane_order():
+    values = figures(run("lane_known.dat"))
+    assert [values[f"lane{k}_pass"] for k in range(1, 5)] == [1, 1, 0, 1]
+
+
 def test_window_cut_to_whole_periods():
     whole = figures(run("lane_known.dat"))
     ragged = figures(run("lane_known.dat", "--window", "0.02e-9:0.3295e-9"))

@@ -115,14 +115,21 @@ The procedure below screens the four ports with DC signals.
 2. Measure the ith pin's compliance voltage. A voltage near 0.5 V shows that
    the current enters the mirror; an open pin cannot be caught by the dummy
    check alone.
-3. Apply the 24 GHz clock at rf_in at TESTER_LEVEL.
+3. Apply the 24 GHz clock at rf_in at -14 dBm.
 4. Run tclk at 500 MHz, hold test_rst_n low for at least one cycle and
    release it.
 5. Raise test_start for at least 2 cycles, then wait 16 cycles (32 ns) or
    more.
 6. Read test_done, which must be 1, and test_pass, which must be 1111.
 
-TESTER_LEVEL_NOTE
+The input level is set low enough that a lane whose divider branch is open,
+and which is then fed only through the star resistors (about 7.3 dB below a
+good lane), reads fail at ff_cold (own row open_branch). At -12 dBm such a
+lane still passes (open_branch.sh at ff_cold and -12 dBm gave lane 4 at
+-2.8 dB of gain and a pass). At -14 dBm a good part at ss_hot still fails
+lane 1, the first lane after the dummy, because the comparator does not
+recover from the dummy's fail within the 4 ns slot (own row tester_level,
+pending).
 
 ## 9 Layout
 
