@@ -67,7 +67,9 @@ cdone   done    0      50f
 * One transient only, because the Icarus process cannot be restarted.
 * reltol 1e-3 stalls on the bias reference near 12 ns, so 2e-4 with looser
 * absolute tolerances keeps a sample near 4 minutes.
-.options method=gear reltol=2e-4 vntol=10u abstol=1n klu
+.options method=gear reltol=2e-4 vntol=10u abstol=1n
+* Two of 40 mismatch samples found no operating point without these
+.nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.base)=0.9
 
 .control
 set wr_singlescale

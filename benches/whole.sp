@@ -59,7 +59,7 @@ cdone   done    0      50f
 
 * One transient only, because the Icarus process cannot be restarted.
 * Lane gain is read over 38 to 44 ns, after the run has ended.
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 
 .control
 set wr_singlescale

@@ -79,3 +79,27 @@ Seen: the test path's mission power came out negative (testpath, tt). Cause:
 the lanes' 24 GHz reactive current in i(vdd), averaged over a fraction of a
 period. Fix: the average runs over exactly 18 periods; power.sp averages over
 48.
+
+## 10 Self-test decisions latched before the comparator reverses
+
+Seen: at ss_hot 15 of 38 simulated samples latched a wrong bit although every
+decision margin was positive (selftest, 40 samples): the comparator took up
+to the whole 4 ns slot to reverse at 5 to 13 mV of overdrive. Three attempts
+are recorded. First, the coupling and hold capacitors grew to 1.1 and
+1.35 pF, which added about 3 mV of rise (entry 3). Second, the detector bias
+stayed on in mission mode and the threshold mirror was taken off test_en,
+which removed a 33 mV excursion of the dummy during wake and made the dummy
+check right in every sample (entry 2). Third, a 5 kohm and then a 10 kohm
+rppd load across the OTA output (o1 to the mirror node) was tried to bound
+the OTA swing; the worst crossing stayed at 4.0 ns in both (selftest, ss_hot,
+two samples each), so it was not kept. Not fixed yet; the row stays on the
+pending list.
+
+## 11 No operating point in two mismatch samples
+
+Seen: two of 40 selftest samples at ss_hot stopped with 'Transient op
+failed' after gmin and source stepping failed, with KLU as the solver.
+Cause: the bias reference's loop (ibias into the diode, vbq and the driver
+base) started far from its solution. Fix: a .nodeset of 0.9 V on ibias, vbq
+and the driver base, which KLU cannot take, so the sparse solver is used.
+Shown by: sample 5 rerun by hand at ss_hot, operating point found.
