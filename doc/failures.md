@@ -102,4 +102,4 @@ failed' after gmin and source stepping failed, with KLU as the solver.
 Cause: the bias reference's loop (ibias into the diode, vbq and the driver
 base) started far from its solution. Fix: a .nodeset of 0.9 V on ibias, vbq
 and the driver base, which KLU cannot take, so the sparse solver is used.
-Shown by: sample 5 rerun by hand at ss_hot, operating point found.
+Shown by: sample 5 rerun alone at ss_hot, operating point found.
