@@ -18,8 +18,8 @@ T {60/1 um diode at 150 uA; the comparator tail is 5/6 of it and stays on, since
 T {MN0 is four 10/1 um sink units at 160 uA, so each detector sink is a 1:4 copy; vbn stays up in mission mode, so the detectors are biased before the wake} 100 450 0 0 0.25 0.25 {}
 T {detector base bias} 700 200 0 0 0.3 0.3 {}
 T {Four sink units (200 uA at their 1 V drain) plus five times ith in Rrep (600 ohm) put vr0 0.2 V below vdd at tt, between the sinks' headroom at ss_cold and the comparator's input window at ss_hot} 700 420 0 0 0.25 0.25 {}
-T {RT is 200 ohm with a 1:5 ith mirror, so vlane = vrep - ith x 1 kohm; the five lane coupling capacitors (2.9 pF) then settle through RT in 0.6 ns} 700 450 0 0 0.25 0.25 {}
-T {Rm (1 kohm) gives the replica base the same 1.45 ns time constant as the lane bases, so the bias step at test_en cancels in the comparison} 700 480 0 0 0.25 0.25 {}
+T {RT is 200 ohm with a 1:5 ith mirror, so vlane = vrep - ith x 1 kohm; the five detector bases (5.5 pF behind their coupling capacitors) then settle through RT in 1.1 ns} 700 450 0 0 0.25 0.25 {}
+T {Rm (1 kohm) gives the replica base about the lane bases' time constant, so a step on vr0 reaches both sides of the comparison alike} 700 480 0 0 0.25 0.25 {}
 T {threshold mirror} 100 560 0 0 0.3 0.3 {}
 T {The pin sits on a diode gate, so the tester's 20 pF only sets how long after ith is applied the mirror settles; the mirror is not switched, so nothing moves at test_en. Five separate 5/2 um outputs give 5 x ith, and long L keeps the 0.5 V drain difference under 1% of current} 100 780 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=ibias}

@@ -10,7 +10,7 @@ T {Eight Nx 1 instances, never m, because each instance draws its own 10% Is mis
 T {Self-heating off (selft=0) because the devices sit at zero current in mission mode, where the model's self-heating stalls} 100 110 0 0 0.25 0.25 {}
 T {coupling and base bias} 100 200 0 0 0.3 0.3 {}
 T {1.1 pF gives 97% coupling against the eight bases' 30 fF; 0.55 pF lost 2 mV of rise} 100 390 0 0 0.25 0.25 {}
-T {1.5 kohm keeps the base drop under 0.1 mV and the base settling near 0.9 ns, and loads the lane by 0.14 dB} 100 420 0 0 0.25 0.25 {}
+T {1.5 kohm keeps the base drop under 0.1 mV and the base time constant near 1.7 ns with the 1.1 pF coupling capacitor, and loads the lane by 0.14 dB} 100 420 0 0 0.25 0.25 {}
 T {hold and sink} 600 200 0 0 0.3 0.3 {}
 T {1.35 pF ripples 1.2 mV at 24 GHz on 40 uA; 0.5 pF lost 1.5 mV of rise to droop} 600 390 0 0 0.25 0.25 {}
 T {40 uA from vbn; 10/1 um holds the sink mismatch near 2% (0.6 mV) and the sinks stay on in mission mode} 600 420 0 0 0.25 0.25 {}
