@@ -59,7 +59,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots
+.PHONY: compression offset comp-cm testpath y22 plots pin-faults
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -106,3 +106,7 @@ plots: all
 	    tt=$(BUILD)/runs/sparam_tt/spec/sparam/tt/sparam.dat \
 	    ss_hot=$(BUILD)/runs/sparam_ss_hot/spec/sparam/ss_hot/sparam.dat \
 	    ff_cold=$(BUILD)/runs/sparam_ff_cold/spec/sparam/ff_cold/sparam.dat
+
+# self-test with ith absent, ith reversed and ibias absent, one run each
+pin-faults: all
+	signoff sim benches/design_runs.toml pin_faults --corner tt --out $(BUILD)/runs/pin_faults
