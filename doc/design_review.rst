@@ -75,7 +75,7 @@ extracted layout yet.
        from its own source, pass and fail alternating, then the complement.
      - selftest at ss_hot, ss_cold and ff_cold, 40 samples (row
        test_decision), printing the worst crossing time.
-     - 0.58 at ss_hot (23 of 40 correct); worst crossing 4.0 ns (selftest, 40 samples)
+     - 0.625 at ss_hot, 0.8 at ss_cold, 0.325 at ff_cold; worst crossing 4.0 ns at each (selftest, 40 samples, CI run)
      - missed, listed
    * - DR7
      - With ith absent or reversed a -18 dBm lane passes; with ibias absent
@@ -103,8 +103,8 @@ extracted layout yet.
      - One transient per sample with two patterns; sample timed first.
      - One selftest sample timed at ss_hot; the wall time of the whole CI
        run.
-     - FIG9
-     - STATUS9
+     - one selftest sample took 4 min 19 s at ss_hot with eight samples running at once; the whole CI run took 64 min 52 s on 8 cores, against the 30-minute aim
+     - measured; over the aim, because the 120 self-test samples take about 55 minutes
 
 2 Cases from the second review
 ------------------------------

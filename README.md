@@ -31,11 +31,28 @@ schematics with estimated wire loads, from the sign-off run of CI
 (`signoff run signoff/quadsplit.toml`, report in build/signoff/quadsplit), at
 the corners of the locked limits. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Corner | Bench | Status |
+|---|---|---|---|---|---|
+| gain, 22 to 26 GHz | at least 0 dB | 1.68 dB | ss_hot | sparam | met |
+| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 21.8 dB | ff_cold | sparam | met |
+| input S11 at 24 GHz | at most -8 dB | -15.5 dB | ff_cold | sparam | met |
+| stability mu, 0.1 to 100 GHz | at least 1 | 1.36 | ss_cold | sparam | met |
+| output S22 (stretch) | at most -15 dB | -21.9 dB | ss_cold | sparam | met |
+| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.013 dB, all within | ss_hot | imbalance | met |
+| collector peak at -6 dBm | at most 1.5 V | 1.450 V | ff_cold | overdrive | met |
+| mission power at -10 dBm | at most 24 mW | 20.4 mW | tt | power | met |
+| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.3 dB) | all four | whole | met |
+| self-test decision, 40 samples at 1.14 V | 95 % | 32.5 % | ff_cold | selftest | missed, pending |
+| open branch caught at -14 dBm | lane 4 fails | fails | ff_cold | open_branch | met |
+| good part passes at -14 dBm | 4 lanes | 3 lanes | ss_hot | whole | missed, pending |
+| sequencer bench and reset test | 0 | 0 and 0 | | logic | met |
+| model gain against transistors | within 1 dB | | | | not built, pending |
+| sequencer flow slack and violations | 0 | | | | not built, pending |
 
-Only `SIGNOFF PASS` is signed off. The last sign-off run ended `SIGNOFF OPEN`:
-what is not met or not built yet stands in signoff/pending with its reason,
-and no release is cut while a row there is open.
+The lanes' figures come from the schematics, so each also waits for the drawn
+and extracted core. Only `SIGNOFF PASS` is signed off; the sign-off run ends
+`SIGNOFF OPEN` while the items in signoff/pending stand, each with its reason,
+and no release is cut while one does.
 
 ## Use
 

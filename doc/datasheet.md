@@ -83,9 +83,24 @@ The ratings below must not be exceeded.
 The table below gives the characteristics over the four sign-off corners
 (tt 1.20 V 27 C, ss 1.14 V 85 C, ss 1.14 V -5 C, ff 1.26 V -5 C) at
 ibias 1.4 mA, from the schematics with estimated wire loads. Each figure
-names the bench of `signoff run signoff/quadsplit.toml` that made it.
+names the bench that made it: a bench of the CI sign-off run (`signoff run
+signoff/quadsplit.toml`) or one of the design-run make targets.
 
-CHAR_TABLE
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench |
+|---|---|---|---|---|---|---|
+| Lane gain S21 | 22 to 26 GHz | 1.68 | 2.99 | | dB | sparam (typ: tt band minimum) |
+| Lane gain at -10 dBm | 24 GHz, large signal | 2.30 | 3.57 | 4.45 | dB | whole |
+| Lane gain at -6 dBm | lane 1, 24 GHz | 1.11 | 2.25 | 3.14 | dB | make compression |
+| Port-to-port isolation | 22 to 26 GHz | 21.8 | 22.7 | | dB | sparam |
+| Input S11 | 24 GHz | | -17.1 | -15.5 | dB | sparam |
+| Lane S22 | 22 to 26 GHz | | -25.8 | -21.9 | dB | sparam |
+| Stability mu | 0.1 to 100 GHz | 1.36 | 1.39 | | | sparam |
+| Lane imbalance | 24 GHz, 40 samples | | | 0.013 | dB | imbalance |
+| Collector peak | -6 dBm | | 1.365 | 1.450 | V | overdrive |
+| Mission supply power | tt, -10 dBm, bias currents counted at vdd | | 20.4 | | mW | power |
+| Driver output capacitance | 24 GHz, absorbed in 4C | 103.7 | 105.0 | 108.6 | fF | make y22 |
+| Self-test threshold | ith = 25 uA | | 25 | | mV | (ith x 1 kohm) |
+| Self-test decisions right | 1.14 V, 40 samples, -12 and -18 dBm ports | 32.5 | | 80 | % | selftest (below the specification's 95 %) |
 
 ## 6 Curves
 
