@@ -108,6 +108,18 @@ The S-parameters at three corners are shown below (sparam bench, schematic).
 
 ![S-parameters](sparam.png)
 
+Lane 1 gain against input level is listed below (`make compression`, power
+bench, gain from the lane's peak-to-peak swing, schematic). The run prints
+the mission_power row as missed away from tt and -10 dBm, where that row does
+not apply.
+
+| Input | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| -15 dBm | 3.72 dB | 2.48 dB | 3.30 dB | 4.59 dB |
+| -12 dBm | 3.63 dB | 2.36 dB | 3.22 dB | 4.50 dB |
+| -9 dBm | 3.37 dB | 2.09 dB | 2.95 dB | 4.26 dB |
+| -6 dBm | 2.25 dB | 1.11 dB | 1.62 dB | 3.14 dB |
+
 ## 7 Modes
 
 In mission mode test_en is low, the comparator output is clamped low and the
