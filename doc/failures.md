@@ -21,8 +21,8 @@ emitters all started from their rails at test_en, and the emitters slewed down
 at only 80 mV/ns. Pulling the bases low in mission mode instead was slower
 still, because 6.6 pF of coupling capacitance then had to charge through the
 replica resistor (4 ns time constant). Fix: the detector bias (reference,
-sinks and base bias) stays on in mission mode and only the comparator tail is
-switched, at about 1.2 mW of mission power. Shown by: testpath at tt, ss_cold and
+sinks, base bias and comparator tail) stays on in mission mode and only the
+comparator's output clamp follows test_en, at about 1.2 mW of mission power. Shown by: testpath at tt, ss_cold and
 ff_cold, and whole at tt.
 
 ## 3 Detector rise short of the plan
