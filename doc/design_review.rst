@@ -84,9 +84,11 @@ extracted layout yet.
      - Dummy detector checked at the end of wake; comparator output clamped
        low when unbiased; tester measures the ith compliance voltage.
      - selftest with ith absent, ith reversed and ibias absent, one run
-       each.
-     - none
-     - not yet run: the runs need a bench variant with the pins open, listed
+       each (``make pin-faults``, the whole-circuit bench with one bench
+       current changed).
+     - test_pass 0000 and test_done 1 in all three cases, ith absent caught
+       in the nominal sample (``make pin-faults``, tt)
+     - met at tt; other corners and mismatch not run
    * - DR8
      - Detector outputs above the comparator pair's input ceiling at
        ss_hot.

@@ -77,8 +77,8 @@ PyPI: scikit-rf, numpy and pytest (matplotlib only for `make plots`).
 
 Longer design runs are make targets outside CI: `make compression` (lane gain
 from -15 to -6 dBm at every corner), `make y22` (the driver's output
-admittance for the absorption), `make offset`, `make comp-cm` and
-`make testpath`.
+admittance for the absorption), `make pin-faults` (the self-test with ith or
+ibias absent), `make offset`, `make comp-cm` and `make testpath`.
 
 ## Documents
 
