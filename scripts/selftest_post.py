@@ -9,6 +9,8 @@ import sys
 
 import numpy as np
 
+from wrdata import DataError, read_wrdata
+
 COLUMNS = ["time", "inp", "inn", "comp", "sel0", "sel1", "sel2", "sel3", "sel4",
            "test_en", "test_done", "pass0", "pass1", "pass2", "pass3"]
 MARGIN_LEAD_S = 100e-12
@@ -17,62 +19,6 @@ PASS_READ_S   = 250e-12
 # sel4 and test_done switch on the same tclk edge through different buffers,
 # so the last slot may close just after the run's done edge
 FALL_AFTER_DONE_S = 1e-9
-
-
-class DataError(Exception):
-    pass
-
-
-# ----------------------------------------------------------------------------
-# wrdata reader
-# ----------------------------------------------------------------------------
-
-def bare_name(name):
-    name = name.strip().lower()
-    if name.startswith("v(") and name.endswith(")"):
-        name = name[2:-1]
-    return name
-
-
-def read_wrdata(path, columns):
-    """Columns by name from an ngspice wrdata file with vector names.
-
-    Lines starting with '#' are skipped, so a generated file can say so.
-    """
-    try:
-        with open(path) as handle:
-            lines = [(number, line) for number, line in enumerate(handle, start=1)
-                     if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise DataError(f"cannot read: {error.strerror}")
-    if not lines:
-        raise DataError("empty file")
-
-    names = [bare_name(name) for name in lines[0][1].split()]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise DataError(f"missing columns {', '.join(missing)}")
-
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(names):
-            raise DataError(f"line {number} has {len(fields)} fields, "
-                            f"header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise DataError(f"line {number} is not numeric")
-    if len(rows) < 2:
-        raise DataError("fewer than two samples")
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise DataError("non-finite values")
-    table = {name: data[:, names.index(name)] for name in columns}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise DataError("time is not increasing")
-    return table
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,62 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# wrdata.py  ngspice wrdata reader for the post scripts
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+
+class DataError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# wrdata reader
+# ----------------------------------------------------------------------------
+
+def bare_name(name):
+    name = name.strip().lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def read_wrdata(path, columns):
+    """Columns by name from an ngspice wrdata file with vector names.
+
+    Lines starting with '#' are skipped, so a generated file can say so.
+    """
+    try:
+        with open(path) as handle:
+            lines = [(number, line) for number, line in enumerate(handle, start=1)
+                     if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise DataError(f"cannot read: {error.strerror}")
+    if not lines:
+        raise DataError("empty file")
+
+    names = [bare_name(name) for name in lines[0][1].split()]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise DataError(f"missing columns {', '.join(missing)}")
+
+    rows = []
+    for number, line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(names):
+            raise DataError(f"line {number} has {len(fields)} fields, "
+                            f"header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise DataError(f"line {number} is not numeric")
+    if len(rows) < 2:
+        raise DataError("fewer than two samples")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise DataError("non-finite values")
+    table = {name: data[:, names.index(name)] for name in columns}
+    if np.any(np.diff(table["time"]) <= 0):
+        raise DataError("time is not increasing")
+    return table
