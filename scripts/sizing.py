@@ -7,12 +7,18 @@ import argparse
 import math
 
 
-def size_divider(ways=4, z0=50.0, freq=24e9, q=14.0):
-    """Lumped pi values of one sqrt(N) Z0 quarter-wave branch."""
-    if ways < 2 or z0 <= 0 or freq <= 0 or q <= 0:
-        raise ValueError("ways must be 2 or more and z0, freq and q positive")
+def size_divider(ways=4, z0=50.0, freq=24e9, q=14.0, rs=None):
+    """Lumped pi values of one quarter-wave branch fed from a source of rs.
+
+    The N branches in parallel must turn the Z0 lane loads into rs, so each
+    branch is sqrt(N Z0 rs), which is sqrt(N) Z0 for a Z0 source.
+    """
+    if rs is None:
+        rs = z0
+    if ways < 2 or z0 <= 0 or freq <= 0 or q <= 0 or rs <= 0:
+        raise ValueError("ways must be 2 or more and z0, rs, freq and q positive")
     omega = 2 * math.pi * freq
-    z_branch = math.sqrt(ways) * z0
+    z_branch = math.sqrt(ways * z0 * rs)
     inductance = z_branch / omega
     capacitance = 1 / (omega * z_branch)
     return {
@@ -31,9 +37,11 @@ def main():
     parser.add_argument("--z0", type=float, default=50.0)
     parser.add_argument("--freq", type=float, default=24e9)
     parser.add_argument("--q", type=float, default=14.0)
+    parser.add_argument("--rs", type=float, default=None,
+                        help="source resistance at the common node (default z0)")
     args = parser.parse_args()
     try:
-        values = size_divider(args.ways, args.z0, args.freq, args.q)
+        values = size_divider(args.ways, args.z0, args.freq, args.q, args.rs)
     except ValueError as error:
         parser.error(str(error))
     for name, value in values.items():
