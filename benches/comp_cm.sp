@@ -17,10 +17,10 @@ HELM-QUADSPLIT comparator tail current against input common mode
 vdd     vdd     0        {vdd}
 vbench  bench   0        {vdd}
 iibias  bench   ibias    {ibias}
-iith    bench   ith      25u
+vith    ith     0        0.41
 vten    test_en 0        {vdd}
 
-xbias   ibias ith test_en vbq vrep vlane vbn vbp vdd 0  bias
+xbias   ibias ith test_en vbq vrep vlane vdum vbn vbp vdd 0  bias
 vcm     cm      0        0.2
 xcomp   cm cm vbp test_en comp vdd 0  comp
 xbuf    comp_buf comp vdd 0  sg13g2_buf_1

@@ -15,7 +15,7 @@ vdd     vdd     0  {vdd}
 iibias  vdd     ibias  {ibias}
 iith    vdd     ith    0
 vten    test_en 0  0
-xbias   ibias ith test_en vbq vrep vlane vbn vbp vdd 0  bias
+xbias   ibias ith test_en vbq vrep vlane vdum vbn vbp vdd 0  bias
 xdrv    rf_in rfb base emit col feed out vbq vdd 0  driver
 xlin    rfb   base  ind  l=450p
 xle     emit  0     ind  l=35p

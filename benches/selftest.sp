@@ -7,7 +7,9 @@ HELM-QUADSPLIT self-test decision with each lane driven from its own source
 .param ibias=1.4m
 .param pass_dbm={port_pass_dbm}
 .param fail_dbm={port_fail_dbm}
-.param ith={threshold_mv*1u}
+* The threshold is 4.4 percent of vr0 - v(ith), with vr0 near 0.98 V at 1.14 V
+.param threshold={threshold_mv*1m}
+.param vith={0.98 - 22.7*threshold}
 .param tclk={settle_ns*1n/2}
 .param apass={sqrt(8*50*1e-3*pow(10, pass_dbm/10))}
 .param afail={sqrt(8*50*1e-3*pow(10, fail_dbm/10))}
@@ -23,7 +25,8 @@ HELM-QUADSPLIT self-test decision with each lane driven from its own source
 
 vdd     vdd     0      {vdd}
 iibias  vdd     ibias  {ibias}
-iith    vdd     ith    {ith}
+vith    iths    0      {vith}
+rith    iths    ith    50
 cith    ith     0      20p
 
 vclk    clks    0  pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})

@@ -14,7 +14,7 @@ HELM-QUADSPLIT test path decisions, lane drive from 50 ohm sources
 .param pdbm3  = -12
 .param pdbm4  = -18
 .param ibias  = 1.4m
-.param ith    = 25u
+.param vith   = 0.41
 .param cpin   = 20p
 .param ten_on = 1n
 .param wake   = 8n
@@ -42,7 +42,8 @@ HELM-QUADSPLIT test path decisions, lane drive from 50 ohm sources
 vdd     vdd     0        {vdd}
 vbench  bench   0        {vdd}
 iibias  bench   ibias    {ibias}
-iith    bench   ith      {ith}
+vith    iths    0        {vith}
+rith    iths    ith      50
 cith    ith     0        {cpin}
 
 vten    test_en 0  pwl(0 0 {ten_on} 0 {ten_on+100p} {vdd})
@@ -73,13 +74,13 @@ rl4     lane4 0      50
 * test path
 * ----------------------------------------------------------------------------
 
-xbias   ibias ith test_en vbq vrep vlane vbn vbp vdd 0  bias
+xbias   ibias ith test_en vbq vrep vlane vdum vbn vbp vdd 0  bias
 
 xdet1   lane1 vlane vbn det1 vdd 0  peakdet
 xdet2   lane2 vlane vbn det2 vdd 0  peakdet
 xdet3   lane3 vlane vbn det3 vdd 0  peakdet
 xdet4   lane4 vlane vbn det4 vdd 0  peakdet
-xdetd   0     vlane vbn detd vdd 0  peakdet
+xdetd   0     vdum  vbn detd vdd 0  peakdet
 xdetr   0     vrep  vbn detr vdd 0  peakdet
 
 xmux    detd det1 det2 det3 det4 sel0 sel1 sel2 sel3 sel4 muxout vdd 0  tgmux

@@ -5,7 +5,8 @@ HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
 * ----------------------------------------------------------------------------
 
 .param ibias=1.4m
-.param ith=25u
+* 0.41 V on ith sets the 25 mV threshold
+.param vith=0.41
 .param pin={pin_dbm}
 .param vsrc={sqrt(8*50*1e-3*pow(10, pin/10))}
 .param tclk=2n
@@ -20,8 +21,9 @@ HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
 
 vdd     vdd     0      {vdd}
 iibias  vdd     ibias  {ibias}
-* The threshold current comes through a tester channel with 20 pF on the pin
-iith    vdd     ith    {ith}
+* The threshold voltage comes through a tester channel with 20 pF on the pin
+vith    iths    0      {vith}
+rith    iths    ith    50
 cith    ith     0      20p
 
 * CMOS drive through 50 ohm with 100 ps edges; test_start is not aligned to tclk

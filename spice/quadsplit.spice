@@ -27,11 +27,12 @@ xlck   col   feed  ind  l=1n
 * ----------------------------------------------------------------------------
 
 xwpd   com   lane1 lane2 lane3 lane4 gnd  wpd4_rc
-* 663 pH is the 100 ohm quarter-wave branch at 24 GHz
-xl1    com   lane1 ind  l=663p
-xl2    com   lane2 ind  l=663p
-xl3    com   lane3 ind  l=663p
-xl4    com   lane4 ind  l=663p
+* 580 pH is the 85 ohm branch for the driver's 36 ohm (563 pH), centred
+* on the band at the cap corners
+xl1    com   lane1 ind  l=580p
+xl2    com   lane2 ind  l=580p
+xl3    com   lane3 ind  l=580p
+xl4    com   lane4 ind  l=580p
 cwcom  com   gnd   5f
 cw1    lane1 gnd   5f
 cw2    lane2 gnd   5f
@@ -42,14 +43,14 @@ cw4    lane4 gnd   5f
 * test path
 * ----------------------------------------------------------------------------
 
-xbias  ibias ith test_en vbq vrep vlane vbn vbp vdd gnd  bias
+xbias  ibias ith test_en vbq vrep vlane vdum vbn vbp vdd gnd  bias
 
 xdet1  lane1 vlane vbn det1 vdd gnd  peakdet
 xdet2  lane2 vlane vbn det2 vdd gnd  peakdet
 xdet3  lane3 vlane vbn det3 vdd gnd  peakdet
 xdet4  lane4 vlane vbn det4 vdd gnd  peakdet
 * dummy and replica load their coupling capacitors to ground
-xdetd  gnd   vlane vbn detd vdd gnd  peakdet
+xdetd  gnd   vdum  vbn detd vdd gnd  peakdet
 xdetr  gnd   vrep  vbn detr vdd gnd  peakdet
 
 xmux   detd det1 det2 det3 det4 sel0 sel1 sel2 sel3 sel4 muxout vdd gnd  tgmux

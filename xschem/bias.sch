@@ -14,20 +14,21 @@ T {test-path reference} 600 -220 0 0 0.3 0.3 {}
 T {Degenerated npn off vbq gives 150 uA and stays on in mission mode, so the detector bias never has to start up inside the wake} 600 80 0 0 0.25 0.25 {}
 T {Self-heating off (selft=0) on Qt, a 150 uA reference where the model's self-heating only adds start-up trouble} 600 110 0 0 0.25 0.25 {}
 T {sinks and comparator tail} 100 200 0 0 0.3 0.3 {}
-T {60/1 um diode at 150 uA; the comparator tail is 5/6 of it and stays on, since the comparator output is clamped by test_en} 100 420 0 0 0.25 0.25 {}
-T {MN0 is four 10/1 um sink units at 160 uA, so each detector sink is a 1:4 copy; vbn stays up in mission mode, so the detectors are biased before the wake} 100 450 0 0 0.25 0.25 {}
+T {240/1 um diode at 150 uA keeps the mirrors' overdrive near 0.1 V; the comparator tail (200/1 um) is 5/6 of it and stays on, since the comparator output is clamped by test_en} 100 420 0 0 0.25 0.25 {}
+T {MN0 is eight 10/1 um units at 160 uA, so each unit carries 20 uA near 0.1 V of overdrive and each four-unit detector sink 80 uA; vbn stays up in mission mode, so the detectors are biased before the wake} 100 450 0 0 0.25 0.25 {}
 T {detector base bias} 700 200 0 0 0.3 0.3 {}
-T {Four sink units (200 uA at their 1 V drain) plus five times ith in Rrep (600 ohm) put vr0 0.2 V below vdd at tt, between the sinks' headroom at ss_cold and the comparator's input window at ss_hot} 700 420 0 0 0.25 0.25 {}
-T {RT is 200 ohm with a 1:5 ith mirror, so vlane = vrep - ith x 1 kohm; the five detector bases (5.5 pF behind their coupling capacitors) then settle through RT in 1.1 ns} 700 450 0 0 0.25 0.25 {}
-T {Rm (1 kohm) gives the replica base about the lane bases' time constant, so a step on vr0 reaches both sides of the comparison alike} 700 480 0 0 0.25 0.25 {}
-T {threshold mirror} 100 560 0 0 0.3 0.3 {}
-T {The pin sits on a diode gate, so the tester's 20 pF only sets how long after ith is applied the mirror settles; the mirror is not switched, so nothing moves at test_en. Five separate 5/2 um outputs give 5 x ith, and long L keeps the 0.5 V drain difference under 1% of current} 100 780 0 0 0.25 0.25 {}
+T {Four sink units (80 uA) and the two threshold dividers (50 uA) in Rrep and Rtap (800 ohm) put vr0 0.15 V below vdd at tt; the units' PTAT current lowers vr0 as the detectors' VBE falls, which keeps the detector outputs inside the sinks' headroom at ss_cold and the comparator's input window at ss_hot} 700 420 0 0 0.25 0.25 {}
+T {RT (1 kohm) and Rth (22.6 kohm) divide vr0 - v(ith), so the threshold is 4.4 percent of it, a ratio of like resistors; vr0 falls with temperature, which gives the threshold its slight negative temperature coefficient} 700 450 0 0 0.25 0.25 {}
+T {Rm (3.85 kohm) is four times RT || Rth, because vlane carries four detectors' base currents and vrep one; it also gives the replica base the lane bases' time constant} 700 480 0 0 0.25 0.25 {}
+T {dummy offset} 100 560 0 0 0.3 0.3 {}
+T {Rtap (73 ohm) lifts vr0p 10 to 12.5 mV above vr0, and the dummy's own RTd and Rthd divider hangs from vr0p, so the dummy sits half a threshold below the replica with ith and half a threshold above without it, and an absent or wrong ith fails the dummy check} 100 780 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=ith}
 C {ipin.sym} -200 -90 0 0 {name=p3 lab=test_en}
 C {opin.sym} -200 -60 0 0 {name=p4 lab=vbq}
 C {opin.sym} -200 -30 0 0 {name=p5 lab=vrep}
 C {opin.sym} -200 0 0 0 {name=p6 lab=vlane}
+C {opin.sym} -200 15 0 0 {name=p11 lab=vdum}
 C {opin.sym} -200 30 0 0 {name=p7 lab=vbn}
 C {opin.sym} -200 60 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -200 90 0 0 {name=p9 lab=vdd}
@@ -55,24 +56,24 @@ C {lab_pin.sym} 660 0 0 0 {name=l12 lab=gnd}
 C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=Re w=1e-6 l=2.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=qe}
 C {lab_pin.sym} 780 30 0 0 {name=l14 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MP0 l=1u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MP0 l=1u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 270 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 80 300 0 0 {name=l28 lab=vbp}
 C {lab_pin.sym} 120 330 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 120 300 0 0 {name=l30 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MP1 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 300 0 0 {name=MP1 l=1u w=256u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 280 300 0 0 {name=l36 lab=vbp}
 C {lab_pin.sym} 320 330 0 0 {name=l37 lab=vbn}
 C {lab_pin.sym} 320 300 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN0 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN0 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 270 0 0 {name=l39 lab=vbn}
 C {lab_pin.sym} 380 300 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 420 330 0 0 {name=l41 lab=gnd}
 C {lab_pin.sym} 420 300 0 0 {name=l42 lab=gnd}
-C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=Rrep w=2e-6 l=4.37e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 300 0 0 {name=Rrep w=2e-6 l=5.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 270 0 0 {name=l47 lab=vdd}
-C {lab_pin.sym} 700 330 0 0 {name=l48 lab=vr0}
+C {lab_pin.sym} 700 330 0 0 {name=l48 lab=vr0p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MR1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l49 lab=vr0}
 C {lab_pin.sym} 780 300 0 0 {name=l50 lab=vbn}
@@ -93,39 +94,21 @@ C {lab_pin.sym} 1120 270 0 0 {name=l61 lab=vr0}
 C {lab_pin.sym} 1080 300 0 0 {name=l62 lab=vbn}
 C {lab_pin.sym} 1120 330 0 0 {name=l63 lab=gnd}
 C {lab_pin.sym} 1120 300 0 0 {name=l64 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1250 300 0 0 {name=RT w=4e-6 l=2.83e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1250 300 0 0 {name=RT w=1e-6 l=3.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1250 270 0 0 {name=l65 lab=vr0}
 C {lab_pin.sym} 1250 330 0 0 {name=l66 lab=vlane}
-C {sg13g2_pr/rppd.sym} 1350 300 0 0 {name=Rm w=1e-6 l=3.62e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1350 300 0 0 {name=Rm w=1e-6 l=14.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1350 270 0 0 {name=l67 lab=vr0}
 C {lab_pin.sym} 1350 330 0 0 {name=l68 lab=vrep}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 650 0 0 {name=MI0 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 620 0 0 {name=l69 lab=ith}
-C {lab_pin.sym} 80 650 0 0 {name=l70 lab=ith}
-C {lab_pin.sym} 120 680 0 0 {name=l71 lab=gnd}
-C {lab_pin.sym} 120 650 0 0 {name=l72 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=MI1 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 620 0 0 {name=l73 lab=vlane}
-C {lab_pin.sym} 180 650 0 0 {name=l74 lab=ith}
-C {lab_pin.sym} 220 680 0 0 {name=l75 lab=gnd}
-C {lab_pin.sym} 220 650 0 0 {name=l76 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 650 0 0 {name=MI2 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 620 0 0 {name=l77 lab=vlane}
-C {lab_pin.sym} 280 650 0 0 {name=l78 lab=ith}
-C {lab_pin.sym} 320 680 0 0 {name=l79 lab=gnd}
-C {lab_pin.sym} 320 650 0 0 {name=l80 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 650 0 0 {name=MI3 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 620 0 0 {name=l81 lab=vlane}
-C {lab_pin.sym} 380 650 0 0 {name=l82 lab=ith}
-C {lab_pin.sym} 420 680 0 0 {name=l83 lab=gnd}
-C {lab_pin.sym} 420 650 0 0 {name=l84 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 650 0 0 {name=MI4 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 620 0 0 {name=l85 lab=vlane}
-C {lab_pin.sym} 480 650 0 0 {name=l86 lab=ith}
-C {lab_pin.sym} 520 680 0 0 {name=l87 lab=gnd}
-C {lab_pin.sym} 520 650 0 0 {name=l88 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 650 0 0 {name=MI5 l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 620 0 0 {name=l89 lab=vlane}
-C {lab_pin.sym} 580 650 0 0 {name=l90 lab=ith}
-C {lab_pin.sym} 620 680 0 0 {name=l91 lab=gnd}
-C {lab_pin.sym} 620 650 0 0 {name=l92 lab=gnd}
+C {sg13g2_pr/rppd.sym} 700 450 0 0 {name=Rtap w=4e-6 l=0.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 420 0 0 {name=l93 lab=vr0p}
+C {lab_pin.sym} 700 480 0 0 {name=l94 lab=vr0}
+C {sg13g2_pr/rppd.sym} 1250 450 0 0 {name=Rth w=1e-6 l=86.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1250 420 0 0 {name=l95 lab=vlane}
+C {lab_pin.sym} 1250 480 0 0 {name=l96 lab=ith}
+C {sg13g2_pr/rppd.sym} 200 650 0 0 {name=RTd w=1e-6 l=3.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 620 0 0 {name=l97 lab=vr0p}
+C {lab_pin.sym} 200 680 0 0 {name=l98 lab=vdum}
+C {sg13g2_pr/rppd.sym} 350 650 0 0 {name=Rthd w=1e-6 l=86.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 350 620 0 0 {name=l99 lab=vdum}
+C {lab_pin.sym} 350 680 0 0 {name=l100 lab=ith}

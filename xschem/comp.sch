@@ -6,11 +6,11 @@ S {}
 E {}
 T {comp.sch  five-transistor OTA comparator} 0 -300 0 0 0.4 0.4 {}
 T {OTA} 100 -220 0 0 0.3 0.3 {}
-T {Tail is 5/6 of the 60/1 um bias diode, 133 uA at tt and 120 uA or more at every corner} 100 80 0 0 0.25 0.25 {}
-T {40/1 um pair, separate instances, n-wells on cs: at 20/1 um the pair's VSG (0.69 V at ss_hot) left the tail unsaturated at the detector level} 100 110 0 0 0.25 0.25 {}
+T {Tail is 5/6 of the 240/1 um bias diode, 140 uA at tt and 125 uA or more at every corner; its 0.1 V of overdrive keeps it saturated to 0.38 V of input at ss_hot} 100 80 0 0 0.25 0.25 {}
+T {30/0.5 um pair, separate instances, n-wells on cs: its 0.1 pF of gate is under a tenth of the 1.35 pF hold, so a mux step moves a detector by under 3 mV, and W/L 60 keeps VSG low for the input window} 100 110 0 0 0.25 0.25 {}
 T {4/0.5 um load keeps o1 small and low in gain (about 15), so o1 swings little and reverses fast} 100 140 0 0 0.25 0.25 {}
 T {enable and bias sense} 700 -220 0 0 0.3 0.3 {}
-T {MPs mirrors 15 uA from vbp against the 0.5 uA of MNw, enough at ff_cold too, so ok is low when en is low or vbp is at vdd or floating} 700 80 0 0 0.25 0.25 {}
+T {MPs (four 6/1 um units, as the bias diode grew fourfold) mirrors 15 uA from vbp against the 0.5 uA of MNw, enough at ff_cold too, so ok is low when en is low or vbp is at vdd or floating} 700 80 0 0 0.25 0.25 {}
 T {second stage and output NOR} 100 200 0 0 0.3 0.3 {}
 T {o1 is compared with the load diode node m by a scaled copy of the load (1/6) with a PMOS mirror, so the trip sits at o1 = m at every corner} 100 420 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=inp}
@@ -20,17 +20,17 @@ C {ipin.sym} -200 -60 0 0 {name=p4 lab=en}
 C {opin.sym} -200 -30 0 0 {name=p5 lab=out}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MT l=1u w=50u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MT l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 30 0 0 {name=l3 lab=cs}
 C {lab_pin.sym} 120 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPa l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPa l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=cs}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=o1}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPb l=1u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPb l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=cs}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=m}
@@ -55,7 +55,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l25 lab=enb}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=en}
 C {lab_pin.sym} 820 30 0 0 {name=l27 lab=gnd}
 C {lab_pin.sym} 820 0 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPs l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPs l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 880 0 0 0 {name=l30 lab=vbp}
 C {lab_pin.sym} 920 30 0 0 {name=l31 lab=ok}

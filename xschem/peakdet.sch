@@ -7,13 +7,13 @@ E {}
 T {peakdet.sch  emitter-follower peak detector} 0 -300 0 0 0.4 0.4 {}
 T {follower, eight separate devices} 100 -220 0 0 0.3 0.3 {}
 T {Eight Nx 1 instances, never m, because each instance draws its own 10% Is mismatch and eight average it to 3.5%} 100 80 0 0 0.25 0.25 {}
-T {Self-heating off (selft=0) because the devices sit at zero current in mission mode, where the model's self-heating stalls} 100 110 0 0 0.25 0.25 {}
+T {Self-heating off (selft=0) because each device carries only 10 uA between the RF peaks, where the model's self-heating stalls} 100 110 0 0 0.25 0.25 {}
 T {coupling and base bias} 100 200 0 0 0.3 0.3 {}
 T {1.1 pF gives 97% coupling against the eight bases' 30 fF; 0.55 pF lost 2 mV of rise} 100 390 0 0 0.25 0.25 {}
 T {1.5 kohm keeps the base drop under 0.1 mV and the base time constant near 1.7 ns with the 1.1 pF coupling capacitor, and loads the lane by 0.14 dB} 100 420 0 0 0.25 0.25 {}
 T {hold and sink} 600 200 0 0 0.3 0.3 {}
-T {1.35 pF ripples 1.2 mV at 24 GHz on 40 uA; 0.5 pF lost 1.5 mV of rise to droop} 600 390 0 0 0.25 0.25 {}
-T {40 uA from vbn; 10/1 um holds the sink mismatch near 2% (0.6 mV) and the sinks stay on in mission mode} 600 420 0 0 0.25 0.25 {}
+T {1.35 pF ripples 2.5 mV at 24 GHz on 80 uA and recovers from the mux's charge sharing with 0.45 ns of time constant; 0.5 pF lost 1.5 mV of rise to droop} 600 390 0 0 0.25 0.25 {}
+T {80 uA from vbn; four 10/1 um units keep 0.1 V of overdrive, so the sink stays saturated with the output at 0.18 V (ss_cold), and stay on in mission mode} 600 420 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=in}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=vb}
 C {ipin.sym} -200 -90 0 0 {name=p3 lab=vbn}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 350 330 0 0 {name=l36 lab=b}
 C {sg13g2_pr/cap_cmim.sym} 650 300 0 0 {name=Ch model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 270 0 0 {name=l37 lab=out}
 C {lab_pin.sym} 650 330 0 0 {name=l38 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 850 300 0 0 {name=Msink l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 300 0 0 {name=Msink l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 870 270 0 0 {name=l39 lab=out}
 C {lab_pin.sym} 830 300 0 0 {name=l40 lab=vbn}
 C {lab_pin.sym} 870 330 0 0 {name=l41 lab=gnd}
