@@ -4,16 +4,36 @@
 
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
-PYTHON     ?= build/venv/bin/python
 BUILD      := build
+VENV       := $(BUILD)/venv
+PYTHON     ?= $(VENV)/bin/python
+PY_PINS    := scikit-rf==2.3.0 numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(BLOCKS)))
 SEQ_VVP    := $(BUILD)/rtl/selftest_seq.vvp
 
-.PHONY: all netlists rtl whole test signoff clean
+.PHONY: all netlists rtl venv whole test signoff clean
 
 all: netlists rtl
+
+# ----------------------------------------------------------------------------
+# Python venv
+# ----------------------------------------------------------------------------
+
+venv: $(VENV)/pins.txt
+
+# The stamp holds the pin list, so a changed pin remakes the venv. pip keeps no
+# cache, so an empty or missing HOME still works.
+ifneq ($(file < $(VENV)/pins.txt),$(PY_PINS))
+.PHONY: $(VENV)/pins.txt
+endif
+$(VENV)/pins.txt:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir \
+	    --disable-pip-version-check $(PY_PINS)
+	echo '$(PY_PINS)' > $@
 
 # ----------------------------------------------------------------------------
 # leaf netlists
@@ -45,10 +65,10 @@ $(SEQ_VVP): rtl/selftest_seq.sv
 # benches and tests
 # ----------------------------------------------------------------------------
 
-whole: all
+whole: all venv
 	signoff sim signoff/quadsplit.toml whole --corner tt
 
-test: all
+test: all venv
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/quadsplit.toml
 
@@ -64,7 +84,7 @@ clean:
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
 # from tt and -10 dBm; the sweep keeps going and records every line.
-compression: all
+compression: all venv
 	@mkdir -p $(BUILD)/runs
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	    signoff sim signoff/quadsplit.toml power --corner $$corner --at pin_dbm=-15,-12,-9,-6 \
@@ -73,32 +93,32 @@ compression: all
 	grep -c '^power ' $(BUILD)/runs/compression.txt | grep -qx 16
 
 # lane minus replica over 40 seeds at ss_hot with RF off
-offset: all
+offset: all venv
 	signoff sim benches/design_runs.toml offset --corner ss_hot --samples 40 --out $(BUILD)/runs/offset
 
 # comparator tail current against input common mode
-comp-cm: all
+comp-cm: all venv
 	for corner in ss_hot ss_cold; do \
 	    signoff sim benches/design_runs.toml comp_cm --corner $$corner --samples 0 \
 	        --out $(BUILD)/runs/comp_cm_$$corner || exit 1; \
 	done
 
 # test path alone with hand-stepped selects
-testpath: all
+testpath: all venv
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	    signoff sim benches/design_runs.toml testpath --corner $$corner --samples 0 \
 	        --out $(BUILD)/runs/testpath_$$corner || exit 1; \
 	done
 
 # driver output admittance at 22, 24 and 26 GHz, for the absorption
-y22: all
+y22: all venv
 	for corner in tt ss_hot ss_cold ff_cold; do \
 	    signoff sim benches/design_runs.toml driver_y22 --corner $$corner \
 	        --out $(BUILD)/runs/y22_$$corner || exit 1; \
 	done
 
 # datasheet S-parameter plot (needs matplotlib in the venv)
-plots: all
+plots: all venv
 	for corner in tt ss_hot ff_cold; do \
 	    signoff sim signoff/quadsplit.toml sparam --corner $$corner --out $(BUILD)/runs/sparam_$$corner || exit 1; \
 	done
@@ -108,5 +128,5 @@ plots: all
 	    ff_cold=$(BUILD)/runs/sparam_ff_cold/spec/sparam/ff_cold/sparam.dat
 
 # self-test with ith absent, ith reversed and ibias absent, one run each
-pin-faults: all
+pin-faults: all venv
 	signoff sim benches/design_runs.toml pin_faults --corner tt --out $(BUILD)/runs/pin_faults
