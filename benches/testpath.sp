@@ -91,44 +91,99 @@ xbuf    comp_buf comp vdd 0  sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 .options method=gear reltol=1e-4
-.tran 2p {t5} 0 2p
+
+* supply and times for the control block
+* The supply's vector is named supply because vdd there is the node's voltage.
+.csparam supply = {vdd}
+.csparam tedge  = {tedge}
+.csparam t1     = {t1}
+.csparam t2     = {t2}
+.csparam t3     = {t3}
+.csparam t4     = {t4}
+.csparam t5     = {t5}
+
+* The figures are taken in a control block, so that a slot whose comparator
+* never reverses prints a crossing time instead of a failed measure.
+.control
+tran 2p $&t5 0 2p
+let half    = supply/2
+let read    = 20e-12
+let average = 0.5e-9
 
 * mission-mode supply current, before test_en
 * eighteen RF periods, so the lanes' reactive current averages out
-.meas tran ivdd_off avg i(vdd) from=0.125n to=0.875n
-.meas tran mission_uw param='-ivdd_off*vdd*1e6'
+meas tran ivdd_off avg i(vdd) from=0.125e-9 to=0.875e-9
+let mission_uw = -ivdd_off*supply*1e6
+print mission_uw
 
 * decisions at the end of the wake and of each slot
-.meas tran vc0 find v(comp) at={t1-20p}
-.meas tran vc1 find v(comp) at={t2-20p}
-.meas tran vc2 find v(comp) at={t3-20p}
-.meas tran vc3 find v(comp) at={t4-20p}
-.meas tran vc4 find v(comp) at={t5-20p}
-.meas tran dec_dummy param='vc0 > vdd/2 ? 1 : 0'
-.meas tran dec_lane1 param='vc1 > vdd/2 ? 1 : 0'
-.meas tran dec_lane2 param='vc2 > vdd/2 ? 1 : 0'
-.meas tran dec_lane3 param='vc3 > vdd/2 ? 1 : 0'
-.meas tran dec_lane4 param='vc4 > vdd/2 ? 1 : 0'
+let at_dummy = t1 - read
+let at_lane1 = t2 - read
+let at_lane2 = t3 - read
+let at_lane3 = t4 - read
+let at_lane4 = t5 - read
+meas tran vc0 find v(comp) at=$&at_dummy
+meas tran vc1 find v(comp) at=$&at_lane1
+meas tran vc2 find v(comp) at=$&at_lane2
+meas tran vc3 find v(comp) at=$&at_lane3
+meas tran vc4 find v(comp) at=$&at_lane4
+let dec_dummy = vc0 gt half
+let dec_lane1 = vc1 gt half
+let dec_lane2 = vc2 gt half
+let dec_lane3 = vc3 gt half
+let dec_lane4 = vc4 gt half
+print dec_dummy dec_lane1 dec_lane2 dec_lane3 dec_lane4
 
 * selected minus replica, averaged over the last 0.5 ns of each slot
-.meas tran diff_dummy_mv avg par('1000*(v(muxout)-v(detr))') from={t1-0.5n} to={t1}
-.meas tran diff_lane1_mv avg par('1000*(v(muxout)-v(detr))') from={t2-0.5n} to={t2}
-.meas tran diff_lane2_mv avg par('1000*(v(muxout)-v(detr))') from={t3-0.5n} to={t3}
-.meas tran diff_lane3_mv avg par('1000*(v(muxout)-v(detr))') from={t4-0.5n} to={t4}
-.meas tran diff_lane4_mv avg par('1000*(v(muxout)-v(detr))') from={t5-0.5n} to={t5}
+let diff_mv = 1000*(v(muxout)-v(detr))
+let from_dummy = t1 - average
+let from_lane1 = t2 - average
+let from_lane2 = t3 - average
+let from_lane3 = t4 - average
+let from_lane4 = t5 - average
+meas tran diff_dummy_mv avg diff_mv from=$&from_dummy to=$&t1
+meas tran diff_lane1_mv avg diff_mv from=$&from_lane1 to=$&t2
+meas tran diff_lane2_mv avg diff_mv from=$&from_lane2 to=$&t3
+meas tran diff_lane3_mv avg diff_mv from=$&from_lane3 to=$&t4
+meas tran diff_lane4_mv avg diff_mv from=$&from_lane4 to=$&t5
 
 * select (50 % of its edge) to the comparator output at vdd/2
-.meas tran tx1 when v(comp)='vdd/2' td={t1} cross=1
-.meas tran tx2 when v(comp)='vdd/2' td={t2} cross=1
-.meas tran tx3 when v(comp)='vdd/2' td={t3} cross=1
-.meas tran tx4 when v(comp)='vdd/2' td={t4} cross=1
-.meas tran cross_lane1_ns param='(tx1-t1-tedge/2)*1e9'
-.meas tran cross_lane2_ns param='(tx2-t2-tedge/2)*1e9'
-.meas tran cross_lane3_ns param='(tx3-t3-tedge/2)*1e9'
-.meas tran cross_lane4_ns param='(tx4-t4-tedge/2)*1e9'
+* The crossing is looked for inside the lane's own slot. A comparator that
+* stays on one side of vdd/2 there gets 1000 ns, far past any slot, because a
+* failed measure would void the run and hide the other figures.
+meas tran comp_max_lane1 max v(comp) from=$&t1 to=$&t2
+meas tran comp_min_lane1 min v(comp) from=$&t1 to=$&t2
+let cross_lane1_ns = 1000
+if comp_max_lane1 > half & comp_min_lane1 < half
+    meas tran tx1 when v(comp)=$&half td=$&t1 cross=1
+    let cross_lane1_ns = (tx1 - t1 - tedge/2)*1e9
+end
+meas tran comp_max_lane2 max v(comp) from=$&t2 to=$&t3
+meas tran comp_min_lane2 min v(comp) from=$&t2 to=$&t3
+let cross_lane2_ns = 1000
+if comp_max_lane2 > half & comp_min_lane2 < half
+    meas tran tx2 when v(comp)=$&half td=$&t2 cross=1
+    let cross_lane2_ns = (tx2 - t2 - tedge/2)*1e9
+end
+meas tran comp_max_lane3 max v(comp) from=$&t3 to=$&t4
+meas tran comp_min_lane3 min v(comp) from=$&t3 to=$&t4
+let cross_lane3_ns = 1000
+if comp_max_lane3 > half & comp_min_lane3 < half
+    meas tran tx3 when v(comp)=$&half td=$&t3 cross=1
+    let cross_lane3_ns = (tx3 - t3 - tedge/2)*1e9
+end
+meas tran comp_max_lane4 max v(comp) from=$&t4 to=$&t5
+meas tran comp_min_lane4 min v(comp) from=$&t4 to=$&t5
+let cross_lane4_ns = 1000
+if comp_max_lane4 > half & comp_min_lane4 < half
+    meas tran tx4 when v(comp)=$&half td=$&t4 cross=1
+    let cross_lane4_ns = (tx4 - t4 - tedge/2)*1e9
+end
+print cross_lane1_ns cross_lane2_ns cross_lane3_ns cross_lane4_ns
 
 * detector levels at the end of the run
-.meas tran det_replica_v find v(detr) at={t5-20p}
-.meas tran det_dummy_v   find v(detd) at={t5-20p}
+meas tran det_replica_v find v(detr) at=$&at_lane4
+meas tran det_dummy_v   find v(detd) at=$&at_lane4
+.endc
 
 .end
