@@ -30,9 +30,20 @@ def read_sweep(path):
     """Frequency vector and S matrices from a wrdata file of S_i_j vectors."""
     if not os.path.isfile(path):
         raise SweepError(f"{path}: file not found")
-    with open(path) as handle:
-        lines = [line.split() for line in handle
-                 if line.strip() and not line.lstrip().startswith("#")]
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read: {error.strerror}")
+    except UnicodeDecodeError:
+        raise SweepError(f"{path}: not a text file")
+
+    # A file cut while being written can end inside a number that still
+    # parses, so its last line must end with a newline.
+    if text and not text.endswith("\n"):
+        raise SweepError(f"{path}: last line has no newline (file cut short)")
+    lines = [line.split() for line in text.split("\n")
+             if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise SweepError(f"{path}: file is empty")
 

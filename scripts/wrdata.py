@@ -28,10 +28,18 @@ def read_wrdata(path, columns):
     """
     try:
         with open(path) as handle:
-            lines = [(number, line) for number, line in enumerate(handle, start=1)
-                     if line.strip() and not line.startswith("#")]
+            text = handle.read()
     except OSError as error:
         raise DataError(f"cannot read: {error.strerror}")
+    except UnicodeDecodeError:
+        raise DataError("not a text file")
+
+    # A file cut while being written can end inside a number that still
+    # parses, so its last line must end with a newline.
+    if text and not text.endswith("\n"):
+        raise DataError("last line has no newline (file cut short)")
+    lines = [(number, line) for number, line in enumerate(text.split("\n"), start=1)
+             if line.strip() and not line.startswith("#")]
     if not lines:
         raise DataError("empty file")
 

@@ -29,6 +29,14 @@ def figures(result):
     return values
 
 
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert result.stdout == ""
+    return result.stderr
+
+
 # ----------------------------------------------------------------------------
 # Known answer
 # ----------------------------------------------------------------------------
@@ -123,3 +131,25 @@ def test_missing_pin_dbm_fails():
                "--vdd", "1.2", "--window", WINDOW]
     result = subprocess.run(command, capture_output=True, text=True, env=env)
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Cut file
+# ----------------------------------------------------------------------------
+
+def test_cut_before_exponent_fails():
+    # read whole, this file gives test_done 1 and lanes_ok 4
+    stderr = one_line_error(run("lane_cut_exponent.dat"))
+    assert "lane_cut_exponent.dat" in stderr and "newline" in stderr
+
+
+def test_last_newline_both_sides(tmp_path):
+    with open(os.path.join(CASES, "lane_known.dat")) as source:
+        text = source.read()
+    assert text.endswith("\n")
+    whole = tmp_path / "whole.dat"
+    whole.write_text(text)
+    cut = tmp_path / "cut.dat"
+    cut.write_text(text[:-1])
+    assert figures(run(str(whole)))["test_pass"] == 0b1011
+    assert "newline" in one_line_error(run(str(cut)))

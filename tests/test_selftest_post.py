@@ -28,6 +28,14 @@ def figures(result):
     return values
 
 
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert result.stdout == ""
+    return result.stderr
+
+
 # ----------------------------------------------------------------------------
 # Known answer
 # ----------------------------------------------------------------------------
@@ -114,3 +122,27 @@ def test_more_patterns_than_runs_fails():
 def test_bad_pattern_fails():
     result = run("selftest_known.dat", "--expect", "10a0,0101")
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Cut file
+# ----------------------------------------------------------------------------
+
+def test_last_newline_both_sides(tmp_path):
+    with open(os.path.join(CASES, "selftest_known.dat")) as source:
+        text = source.read()
+    assert text.endswith("\n")
+    whole = tmp_path / "whole.dat"
+    whole.write_text(text)
+    cut = tmp_path / "cut.dat"
+    cut.write_text(text[:-1])
+    assert figures(run(str(whole)))["correct"] == 1
+    assert "newline" in one_line_error(run(str(cut)))
+
+
+def test_cut_before_exponent_fails(tmp_path):
+    with open(os.path.join(CASES, "selftest_known.dat")) as source:
+        text = source.read()
+    cut = tmp_path / "cut.dat"
+    cut.write_text(text[:text.rindex("e")])
+    assert "newline" in one_line_error(run(str(cut)))

@@ -27,6 +27,14 @@ def run_script(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
 
 
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert result.stdout == ""
+    return result.stderr
+
+
 def star_s(l, k):
     """S_kl of the resistive star, every port in 50 ohm."""
     others = [STAR_OHM[m] + 50 for m in range(5) if m != l]
@@ -176,3 +184,23 @@ def test_missing_file_fails(tmp_path):
 def test_imbalance_needs_its_limit():
     result = run_script("imbalance", STAR)
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# cut file
+# ----------------------------------------------------------------------------
+
+def test_last_newline_both_sides(tmp_path):
+    whole = damaged(tmp_path, lambda lines: lines)
+    assert run_script("figures", whole).returncode == 0
+    cut = damaged(tmp_path, lambda lines: lines[:-1] + [lines[-1].rstrip("\n")])
+    assert "newline" in one_line_error(run_script("figures", cut))
+
+
+def test_cut_before_exponent_fails(tmp_path):
+    def cut(lines):
+        last = lines[-1].rstrip()
+        return lines[:-1] + [last[:last.rindex("e")]]
+    path = damaged(tmp_path, cut)
+    stderr = one_line_error(run_script("figures", path))
+    assert path in stderr and "newline" in stderr

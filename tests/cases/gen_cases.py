@@ -47,7 +47,7 @@ def lane_amplitude(gain_db):
     return math.sqrt(2 * 50 * power_w)
 
 
-def lane_case(name, gains, bits, done, seed):
+def lane_case(name, gains, bits, done, seed, low=0.0, high=VDD):
     rng = random.Random(seed)
     time = jittered_grid(0.35e-9, 1 / FREQ / 48, rng)
     columns = []
@@ -58,7 +58,7 @@ def lane_case(name, gains, bits, done, seed):
         columns.append(wave)
     # logic levels settle late, so only the last samples hold the answer
     for bit in list(bits) + [done]:
-        level = np.where(time > 0.3e-9, VDD * bit, VDD * (1 - bit))
+        level = np.where(time > 0.3e-9, high if bit else low, low if bit else high)
         columns.append(level)
     write(name, LANE_COLUMNS, np.column_stack([time] + columns))
 
@@ -90,6 +90,17 @@ def lane_cases():
             fields = line.split()
             del fields[3]
             handle.write(" ".join(fields) + "\n")
+
+    # Not done, with 0.11 mV left on the low done line. The file is cut before
+    # the last number's exponent and without its newline, so that line still
+    # parses and done reads 1.1 V.
+    lane_case("lane_cut_exponent.dat", [1.0, 1.0, 1.0, 1.0], [1, 1, 1, 1], 0, seed=16,
+              low=1.1e-4)
+    path = os.path.join(HERE, "lane_cut_exponent.dat")
+    with open(path) as handle:
+        text = handle.read()
+    with open(path, "w") as handle:
+        handle.write(text[:text.rindex("e-04")])
 
 
 # ----------------------------------------------------------------------------
