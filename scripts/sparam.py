@@ -17,6 +17,10 @@ BAND_HZ = (22e9, 26e9)
 CENTRE_HZ = 24e9
 Z0 = 50.0
 
+# mu is judged from 0.1 to 100 GHz, each end within 0.1 % of its frequency
+MU_SPAN_HZ = (0.1e9, 100e9)
+SPAN_TOLERANCE = 1e-3
+
 
 class SweepError(Exception):
     pass
@@ -103,6 +107,13 @@ def band_mask(path, freq):
     return mask
 
 
+def check_mu_span(path, freq):
+    low, high = MU_SPAN_HZ
+    if freq[0] > low * (1 + SPAN_TOLERANCE) or freq[-1] < high * (1 - SPAN_TOLERANCE):
+        raise SweepError(f"{path}: sweep runs {freq[0] / 1e9:.4g} to {freq[-1] / 1e9:.4g} GHz, "
+                         f"mu needs {low / 1e9:g} to {high / 1e9:g} GHz")
+
+
 def at_centre(path, freq, values):
     if freq[0] > CENTRE_HZ or freq[-1] < CENTRE_HZ:
         raise SweepError(f"{path}: sweep has no point at or around 24 GHz")
@@ -119,6 +130,7 @@ def mu_factor(s2):
 def figures(path, freq, s):
     ntwk = network(freq, s)
     mask = band_mask(path, freq)
+    check_mu_span(path, freq)
     sb = ntwk.s[mask]
 
     gain = min(db(sb[:, k, 0]).min() for k in LANES)

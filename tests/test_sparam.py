@@ -204,3 +204,58 @@ def test_cut_before_exponent_fails(tmp_path):
     path = damaged(tmp_path, cut)
     stderr = one_line_error(run_script("figures", path))
     assert path in stderr and "newline" in stderr
+
+
+# ----------------------------------------------------------------------------
+# mu span
+# ----------------------------------------------------------------------------
+
+def rows_between(low_hz, high_hz):
+    """Keep the comment, the header and the rows from low_hz to high_hz."""
+    def keep(lines):
+        head = [line for line in lines if line.lstrip().startswith(("#", "frequency"))]
+        rows = [line for line in lines[len(head):] if low_hz <= float(line.split()[0]) <= high_hz]
+        return head + rows
+    return keep
+
+
+def test_case_sweeps_span_mu_range():
+    freq, _ = sparam.read_sweep(STAR)
+    assert freq[0] == pytest.approx(0.1e9)
+    assert freq[-1] == pytest.approx(100e9)
+
+
+def test_sweep_cut_at_26_5_ghz_fails(tmp_path):
+    path = damaged(tmp_path, rows_between(0, 26.5e9))
+    stderr = one_line_error(run_script("figures", path))
+    assert path in stderr and "0.1 to 100 GHz" in stderr
+
+
+def test_sweep_starting_late_fails(tmp_path):
+    path = damaged(tmp_path, rows_between(0.5e9, 100e9))
+    assert "0.1 to 100 GHz" in one_line_error(run_script("figures", path))
+
+
+@pytest.mark.parametrize("end, value, inside", [
+    (0, 0.1e9 * 1.0009, True),
+    (0, 0.1e9 * 1.0011, False),
+    (-1, 100e9 * 0.9991, True),
+    (-1, 100e9 * 0.9989, False),
+])
+def test_mu_span_boundary(end, value, inside):
+    freq, s = sparam.read_sweep(STAR)
+    freq = freq.copy()
+    freq[end] = value
+    if inside:
+        assert sparam.figures(STAR, freq, s)["mu_min"] > 1
+    else:
+        with pytest.raises(sparam.SweepError, match="mu needs 0.1 to 100 GHz"):
+            sparam.figures(STAR, freq, s)
+
+
+def test_imbalance_needs_no_span(tmp_path):
+    path = damaged(tmp_path, rows_between(21e9, 27e9))
+    result = run_script("imbalance", path, "--max-db", "100")
+    assert result.returncode == 0, result.stderr
+    assert "imbalance_db = " in result.stdout and "within = 1" in result.stdout
+    assert "mu needs" in one_line_error(run_script("figures", path))

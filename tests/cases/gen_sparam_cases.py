@@ -41,7 +41,7 @@ def run(deck, name):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-sp lin 100 1G 100G
+sp lin 100 0.1G 100G
 wrdata out.dat {VECTORS}
 .endc
 .end
