@@ -14,8 +14,12 @@ from wrdata import DataError, read_wrdata
 
 COLUMNS = ["time", "lane1", "lane2", "lane3", "lane4",
            "pass0", "pass1", "pass2", "pass3", "done"]
+LOGIC = ["pass0", "pass1", "pass2", "pass3", "done"]
 LOAD_OHM = 50.0
 POINTS_PER_PERIOD = 64
+
+# logic samples may sit this fraction of vdd below 0 or above vdd
+LEVEL_MARGIN = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -49,7 +53,23 @@ def gain_db(peak_volts, pin_dbm):
     return 10.0 * math.log10(power_w / 1e-3) - pin_dbm
 
 
+def check_levels(table, vdd):
+    """Refuse a logic sample outside 0 to vdd, naming the one furthest out."""
+    low, high = -LEVEL_MARGIN * vdd, (1 + LEVEL_MARGIN) * vdd
+    worst = None
+    for name in LOGIC:
+        values = table[name]
+        for index in (np.argmin(values), np.argmax(values)):
+            excess = max(low - values[index], values[index] - high)
+            if excess > 0 and (worst is None or excess > worst[0]):
+                worst = (excess, name, values[index], table["time"][index])
+    if worst:
+        _, name, value, when = worst
+        raise DataError(f"{name} is {value:.4g} V at {when:.4g} s, outside 0 to {vdd:g} V")
+
+
 def measure(table, pin_dbm, freq, vdd, start, stop):
+    check_levels(table, vdd)
     time = table["time"]
     start, stop, periods = whole_periods(time, start, stop, freq)
 

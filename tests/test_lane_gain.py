@@ -12,6 +12,10 @@ ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "lane_gain.py")
 CASES  = os.path.join(ROOT, "tests", "cases")
 WINDOW = "0.02e-9:0.33e-9"
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import lane_gain
+from wrdata import DataError, read_wrdata
 
 
 def run(name, *options, env=None):
@@ -35,6 +39,10 @@ def one_line_error(result):
     assert len(result.stderr.strip().splitlines()) == 1, result.stderr
     assert result.stdout == ""
     return result.stderr
+
+
+def known_table():
+    return read_wrdata(os.path.join(CASES, "lane_known.dat"), lane_gain.COLUMNS)
 
 
 # ----------------------------------------------------------------------------
@@ -153,3 +161,49 @@ def test_last_newline_both_sides(tmp_path):
     cut.write_text(text[:-1])
     assert figures(run(str(whole)))["test_pass"] == 0b1011
     assert "newline" in one_line_error(run(str(cut)))
+
+
+# ----------------------------------------------------------------------------
+# Logic levels
+# ----------------------------------------------------------------------------
+
+def test_level_over_supply_fails():
+    stderr = one_line_error(run("lane_level_over.dat"))
+    assert "1.5 V" in stderr and "outside 0 to 1.2 V" in stderr
+
+
+@pytest.mark.parametrize("name", ["pass2", "done"])
+@pytest.mark.parametrize("value, inside", [
+    (1.32 - 1e-6, True),
+    (1.32 + 1e-6, False),
+    (-0.12 + 1e-6, True),
+    (-0.12 - 1e-6, False),
+])
+def test_level_margin_boundary(name, value, inside):
+    table = known_table()
+    table[name][200] = value
+    if inside:
+        lane_gain.check_levels(table, 1.2)
+    else:
+        with pytest.raises(DataError, match=name):
+            lane_gain.check_levels(table, 1.2)
+
+
+@pytest.mark.parametrize("vdd, inside", [("1.0910", True), ("1.0908", False)])
+def test_level_margin_follows_vdd(vdd, inside):
+    # the 1.2 V high is exactly 1.1 vdd at vdd = 1.0909 V
+    result = run("lane_known.dat", "--vdd", vdd)
+    if inside:
+        assert figures(result)["test_pass"] == 0b1011
+    else:
+        assert "outside 0 to" in one_line_error(result)
+
+
+@pytest.mark.parametrize("first, second", [(1.40, 1.45), (1.45, 1.40)])
+def test_worst_level_named_in_both_orders(first, second):
+    table = known_table()
+    table["pass1"][100] = first
+    table["done"][300] = second
+    worst = "pass1" if first > second else "done"
+    with pytest.raises(DataError, match=f"{worst} is 1.45 V"):
+        lane_gain.check_levels(table, 1.2)

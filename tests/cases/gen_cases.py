@@ -91,6 +91,10 @@ def lane_cases():
             del fields[3]
             handle.write(" ".join(fields) + "\n")
 
+    # Logic high at 1.5 V on a 1.2 V supply
+    lane_case("lane_level_over.dat", [1.0, 1.0, 1.0, 1.0], [1, 1, 1, 1], 1, seed=15,
+              high=1.25 * VDD)
+
     # Not done, with 0.11 mV left on the low done line. The file is cut before
     # the last number's exponent and without its newline, so that line still
     # parses and done reads 1.1 V.
