@@ -10,6 +10,7 @@ import sys
 
 import numpy as np
 
+from command_line import Parser, environment, number, positive
 from wrdata import DataError, read_wrdata
 
 COLUMNS = ["time", "lane1", "lane2", "lane3", "lane4",
@@ -95,15 +96,10 @@ def measure(table, pin_dbm, freq, vdd, start, stop):
 # Command line
 # ----------------------------------------------------------------------------
 
-def environment_float(name):
-    value = os.environ.get(name)
-    return float(value) if value not in (None, "") else None
-
-
 def window(text):
     try:
-        start, stop = (float(part) for part in text.split(":"))
-    except ValueError:
+        start, stop = (number(part) for part in text.split(":"))
+    except (ValueError, argparse.ArgumentTypeError):
         raise argparse.ArgumentTypeError(f"window '{text}' is not START:STOP")
     if stop <= start:
         raise argparse.ArgumentTypeError(f"window '{text}' ends before it starts")
@@ -111,16 +107,19 @@ def window(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Lane gain and self-test result.")
+    parser = Parser(description="Lane gain and self-test result.")
     parser.add_argument("--dat", help="wrdata file (default $SIGNOFF_DIR/whole.dat)")
-    parser.add_argument("--pin-dbm", type=float, default=environment_float("SIGNOFF_PIN_DBM"),
+    parser.add_argument("--pin-dbm", type=number,
                         help="available input power in dBm (default $SIGNOFF_PIN_DBM)")
-    parser.add_argument("--freq", type=float, default=24e9, help="clock frequency in Hz")
-    parser.add_argument("--vdd", type=float, default=environment_float("SIGNOFF_VDD"),
-                        help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--freq", type=positive, default=24e9, help="clock frequency in Hz")
+    parser.add_argument("--vdd", type=positive, help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--window", type=window, required=True,
                         help="START:STOP in s over which the lanes are read")
     args = parser.parse_args(argv)
+    if args.pin_dbm is None:
+        args.pin_dbm = environment(parser, "SIGNOFF_PIN_DBM", number)
+    if args.vdd is None:
+        args.vdd = environment(parser, "SIGNOFF_VDD", positive)
 
     path = args.dat
     if path is None:
@@ -129,8 +128,8 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "whole.dat")
     if args.pin_dbm is None:
         parser.error("no --pin-dbm and no SIGNOFF_PIN_DBM")
-    if args.vdd is None or args.vdd <= 0:
-        parser.error("no valid --vdd and no SIGNOFF_VDD")
+    if args.vdd is None:
+        parser.error("no --vdd and no SIGNOFF_VDD")
 
     try:
         table = read_wrdata(path, COLUMNS)

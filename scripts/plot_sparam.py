@@ -11,18 +11,25 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, __import__("os").path.dirname(__file__))
+from command_line import Parser
 from sparam import SweepError, db, read_sweep
 
 
+def sweep(text):
+    corner, _, path = text.partition("=")
+    if not corner or not path:
+        raise argparse.ArgumentTypeError(f"'{text}' is not CORNER=FILE")
+    return corner, path
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Plot S21, S11, S22 and isolation of sparam sweeps.")
+    parser = Parser(description="Plot S21, S11, S22 and isolation of sparam sweeps.")
     parser.add_argument("output")
-    parser.add_argument("sweeps", nargs="+", help="CORNER=FILE")
+    parser.add_argument("sweeps", nargs="+", type=sweep, help="CORNER=FILE")
     args = parser.parse_args()
 
     figure, (gain_axis, match_axis) = plt.subplots(1, 2, figsize=(9, 3.6))
-    for item in args.sweeps:
-        corner, path = item.split("=", 1)
+    for corner, path in args.sweeps:
         try:
             freq, s = read_sweep(path)
         except SweepError as error:
@@ -43,7 +50,11 @@ def main():
         axis.grid(True, linewidth=0.3)
         axis.legend(fontsize=6)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=90)
+    try:
+        figure.savefig(args.output, dpi=90)
+    except OSError as error:
+        print(f"plot_sparam.py: {args.output}: {error.strerror or error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -9,6 +9,7 @@ import sys
 
 import numpy as np
 
+from command_line import Parser, environment, positive
 from wrdata import DataError, read_wrdata
 
 COLUMNS = ["time", "inp", "inn", "comp", "sel0", "sel1", "sel2", "sel3", "sel4",
@@ -126,23 +127,22 @@ def analyse(table, expect, vdd):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    vdd_default = os.environ.get("SIGNOFF_VDD")
-    parser = argparse.ArgumentParser(description="Self-test decisions and margins.")
+    parser = Parser(description="Self-test decisions and margins.")
     parser.add_argument("--dat", help="wrdata file (default $SIGNOFF_DIR/selftest.dat)")
     parser.add_argument("--expect", type=parse_expect, default=parse_expect("1010,0101"),
                         help="expected test_pass per run, lane 1 first")
-    parser.add_argument("--vdd", type=float,
-                        default=float(vdd_default) if vdd_default else None,
-                        help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--vdd", type=positive, help="supply in V (default $SIGNOFF_VDD)")
     args = parser.parse_args(argv)
+    if args.vdd is None:
+        args.vdd = environment(parser, "SIGNOFF_VDD", positive)
 
     path = args.dat
     if path is None:
         if not os.environ.get("SIGNOFF_DIR"):
             parser.error("no --dat and no SIGNOFF_DIR")
         path = os.path.join(os.environ["SIGNOFF_DIR"], "selftest.dat")
-    if args.vdd is None or args.vdd <= 0:
-        parser.error("no valid --vdd and no SIGNOFF_VDD")
+    if args.vdd is None:
+        parser.error("no --vdd and no SIGNOFF_VDD")
 
     try:
         table = read_wrdata(path, COLUMNS)

@@ -3,13 +3,14 @@
 # sparam.py  five-port S-parameter figures from an ngspice sweep
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import sys
 
 import numpy as np
 import skrf
+
+from command_line import Parser, not_negative
 
 PORTS = 5
 LANES = range(1, PORTS)
@@ -160,10 +161,10 @@ def imbalance(path, freq, s, max_db):
 
 def main():
     default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sparam.dat")
-    parser = argparse.ArgumentParser(description="S-parameter figures of the five-port sweep.")
+    parser = Parser(description="S-parameter figures of the five-port sweep.")
     parser.add_argument("mode", nargs="?", choices=["figures", "imbalance"], default="figures")
     parser.add_argument("file", nargs="?", default=default)
-    parser.add_argument("--max-db", type=float, default=None)
+    parser.add_argument("--max-db", type=not_negative, default=None)
     args = parser.parse_args()
 
     try:

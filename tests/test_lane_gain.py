@@ -41,6 +41,12 @@ def one_line_error(result):
     return result.stderr
 
 
+def environment(**values):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(values)
+    return env
+
+
 def known_table():
     return read_wrdata(os.path.join(CASES, "lane_known.dat"), lane_gain.COLUMNS)
 
@@ -207,3 +213,64 @@ def test_worst_level_named_in_both_orders(first, second):
     worst = "pass1" if first > second else "done"
     with pytest.raises(DataError, match=f"{worst} is 1.45 V"):
         lane_gain.check_levels(table, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Bad numbers
+# ----------------------------------------------------------------------------
+
+def run_bare(*options, env):
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "lane_known.dat"),
+               "--window", WINDOW, *options]
+    return subprocess.run(command, capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_VDD", "x"),
+    ("SIGNOFF_VDD", "nan"),
+    ("SIGNOFF_VDD", "inf"),
+    ("SIGNOFF_VDD", "0"),
+    ("SIGNOFF_VDD", "-1.2"),
+    ("SIGNOFF_VDD", "1,2"),
+    ("SIGNOFF_PIN_DBM", "x"),
+    ("SIGNOFF_PIN_DBM", "nan"),
+    ("SIGNOFF_PIN_DBM", "-10dBm"),
+])
+def test_bad_environment_value_fails(name, value):
+    values = {"SIGNOFF_VDD": "1.2", "SIGNOFF_PIN_DBM": "-10"}
+    values[name] = value
+    stderr = one_line_error(run_bare(env=environment(**values)))
+    assert name in stderr
+
+
+def test_bad_directory_variable_fails(tmp_path):
+    env = environment(SIGNOFF_DIR=str(tmp_path / "absent"), SIGNOFF_VDD="1.2",
+                      SIGNOFF_PIN_DBM="-10")
+    command = [sys.executable, SCRIPT, "--window", WINDOW]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert "cannot read" in one_line_error(result)
+
+
+def test_options_override_bad_environment():
+    env = environment(SIGNOFF_VDD="x", SIGNOFF_PIN_DBM="x")
+    values = figures(run_bare("--vdd", "1.2", "--pin-dbm", "-13", env=env))
+    assert values["gain_lane1_db"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("options", [
+    ["--vdd", "x"],
+    ["--vdd", "nan"],
+    ["--vdd", "0"],
+    ["--pin-dbm", "x"],
+    ["--pin-dbm", "inf"],
+    ["--freq", "x"],
+    ["--freq", "0"],
+    ["--freq", "-24e9"],
+    ["--window", "a:b"],
+    ["--window", "1e-9"],
+    ["--window", "0:nan"],
+    ["--window", "0.3e-9:0.1e-9"],
+])
+def test_bad_option_value_fails(options):
+    result = run("lane_known.dat", *options)
+    assert options[0] in one_line_error(result)

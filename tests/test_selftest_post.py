@@ -146,3 +146,35 @@ def test_cut_before_exponent_fails(tmp_path):
     cut = tmp_path / "cut.dat"
     cut.write_text(text[:text.rindex("e")])
     assert "newline" in one_line_error(run(str(cut)))
+
+
+# ----------------------------------------------------------------------------
+# Bad numbers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["x", "nan", "inf", "0", "-1.2", "1,2"])
+def test_bad_vdd_variable_fails(value):
+    env = {key: item for key, item in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_VDD"] = value
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "selftest_known.dat")]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert "SIGNOFF_VDD" in one_line_error(result)
+
+
+def test_vdd_option_overrides_bad_variable():
+    env = dict(os.environ, SIGNOFF_VDD="x")
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "selftest_known.dat"),
+               "--vdd", "1.2"]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert figures(result)["correct"] == 1
+
+
+@pytest.mark.parametrize("options", [
+    ["--vdd", "x"],
+    ["--vdd", "nan"],
+    ["--vdd", "-1"],
+    ["--expect", "10a0,0101"],
+    ["--expect", ""],
+])
+def test_bad_option_value_fails(options):
+    assert options[0] in one_line_error(run("selftest_known.dat", *options))

@@ -259,3 +259,30 @@ def test_imbalance_needs_no_span(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "imbalance_db = " in result.stdout and "within = 1" in result.stdout
     assert "mu needs" in one_line_error(run_script("figures", path))
+
+
+# ----------------------------------------------------------------------------
+# bad numbers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["x", "nan", "inf", "-0.001"])
+def test_bad_imbalance_limit_fails(value):
+    stderr = one_line_error(run_script("imbalance", STAR, "--max-db", value))
+    assert "--max-db" in stderr
+
+
+def test_imbalance_limit_of_zero_is_read():
+    result = run_script("imbalance", STAR, "--max-db", "0")
+    assert result.returncode == 0, result.stderr
+    assert "within = 0" in result.stdout
+
+
+def test_empty_imbalance_limit_fails():
+    # an unset $SIGNOFF_IMBALANCE_MAX_DB leaves --max-db without its value
+    assert "--max-db" in one_line_error(run_script("imbalance", STAR, "--max-db"))
+
+
+def test_directory_variable_names_the_file(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env)
+    assert "sparam.dat: file not found" in one_line_error(result)
