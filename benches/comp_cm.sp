@@ -1,5 +1,4 @@
 HELM-QUADSPLIT comparator tail current against input common mode
-
 * ----------------------------------------------------------------------------
 * comp_cm.sp  comparator input window
 * ----------------------------------------------------------------------------

@@ -1,4 +1,7 @@
 HELM-QUADSPLIT driver output admittance for the divider's absorption
+* ----------------------------------------------------------------------------
+* driver_y22.sp  driver output admittance at 22 to 26 GHz
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions

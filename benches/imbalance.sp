@@ -1,4 +1,7 @@
 HELM-QUADSPLIT lane amplitude imbalance at 24 GHz
+* ----------------------------------------------------------------------------
+* imbalance.sp  lane amplitude imbalance at 24 GHz
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions

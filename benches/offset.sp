@@ -1,5 +1,4 @@
 HELM-QUADSPLIT lane-to-replica offset with RF off and no threshold
-
 * ----------------------------------------------------------------------------
 * offset.sp  detector pair and comparator offset, RF off
 * ----------------------------------------------------------------------------

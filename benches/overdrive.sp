@@ -1,4 +1,7 @@
 HELM-QUADSPLIT driver collector peak at the largest rated input
+* ----------------------------------------------------------------------------
+* overdrive.sp  driver collector peak at the largest rated input
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions

@@ -1,4 +1,7 @@
 HELM-QUADSPLIT mission-mode supply power with the clock running
+* ----------------------------------------------------------------------------
+* power.sp  mission-mode supply power with the clock running
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions

@@ -1,4 +1,7 @@
 HELM-QUADSPLIT self-test decision with each lane driven from its own source
+* ----------------------------------------------------------------------------
+* selftest.sp  self-test decisions with each lane on its own source
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions

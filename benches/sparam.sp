@@ -1,4 +1,7 @@
 HELM-QUADSPLIT five-port S-parameters in mission mode
+* ----------------------------------------------------------------------------
+* sparam.sp  five-port S-parameters in mission mode
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions

@@ -1,5 +1,4 @@
 HELM-QUADSPLIT test path decisions, lane drive from 50 ohm sources
-
 * ----------------------------------------------------------------------------
 * testpath.sp  test path alone, one select a slot
 * ----------------------------------------------------------------------------

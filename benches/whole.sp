@@ -1,4 +1,7 @@
 HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
+* ----------------------------------------------------------------------------
+* whole.sp  whole circuit with the self-test running
+* ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
 * conditions
