@@ -1,5 +1,4 @@
 HELM-QUADSPLIT decision threshold and its parts with RF off
-
 * ----------------------------------------------------------------------------
 * offset.sp  detector pair, comparator and threshold divider offsets
 * ----------------------------------------------------------------------------

@@ -10,12 +10,17 @@ import sys
 
 import numpy as np
 
+from command_line import Parser, environment, number, positive
 from wrdata import DataError, read_wrdata
 
 COLUMNS = ["time", "lane1", "lane2", "lane3", "lane4",
            "pass0", "pass1", "pass2", "pass3", "done"]
+LOGIC = ["pass0", "pass1", "pass2", "pass3", "done"]
 LOAD_OHM = 50.0
 POINTS_PER_PERIOD = 64
+
+# logic samples may sit this fraction of vdd below 0 or above vdd
+LEVEL_MARGIN = 0.1
 
 
 # ----------------------------------------------------------------------------
@@ -49,7 +54,23 @@ def gain_db(peak_volts, pin_dbm):
     return 10.0 * math.log10(power_w / 1e-3) - pin_dbm
 
 
+def check_levels(table, vdd):
+    """Refuse a logic sample outside 0 to vdd, naming the one furthest out."""
+    low, high = -LEVEL_MARGIN * vdd, (1 + LEVEL_MARGIN) * vdd
+    worst = None
+    for name in LOGIC:
+        values = table[name]
+        for index in (np.argmin(values), np.argmax(values)):
+            excess = max(low - values[index], values[index] - high)
+            if excess > 0 and (worst is None or excess > worst[0]):
+                worst = (excess, name, values[index], table["time"][index])
+    if worst:
+        _, name, value, when = worst
+        raise DataError(f"{name} is {value:.4g} V at {when:.4g} s, outside 0 to {vdd:g} V")
+
+
 def measure(table, pin_dbm, freq, vdd, start, stop):
+    check_levels(table, vdd)
     time = table["time"]
     start, stop, periods = whole_periods(time, start, stop, freq)
 
@@ -75,15 +96,10 @@ def measure(table, pin_dbm, freq, vdd, start, stop):
 # Command line
 # ----------------------------------------------------------------------------
 
-def environment_float(name):
-    value = os.environ.get(name)
-    return float(value) if value not in (None, "") else None
-
-
 def window(text):
     try:
-        start, stop = (float(part) for part in text.split(":"))
-    except ValueError:
+        start, stop = (number(part) for part in text.split(":"))
+    except (ValueError, argparse.ArgumentTypeError):
         raise argparse.ArgumentTypeError(f"window '{text}' is not START:STOP")
     if stop <= start:
         raise argparse.ArgumentTypeError(f"window '{text}' ends before it starts")
@@ -91,16 +107,19 @@ def window(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Lane gain and self-test result.")
+    parser = Parser(description="Lane gain and self-test result.")
     parser.add_argument("--dat", help="wrdata file (default $SIGNOFF_DIR/whole.dat)")
-    parser.add_argument("--pin-dbm", type=float, default=environment_float("SIGNOFF_PIN_DBM"),
+    parser.add_argument("--pin-dbm", type=number,
                         help="available input power in dBm (default $SIGNOFF_PIN_DBM)")
-    parser.add_argument("--freq", type=float, default=24e9, help="clock frequency in Hz")
-    parser.add_argument("--vdd", type=float, default=environment_float("SIGNOFF_VDD"),
-                        help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--freq", type=positive, default=24e9, help="clock frequency in Hz")
+    parser.add_argument("--vdd", type=positive, help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--window", type=window, required=True,
                         help="START:STOP in s over which the lanes are read")
     args = parser.parse_args(argv)
+    if args.pin_dbm is None:
+        args.pin_dbm = environment(parser, "SIGNOFF_PIN_DBM", number)
+    if args.vdd is None:
+        args.vdd = environment(parser, "SIGNOFF_VDD", positive)
 
     path = args.dat
     if path is None:
@@ -109,8 +128,8 @@ def main(argv=None):
         path = os.path.join(os.environ["SIGNOFF_DIR"], "whole.dat")
     if args.pin_dbm is None:
         parser.error("no --pin-dbm and no SIGNOFF_PIN_DBM")
-    if args.vdd is None or args.vdd <= 0:
-        parser.error("no valid --vdd and no SIGNOFF_VDD")
+    if args.vdd is None:
+        parser.error("no --vdd and no SIGNOFF_VDD")
 
     try:
         table = read_wrdata(path, COLUMNS)

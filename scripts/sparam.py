@@ -3,7 +3,6 @@
 # sparam.py  five-port S-parameter figures from an ngspice sweep
 # ----------------------------------------------------------------------------
 
-import argparse
 import math
 import os
 import sys
@@ -11,11 +10,17 @@ import sys
 import numpy as np
 import skrf
 
+from command_line import Parser, not_negative
+
 PORTS = 5
 LANES = range(1, PORTS)
 BAND_HZ = (22e9, 26e9)
 CENTRE_HZ = 24e9
 Z0 = 50.0
+
+# mu is judged from 0.1 to 100 GHz, each end within 0.1 % of its frequency
+MU_SPAN_HZ = (0.1e9, 100e9)
+SPAN_TOLERANCE = 1e-3
 
 
 class SweepError(Exception):
@@ -30,9 +35,20 @@ def read_sweep(path):
     """Frequency vector and S matrices from a wrdata file of S_i_j vectors."""
     if not os.path.isfile(path):
         raise SweepError(f"{path}: file not found")
-    with open(path) as handle:
-        lines = [line.split() for line in handle
-                 if line.strip() and not line.lstrip().startswith("#")]
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SweepError(f"{path}: cannot read: {error.strerror}")
+    except UnicodeDecodeError:
+        raise SweepError(f"{path}: not a text file")
+
+    # A file cut while being written can end inside a number that still
+    # parses, so its last line must end with a newline.
+    if text and not text.endswith("\n"):
+        raise SweepError(f"{path}: last line has no newline (file cut short)")
+    lines = [line.split() for line in text.split("\n")
+             if line.strip() and not line.lstrip().startswith("#")]
     if not lines:
         raise SweepError(f"{path}: file is empty")
 
@@ -92,6 +108,13 @@ def band_mask(path, freq):
     return mask
 
 
+def check_mu_span(path, freq):
+    low, high = MU_SPAN_HZ
+    if freq[0] > low * (1 + SPAN_TOLERANCE) or freq[-1] < high * (1 - SPAN_TOLERANCE):
+        raise SweepError(f"{path}: sweep runs {freq[0] / 1e9:.4g} to {freq[-1] / 1e9:.4g} GHz, "
+                         f"mu needs {low / 1e9:g} to {high / 1e9:g} GHz")
+
+
 def at_centre(path, freq, values):
     if freq[0] > CENTRE_HZ or freq[-1] < CENTRE_HZ:
         raise SweepError(f"{path}: sweep has no point at or around 24 GHz")
@@ -108,6 +131,7 @@ def mu_factor(s2):
 def figures(path, freq, s):
     ntwk = network(freq, s)
     mask = band_mask(path, freq)
+    check_mu_span(path, freq)
     sb = ntwk.s[mask]
 
     gain = min(db(sb[:, k, 0]).min() for k in LANES)
@@ -137,10 +161,10 @@ def imbalance(path, freq, s, max_db):
 
 def main():
     default = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sparam.dat")
-    parser = argparse.ArgumentParser(description="S-parameter figures of the five-port sweep.")
+    parser = Parser(description="S-parameter figures of the five-port sweep.")
     parser.add_argument("mode", nargs="?", choices=["figures", "imbalance"], default="figures")
     parser.add_argument("file", nargs="?", default=default)
-    parser.add_argument("--max-db", type=float, default=None)
+    parser.add_argument("--max-db", type=not_negative, default=None)
     args = parser.parse_args()
 
     try:

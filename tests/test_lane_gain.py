@@ -12,6 +12,10 @@ ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "lane_gain.py")
 CASES  = os.path.join(ROOT, "tests", "cases")
 WINDOW = "0.02e-9:0.33e-9"
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+
+import lane_gain
+from wrdata import DataError, read_wrdata
 
 
 def run(name, *options, env=None):
@@ -27,6 +31,24 @@ def figures(result):
         name, value = line.split(" = ")
         values[name] = float(value)
     return values
+
+
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert result.stdout == ""
+    return result.stderr
+
+
+def environment(**values):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env.update(values)
+    return env
+
+
+def known_table():
+    return read_wrdata(os.path.join(CASES, "lane_known.dat"), lane_gain.COLUMNS)
 
 
 # ----------------------------------------------------------------------------
@@ -123,3 +145,132 @@ def test_missing_pin_dbm_fails():
                "--vdd", "1.2", "--window", WINDOW]
     result = subprocess.run(command, capture_output=True, text=True, env=env)
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Cut file
+# ----------------------------------------------------------------------------
+
+def test_cut_before_exponent_fails():
+    # read whole, this file gives test_done 1 and lanes_ok 4
+    stderr = one_line_error(run("lane_cut_exponent.dat"))
+    assert "lane_cut_exponent.dat" in stderr and "newline" in stderr
+
+
+def test_last_newline_both_sides(tmp_path):
+    with open(os.path.join(CASES, "lane_known.dat")) as source:
+        text = source.read()
+    assert text.endswith("\n")
+    whole = tmp_path / "whole.dat"
+    whole.write_text(text)
+    cut = tmp_path / "cut.dat"
+    cut.write_text(text[:-1])
+    assert figures(run(str(whole)))["test_pass"] == 0b1011
+    assert "newline" in one_line_error(run(str(cut)))
+
+
+# ----------------------------------------------------------------------------
+# Logic levels
+# ----------------------------------------------------------------------------
+
+def test_level_over_supply_fails():
+    stderr = one_line_error(run("lane_level_over.dat"))
+    assert "1.5 V" in stderr and "outside 0 to 1.2 V" in stderr
+
+
+@pytest.mark.parametrize("name", ["pass2", "done"])
+@pytest.mark.parametrize("value, inside", [
+    (1.32 - 1e-6, True),
+    (1.32 + 1e-6, False),
+    (-0.12 + 1e-6, True),
+    (-0.12 - 1e-6, False),
+])
+def test_level_margin_boundary(name, value, inside):
+    table = known_table()
+    table[name][200] = value
+    if inside:
+        lane_gain.check_levels(table, 1.2)
+    else:
+        with pytest.raises(DataError, match=name):
+            lane_gain.check_levels(table, 1.2)
+
+
+@pytest.mark.parametrize("vdd, inside", [("1.0910", True), ("1.0908", False)])
+def test_level_margin_follows_vdd(vdd, inside):
+    # the 1.2 V high is exactly 1.1 vdd at vdd = 1.0909 V
+    result = run("lane_known.dat", "--vdd", vdd)
+    if inside:
+        assert figures(result)["test_pass"] == 0b1011
+    else:
+        assert "outside 0 to" in one_line_error(result)
+
+
+@pytest.mark.parametrize("first, second", [(1.40, 1.45), (1.45, 1.40)])
+def test_worst_level_named_in_both_orders(first, second):
+    table = known_table()
+    table["pass1"][100] = first
+    table["done"][300] = second
+    worst = "pass1" if first > second else "done"
+    with pytest.raises(DataError, match=f"{worst} is 1.45 V"):
+        lane_gain.check_levels(table, 1.2)
+
+
+# ----------------------------------------------------------------------------
+# Bad numbers
+# ----------------------------------------------------------------------------
+
+def run_bare(*options, env):
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "lane_known.dat"),
+               "--window", WINDOW, *options]
+    return subprocess.run(command, capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_VDD", "x"),
+    ("SIGNOFF_VDD", "nan"),
+    ("SIGNOFF_VDD", "inf"),
+    ("SIGNOFF_VDD", "0"),
+    ("SIGNOFF_VDD", "-1.2"),
+    ("SIGNOFF_VDD", "1,2"),
+    ("SIGNOFF_PIN_DBM", "x"),
+    ("SIGNOFF_PIN_DBM", "nan"),
+    ("SIGNOFF_PIN_DBM", "-10dBm"),
+])
+def test_bad_environment_value_fails(name, value):
+    values = {"SIGNOFF_VDD": "1.2", "SIGNOFF_PIN_DBM": "-10"}
+    values[name] = value
+    stderr = one_line_error(run_bare(env=environment(**values)))
+    assert name in stderr
+
+
+def test_bad_directory_variable_fails(tmp_path):
+    env = environment(SIGNOFF_DIR=str(tmp_path / "absent"), SIGNOFF_VDD="1.2",
+                      SIGNOFF_PIN_DBM="-10")
+    command = [sys.executable, SCRIPT, "--window", WINDOW]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert "cannot read" in one_line_error(result)
+
+
+def test_options_override_bad_environment():
+    env = environment(SIGNOFF_VDD="x", SIGNOFF_PIN_DBM="x")
+    values = figures(run_bare("--vdd", "1.2", "--pin-dbm", "-13", env=env))
+    assert values["gain_lane1_db"] == pytest.approx(4.0, abs=0.05)
+
+
+@pytest.mark.parametrize("options", [
+    ["--vdd", "x"],
+    ["--vdd", "nan"],
+    ["--vdd", "0"],
+    ["--pin-dbm", "x"],
+    ["--pin-dbm", "inf"],
+    ["--freq", "x"],
+    ["--freq", "0"],
+    ["--freq", "-24e9"],
+    ["--window", "a:b"],
+    ["--window", "1e-9"],
+    ["--window", "0:nan"],
+    ["--window", "0.3e-9:0.1e-9"],
+])
+def test_bad_option_value_fails(options):
+    result = run("lane_known.dat", *options)
+    assert options[0] in one_line_error(result)

@@ -28,6 +28,14 @@ def figures(result):
     return values
 
 
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert result.stdout == ""
+    return result.stderr
+
+
 # ----------------------------------------------------------------------------
 # Known answer
 # ----------------------------------------------------------------------------
@@ -114,3 +122,59 @@ def test_more_patterns_than_runs_fails():
 def test_bad_pattern_fails():
     result = run("selftest_known.dat", "--expect", "10a0,0101")
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# Cut file
+# ----------------------------------------------------------------------------
+
+def test_last_newline_both_sides(tmp_path):
+    with open(os.path.join(CASES, "selftest_known.dat")) as source:
+        text = source.read()
+    assert text.endswith("\n")
+    whole = tmp_path / "whole.dat"
+    whole.write_text(text)
+    cut = tmp_path / "cut.dat"
+    cut.write_text(text[:-1])
+    assert figures(run(str(whole)))["correct"] == 1
+    assert "newline" in one_line_error(run(str(cut)))
+
+
+def test_cut_before_exponent_fails(tmp_path):
+    with open(os.path.join(CASES, "selftest_known.dat")) as source:
+        text = source.read()
+    cut = tmp_path / "cut.dat"
+    cut.write_text(text[:text.rindex("e")])
+    assert "newline" in one_line_error(run(str(cut)))
+
+
+# ----------------------------------------------------------------------------
+# Bad numbers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["x", "nan", "inf", "0", "-1.2", "1,2"])
+def test_bad_vdd_variable_fails(value):
+    env = {key: item for key, item in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_VDD"] = value
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "selftest_known.dat")]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert "SIGNOFF_VDD" in one_line_error(result)
+
+
+def test_vdd_option_overrides_bad_variable():
+    env = dict(os.environ, SIGNOFF_VDD="x")
+    command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, "selftest_known.dat"),
+               "--vdd", "1.2"]
+    result = subprocess.run(command, capture_output=True, text=True, env=env)
+    assert figures(result)["correct"] == 1
+
+
+@pytest.mark.parametrize("options", [
+    ["--vdd", "x"],
+    ["--vdd", "nan"],
+    ["--vdd", "-1"],
+    ["--expect", "10a0,0101"],
+    ["--expect", ""],
+])
+def test_bad_option_value_fails(options):
+    assert options[0] in one_line_error(run("selftest_known.dat", *options))

@@ -27,6 +27,14 @@ def run_script(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
 
 
+def one_line_error(result):
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
+    assert result.stdout == ""
+    return result.stderr
+
+
 def star_s(l, k):
     """S_kl of the resistive star, every port in 50 ohm."""
     others = [STAR_OHM[m] + 50 for m in range(5) if m != l]
@@ -176,3 +184,105 @@ def test_missing_file_fails(tmp_path):
 def test_imbalance_needs_its_limit():
     result = run_script("imbalance", STAR)
     assert result.returncode != 0
+
+
+# ----------------------------------------------------------------------------
+# cut file
+# ----------------------------------------------------------------------------
+
+def test_last_newline_both_sides(tmp_path):
+    whole = damaged(tmp_path, lambda lines: lines)
+    assert run_script("figures", whole).returncode == 0
+    cut = damaged(tmp_path, lambda lines: lines[:-1] + [lines[-1].rstrip("\n")])
+    assert "newline" in one_line_error(run_script("figures", cut))
+
+
+def test_cut_before_exponent_fails(tmp_path):
+    def cut(lines):
+        last = lines[-1].rstrip()
+        return lines[:-1] + [last[:last.rindex("e")]]
+    path = damaged(tmp_path, cut)
+    stderr = one_line_error(run_script("figures", path))
+    assert path in stderr and "newline" in stderr
+
+
+# ----------------------------------------------------------------------------
+# mu span
+# ----------------------------------------------------------------------------
+
+def rows_between(low_hz, high_hz):
+    """Keep the comment, the header and the rows from low_hz to high_hz."""
+    def keep(lines):
+        head = [line for line in lines if line.lstrip().startswith(("#", "frequency"))]
+        rows = [line for line in lines[len(head):] if low_hz <= float(line.split()[0]) <= high_hz]
+        return head + rows
+    return keep
+
+
+def test_case_sweeps_span_mu_range():
+    freq, _ = sparam.read_sweep(STAR)
+    assert freq[0] == pytest.approx(0.1e9)
+    assert freq[-1] == pytest.approx(100e9)
+
+
+def test_sweep_cut_at_26_5_ghz_fails(tmp_path):
+    path = damaged(tmp_path, rows_between(0, 26.5e9))
+    stderr = one_line_error(run_script("figures", path))
+    assert path in stderr and "0.1 to 100 GHz" in stderr
+
+
+def test_sweep_starting_late_fails(tmp_path):
+    path = damaged(tmp_path, rows_between(0.5e9, 100e9))
+    assert "0.1 to 100 GHz" in one_line_error(run_script("figures", path))
+
+
+@pytest.mark.parametrize("end, value, inside", [
+    (0, 0.1e9 * 1.0009, True),
+    (0, 0.1e9 * 1.0011, False),
+    (-1, 100e9 * 0.9991, True),
+    (-1, 100e9 * 0.9989, False),
+])
+def test_mu_span_boundary(end, value, inside):
+    freq, s = sparam.read_sweep(STAR)
+    freq = freq.copy()
+    freq[end] = value
+    if inside:
+        assert sparam.figures(STAR, freq, s)["mu_min"] > 1
+    else:
+        with pytest.raises(sparam.SweepError, match="mu needs 0.1 to 100 GHz"):
+            sparam.figures(STAR, freq, s)
+
+
+def test_imbalance_needs_no_span(tmp_path):
+    path = damaged(tmp_path, rows_between(21e9, 27e9))
+    result = run_script("imbalance", path, "--max-db", "100")
+    assert result.returncode == 0, result.stderr
+    assert "imbalance_db = " in result.stdout and "within = 1" in result.stdout
+    assert "mu needs" in one_line_error(run_script("figures", path))
+
+
+# ----------------------------------------------------------------------------
+# bad numbers
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value", ["x", "nan", "inf", "-0.001"])
+def test_bad_imbalance_limit_fails(value):
+    stderr = one_line_error(run_script("imbalance", STAR, "--max-db", value))
+    assert "--max-db" in stderr
+
+
+def test_imbalance_limit_of_zero_is_read():
+    result = run_script("imbalance", STAR, "--max-db", "0")
+    assert result.returncode == 0, result.stderr
+    assert "within = 0" in result.stdout
+
+
+def test_empty_imbalance_limit_fails():
+    # an unset $SIGNOFF_IMBALANCE_MAX_DB leaves --max-db without its value
+    assert "--max-db" in one_line_error(run_script("imbalance", STAR, "--max-db"))
+
+
+def test_directory_variable_names_the_file(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env=env)
+    assert "sparam.dat: file not found" in one_line_error(result)
