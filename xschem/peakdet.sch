@@ -9,8 +9,8 @@ T {follower, eight separate devices} 100 -220 0 0 0.3 0.3 {}
 T {Eight Nx 1 instances, never m, because each instance draws its own 10% Is mismatch and eight average it to 3.5%} 100 80 0 0 0.25 0.25 {}
 T {Self-heating off (selft=0) because each device carries only 10 uA between the RF peaks, where the model's self-heating stalls} 100 110 0 0 0.25 0.25 {}
 T {coupling and base bias} 100 200 0 0 0.3 0.3 {}
-T {1.1 pF gives 97% coupling against the eight bases' 30 fF; 0.55 pF lost 2 mV of rise} 100 390 0 0 0.25 0.25 {}
-T {1.5 kohm keeps the base drop under 0.1 mV and the base time constant near 1.7 ns with the 1.1 pF coupling capacitor, and loads the lane by 0.14 dB} 100 420 0 0 0.25 0.25 {}
+T {0.3 pF gives 91% coupling against the eight bases' 30 fF, which centres the -12 and -18 dBm rises on the 25 mV threshold; 1.1 pF (97%) left the fail margin at 7 mV in the cold} 100 390 0 0 0.25 0.25 {}
+T {1.5 kohm keeps the base drop under 0.3 mV and the base time constant near 0.5 ns with the coupling capacitor; the detector loads its lane with 34 fF} 100 420 0 0 0.25 0.25 {}
 T {hold and sink} 600 200 0 0 0.3 0.3 {}
 T {1.35 pF ripples 2.5 mV at 24 GHz on 80 uA and recovers from the mux's charge sharing with 0.45 ns of time constant; 0.5 pF lost 1.5 mV of rise to droop} 600 390 0 0 0.25 0.25 {}
 T {80 uA from vbn; four 10/1 um units keep 0.1 V of overdrive, so the sink stays saturated with the output at 0.18 V (ss_cold), and stay on in mission mode} 600 420 0 0 0.25 0.25 {}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 780 0 0 0 {name=l30 lab=b}
 C {lab_pin.sym} 820 30 0 0 {name=l31 lab=out}
 C {lab_pin.sym} 820 0 0 0 {name=l32 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=Cc model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 300 0 0 {name=Cc model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 150 270 0 0 {name=l33 lab=in}
 C {lab_pin.sym} 150 330 0 0 {name=l34 lab=b}
 C {sg13g2_pr/rppd.sym} 350 300 0 0 {name=Rb w=0.5e-6 l=2.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}

@@ -8,7 +8,7 @@ T {wpd4_rc.sch  four-way Wilkinson capacitors and star resistors} 0 -260 0 0 0.4
 T {common node} 0 -200 0 0 0.3 0.3 {}
 T {190 fF is 4C for a 36 ohm source (313 fF) less the driver's 105 fF at 24 GHz, four 5.8 fF inductor ends and 5 fF of wiring, with 10 fF more to centre the band at the cap corners} 0 100 0 0 0.25 0.25 {}
 T {lane shunt C} 300 -200 0 0 0.3 0.3 {}
-T {33.9 fF is C for a 36 ohm source (78.2 fF) less the detector's 36.4 fF, an inductor end of 5.8 fF and 5 fF of wiring, with 3 fF more to centre the band} 300 100 0 0 0.25 0.25 {}
+T {33.9 fF is C for a 36 ohm source (78.2 fF) less the detector's 34.2 fF, an inductor end of 5.8 fF and 5 fF of wiring, rounded up to centre the band} 300 100 0 0 0.25 0.25 {}
 T {star resistors} 900 -200 0 0 0.3 0.3 {}
 T {4/0.62 um of rppd gives 58 ohm, head resistance included: Z0 raised for the inductor loss and detector loading} 900 100 0 0 0.25 0.25 {}
 C {iopin.sym} -200 -150 0 0 {name=p1 lab=com}
