@@ -10,10 +10,12 @@ XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(BLOCKS)))
 SEQ_VVP    := $(BUILD)/rtl/selftest_seq.vvp
+CORE_GDS   := $(BUILD)/layout/core.gds
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlists rtl whole test signoff clean
+.PHONY: all netlists rtl layout whole test signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # leaf netlists
@@ -21,13 +23,30 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# xschem writes a top schematic's .subckt as a comment, so it is uncommented
+# xschem writes a top schematic's .subckt as a comment, so it is uncommented.
+# The undo buffer is kept in memory because parallel xschem runs share one
+# on disk under HOME.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/home
 	cd xschem && HOME=$(CURDIR)/$(BUILD)/home PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' \
 	    -n -s -q -x -r -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $*.sch >/dev/null
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
+
+# the core's netlist holds its children's subcircuits too
+$(BUILD)/xschem/core.spice: xschem/wpd4_rc.sch xschem/peakdet.sch xschem/wpd4_rc.sym xschem/peakdet.sym
+
+# ----------------------------------------------------------------------------
+# drawn core
+# ----------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+# device sizes are read from the leaf netlists
+$(CORE_GDS): layout/core.py $(BUILD)/xschem/wpd4_rc.spice $(BUILD)/xschem/peakdet.spice
+	@mkdir -p $(BUILD)/layout
+	$(KLAYOUT) -zz -r layout/core.py
 
 # ----------------------------------------------------------------------------
 # sequencer

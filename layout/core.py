@@ -1,0 +1,534 @@
+# ----------------------------------------------------------------------------
+# core.py  drawn core: divider and six detectors
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+
+import pya
+
+ROOT = os.environ.get("CORE_ROOT", os.getcwd())
+NETLISTS = os.path.join(ROOT, "build", "xschem")
+OUTPUT = os.path.join(ROOT, "build", "layout", "core.gds")
+KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
+
+# ----------------------------------------------------------------------------
+# layers
+# ----------------------------------------------------------------------------
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+
+# via name: size, space, enclosure below, enclosure above
+VIAS = {
+    "Via1":    (0.19, 0.29, 0.05, 0.05),
+    "Via2":    (0.19, 0.29, 0.05, 0.05),
+    "Via3":    (0.19, 0.29, 0.05, 0.05),
+    "Via4":    (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42),
+    "TopVia2": (0.90, 1.06, 0.50, 0.50),
+}
+VIA_BETWEEN = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+
+GRID = 0.005
+
+# floorplan
+NPN_PITCH   = 7.2     # pSD rings 0.5 apart
+CAP_GAP     = 5.0     # between Cc and Ch, room for the grounded tab
+LANE_HALF   = 1.0     # lane and com strips on TopMetal2, at its least width
+TM2_SPACE   = 2.0
+STUB        = 1.0     # Metal4 stubs from the detectors
+RING_WIDTH  = 2.0
+RING_PITCH  = 4.0
+DET_OFFSET  = 38.0    # centre to the inner edge of a lane detector
+PAIR_GAP    = 8.0     # dummy to replica, lane 3's strip passes between
+
+# ----------------------------------------------------------------------------
+# device sizes from the xschem netlists
+# ----------------------------------------------------------------------------
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def to_um(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ValueError(f"cannot read the size '{text}'")
+    value = float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    return value * 1e6
+
+
+def read_subckt(name):
+    path = os.path.join(NETLISTS, f"{name}.spice")
+    if not os.path.isfile(path):
+        sys.exit(f"core.py: {path} not found, run make netlists first")
+    lines = []
+    for raw in open(path):
+        raw = raw.rstrip("\n")
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    devices = {}
+    inside = False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+        elif words[0].lower() == ".ends" and inside:
+            break
+        elif inside and words[0][0] in "xX":
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            bare = [w for w in words[1:] if "=" not in w]
+            devices[words[0]] = {"model": bare[-1], "nodes": bare[:-1], "params": params}
+    return devices
+
+
+def need(devices, name, model):
+    if name not in devices or devices[name]["model"] != model:
+        sys.exit(f"core.py: netlist has no {model} named {name}")
+    return devices[name]["params"]
+
+
+def cap_size(devices, name):
+    params = need(devices, name, "cap_cmim")
+    return to_um(params["w"]), to_um(params["l"])
+
+
+def res_size(devices, name):
+    params = need(devices, name, "rppd")
+    if params.get("b", "0") != "0":
+        sys.exit(f"core.py: {name} is bent, the layout draws straight resistors")
+    return to_um(params["w"]), to_um(params["l"])
+
+
+divider = read_subckt("wpd4_rc")
+detector = read_subckt("peakdet")
+
+COM_CAP = cap_size(divider, "XCcom")
+LANE_CAPS = [cap_size(divider, f"XC{k}") for k in range(1, 5)]
+STAR_RES = [res_size(divider, f"XR{k}") for k in range(1, 5)]
+COUPLING_CAP = cap_size(detector, "XCc")
+HOLD_CAP = cap_size(detector, "XCh")
+BASE_RES = res_size(detector, "XRb")
+sink = need(detector, "XMsink", "sg13_lv_nmos")
+SINK = (to_um(sink["w"]), to_um(sink["l"]), int(sink.get("ng", "1")))
+FOLLOWERS = [f"XQ{k}" for k in range(1, 9)]
+for name in FOLLOWERS:
+    params = need(detector, name, "npn13G2")
+    if params.get("Nx", "1") != "1":
+        sys.exit(f"core.py: {name} has Nx={params['Nx']}, the kit cell is Nx=1")
+
+# ----------------------------------------------------------------------------
+# drawing helpers
+# ----------------------------------------------------------------------------
+
+layout = pya.Layout()
+layout.dbu = 0.001
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pin_index = {name: layout.layer(LAYERS[name][0], 2) for name in METALS}
+library = pya.Library.library_by_name("SG13_dev")
+if library is None:
+    sys.exit("core.py: KLayout has no SG13_dev library, set KLAYOUT_PATH to the kit's klayout folder")
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                              snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def polygon(cell, layer, points):
+    cell.shapes(index[layer]).insert(pya.DPolygon([pya.DPoint(snap(x), snap(y)) for x, y in points]))
+
+
+def via_array(cell, via, x1, y1, x2, y2):
+    """Fills a rectangle with vias, their enclosure taken inside it."""
+    size, space, below, above = VIAS[via]
+    margin = max(below, above)
+    pitch = size + space
+    columns = max(1, int((x2 - x1 - 2 * margin + space) // pitch))
+    rows = max(1, int((y2 - y1 - 2 * margin + space) // pitch))
+    x0 = snap((x1 + x2) / 2 - (columns * pitch - space) / 2)
+    y0 = snap((y1 + y2) / 2 - (rows * pitch - space) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = x0 + column * pitch
+            y = y0 + row * pitch
+            box(cell, via, x, y, x + size, y + size)
+
+
+PAD = {"Metal1": 1.0, "Metal2": 1.0, "Metal3": 1.0, "Metal4": 1.0, "Metal5": 1.0,
+       "TopMetal1": 2.0, "TopMetal2": 2.2}
+
+
+def stack(cell, x, y, bottom, top):
+    """Via stack centred on (x, y) from one metal up to another."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    for level in range(low, high + 1):
+        half = PAD[METALS[level]] / 2
+        box(cell, METALS[level], x - half, y - half, x + half, y + half)
+    for level in range(low, high):
+        half = min(PAD[METALS[level]], PAD[METALS[level + 1]]) / 2
+        via_array(cell, VIA_BETWEEN[level], x - half, y - half, x + half, y + half)
+
+
+def label(cell, layer, name, x1, y1, x2, y2):
+    box(cell, layer, x1, y1, x2, y2)
+    cell.shapes(pin_index[layer]).insert(pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                                  snap(max(x1, x2)), snap(max(y1, y2))))
+    cell.shapes(pin_index[layer]).insert(
+        pya.DText(name, pya.DTrans(pya.DVector(snap((x1 + x2) / 2), snap((y1 + y2) / 2)))))
+
+
+def diagonal(cell, layer, start, end, half):
+    """Strip at 45 degrees between two points on the diagonal."""
+    (x1, y1), (x2, y2) = start, end
+    dx = math.copysign(1, x2 - x1)
+    dy = math.copysign(1, y2 - y1)
+    offset = snap(half / math.sqrt(2))
+    polygon(cell, layer, [(x1 - offset * dy * dx, y1 + offset * dx * dx),
+                          (x2 - offset * dy * dx, y2 + offset * dx * dx),
+                          (x2 + offset * dy * dx, y2 - offset * dx * dx),
+                          (x1 + offset * dy * dx, y1 - offset * dx * dx)])
+
+
+pcell_cache = {}
+
+
+def pcell(name, **params):
+    """One kit PCell variant, made static under a plain name."""
+    key = (name, tuple(sorted(params.items())))
+    if key in pcell_cache:
+        return pcell_cache[key]
+    declaration = library.layout().pcell_declaration(name)
+    proxy = layout.add_pcell_variant(library, declaration.id(), params)
+    static = layout.convert_cell_to_static(proxy)
+    tag = "_".join(str(value).replace(".", "p") for _, value in sorted(params.items()))
+    layout.cell(static).name = f"{name}_{tag}"
+    layout.delete_cell(proxy)
+    pcell_cache[key] = layout.cell(static)
+    return pcell_cache[key]
+
+
+def shapes_of(cell, layer):
+    region = pya.Region(cell.begin_shapes_rec(index[layer]))
+    return [polygon_.bbox().to_dtype(layout.dbu) for polygon_ in region.merged().each()]
+
+
+def place(parent, child, x, y, orient=pya.DTrans.R0):
+    trans = pya.DTrans(pya.DVector(snap(x), snap(y))) * orient
+    parent.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def mim(parent, size, x1, y1):
+    """cap_cmim with its MIM's lower left corner at (x1, y1)."""
+    w, l = size
+    place(parent, pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u"), x1, y1)
+
+
+# ----------------------------------------------------------------------------
+# kit npn13G2
+# ----------------------------------------------------------------------------
+
+kit = pya.Layout()
+kit.read(KIT_GDS)
+npn = layout.create_cell("npn13G2")
+npn.copy_tree(kit.cell("npn13G2"))
+NPN_RING = 3.35     # half width of its pSD ring
+NPN_TOP = 3.78
+NPN_BOTTOM = 3.33
+COLLECTOR_Y = (1.01, 1.25)
+BASE_Y = (-1.26, -1.02)
+EMITTER_Y = (-0.785, 0.77)
+EMITTER_HALF = 0.925
+
+# ----------------------------------------------------------------------------
+# detector cell
+# ----------------------------------------------------------------------------
+
+# x is centred on the lane strip, y runs from the centre outwards
+wc, lc = COUPLING_CAP
+wh, lh = HOLD_CAP
+cap_top = max(lc, lh) + 1.2
+cc_left = -CAP_GAP / 2 - wc
+ch_right = CAP_GAP / 2 + wh
+row_y = cap_top + 1.0 + NPN_BOTTOM
+row_half = (len(FOLLOWERS) - 1) * NPN_PITCH / 2 + NPN_RING
+row_left, row_right = -row_half, row_half
+ptap_y = row_y + NPN_TOP + 0.5
+sink_w, sink_l, sink_ng = SINK
+finger = sink_w / sink_ng
+sink_y = ptap_y + 0.78 + 1.2
+sink_x = 6.0
+vdd_x = row_left - 1.0
+vb_x = row_left - 3.5
+out_x = row_right + 2.0
+gnd_x = row_right + 5.0
+det_half = snap(max(-cc_left + 0.6, ch_right + 0.6, gnd_x + 1.6, -vb_x + 1.5))
+
+
+def draw_detector(name, tied):
+    cell = layout.create_cell(name)
+
+    # coupling and hold capacitors, Cc's top plate is the input
+    mim(cell, COUPLING_CAP, cc_left, 0.6)
+    mim(cell, HOLD_CAP, CAP_GAP / 2, 0.6)
+    # Ch's bottom plate reaches into the gap as a ground tab, and out to the ground stub
+    box(cell, "Metal5", -1.1, 0.0, ch_right + 0.6, lh + 1.2)
+    box(cell, "Metal5", ch_right, lh + 1.2 - 1.2, gnd_x + 0.6, lh + 1.2)
+    # Cc's bottom plate reaches the base stack at the row's left end
+    box(cell, "Metal5", min(cc_left - 0.6, vdd_x - 0.6), lc + 1.2 - 1.2, -CAP_GAP / 2 + 0.6, lc + 1.2)
+
+    # top plates up to TopMetal2, Ch's pad kept clear of the lane strip
+    cc_pad = (cc_left + 0.345, 0.945, -CAP_GAP / 2 - 0.345, lc + 0.255)
+    ch_pad = (LANE_HALF + TM2_SPACE + 0.1, 0.945, ch_right - 0.345, lh + 0.255)
+    for pad in (cc_pad, ch_pad):
+        via_array(cell, "TopVia2", *pad)
+        box(cell, "TopMetal2", *pad)
+    box(cell, "TopMetal2", cc_pad[2], cc_pad[1], -LANE_HALF, cc_pad[3])
+    if tied:
+        stack(cell, 0.0, lh / 2 + 0.6, "Metal5", "TopMetal2")
+        box(cell, "TopMetal2", cc_pad[2], lh / 2 + 0.6 - 1.1, 1.1, lh / 2 + 0.6 + 1.1)
+
+    # follower row, eight separate devices
+    xs = [row_left + NPN_RING + k * NPN_PITCH for k in range(len(FOLLOWERS))]
+    for x in xs:
+        place(cell, npn, x, row_y)
+    box(cell, "Metal1", vb_x - 0.25, row_y + BASE_Y[0], xs[-1] + EMITTER_HALF, row_y + BASE_Y[1])
+    box(cell, "Metal1", vdd_x - 0.5, row_y + COLLECTOR_Y[0], xs[-1] + EMITTER_HALF, row_y + COLLECTOR_Y[1])
+    box(cell, "Metal2", xs[0] - EMITTER_HALF, row_y + EMITTER_Y[0], out_x + 0.5, row_y + EMITTER_Y[1])
+
+    # base: Cc's bottom plate to the base bar
+    base_stack_y = lc + 1.2 - 0.6
+    stack(cell, vdd_x, base_stack_y, "Metal2", "Metal5")
+    box(cell, "Metal2", vdd_x - 0.5, base_stack_y, vdd_x + 0.5, row_y + BASE_Y[1])
+    via_array(cell, "Via1", vdd_x - 0.5, row_y + BASE_Y[0], vdd_x + 0.5, row_y + BASE_Y[1])
+
+    # base resistor to vb, its lower contact on the base bar
+    rb_w, rb_l = BASE_RES
+    rb_y = row_y + sum(BASE_Y) / 2 + 0.28
+    place(cell, pcell("rppd", w=f"{rb_w:.3f}u", l=f"{rb_l:.3f}u", b="0"), vb_x - rb_w / 2, rb_y)
+    vb_y = rb_y + rb_l + 1.2
+    box(cell, "Metal1", vb_x - 0.23, rb_y + rb_l + 0.13, vb_x + 0.23, vb_y)
+    stack(cell, vb_x, vb_y, "Metal1", "Metal4")
+
+    # collectors to vdd
+    vdd_y = row_y + COLLECTOR_Y[1] + 0.3
+    stack(cell, vdd_x, vdd_y, "Metal1", "Metal4")
+
+    # emitters: Ch's top plate comes down at the row's right end
+    stack(cell, out_x, row_y, "Metal2", "TopMetal2")
+    box(cell, "TopMetal2", out_x - 1.1, lh / 2, out_x + 1.1, row_y)
+
+    # substrate ties above the row
+    tie = pcell("ptap1", w="0.78u", l=f"{gnd_x + 0.5 - row_left:.2f}u")
+    place(cell, tie, gnd_x + 0.5, ptap_y, pya.DTrans(pya.DTrans.R90))
+    box(cell, "Metal1", row_left + 0.5, ptap_y + 0.14, gnd_x + 0.5, ptap_y + 0.64)
+    stack(cell, gnd_x, ptap_y + 0.39, "Metal1", "Metal4")
+    via_array(cell, "Via4", gnd_x - 0.5, lh + 1.2 - 1.0, gnd_x + 0.5, lh + 1.2 - 0.1)
+    box(cell, "Metal4", gnd_x - 0.5, lh + 1.2 - 1.0, gnd_x + 0.5, ptap_y + 0.39)
+
+    # sink: sources down to the ties, drains over the top to the emitter bar
+    device = pcell("nmos", w=f"{sink_w:.3f}u", l=f"{sink_l:.3f}u", ng=str(sink_ng))
+    place(cell, device, sink_x, sink_y)
+    strips = sorted(shapes_of(device, "Metal1"), key=lambda b: b.left)
+    gates = sorted(shapes_of(device, "GatPoly"), key=lambda b: b.left)
+    activ = shapes_of(device, "Activ")[0]
+    top = sink_y + finger
+    for number, strip in enumerate(strips):
+        x1, x2 = sink_x + strip.left, sink_x + strip.right
+        if number % 2 == 0:
+            box(cell, "Metal1", x1, ptap_y + 0.5, x2, sink_y + 0.1)
+        else:
+            box(cell, "Metal1", x1, top - 0.1, x2, top + 1.4)
+    drain_x = sink_x + activ.right + 0.6
+    box(cell, "Metal1", sink_x + strips[1].left, top + 1.0, drain_x + 0.3, top + 1.4)
+    box(cell, "Metal1", drain_x - 0.3, top + 0.6, drain_x + 0.3, top + 1.4)
+    via_array(cell, "Via1", drain_x - 0.3, top + 0.6, drain_x + 0.3, top + 1.4)
+    box(cell, "Metal2", drain_x - 0.3, row_y, drain_x + 0.3, top + 1.4)
+
+    # gate bar and contact to vbn
+    gate_y = top + 0.3
+    for gate in gates:
+        box(cell, "GatPoly", sink_x + gate.left, top, sink_x + gate.right, gate_y + 0.5)
+    gate_x = sink_x - 0.9
+    box(cell, "GatPoly", gate_x - 0.25, gate_y, sink_x + gates[-1].right, gate_y + 0.5)
+    box(cell, "Cont", gate_x - 0.08, gate_y + 0.17, gate_x + 0.08, gate_y + 0.33)
+    vbn_y = gate_y + 0.25
+    stack(cell, gate_x, vbn_y, "Metal1", "Metal4")
+
+    height = snap(top + 3.0)
+    stubs = {"vb": (vb_x, vb_y), "vdd": (vdd_x, vdd_y), "out": (out_x, row_y),
+             "gnd": (gnd_x, ptap_y + 0.39), "vbn": (gate_x, vbn_y)}
+    for x, y in stubs.values():
+        box(cell, "Metal4", x - STUB / 2, y, x + STUB / 2, height)
+    return cell, height, {net: x for net, (x, _) in stubs.items()}
+
+
+lane_detector, det_height, stub_x = draw_detector("peakdet_lane", tied=False)
+tied_detector, _, _ = draw_detector("peakdet_tied", tied=True)
+
+# ----------------------------------------------------------------------------
+# rings
+# ----------------------------------------------------------------------------
+
+RING_NETS = ["gnd", "vdd", "vbn", "vlane"]
+ring_inner = snap(DET_OFFSET + det_height + 2.0)
+ring_radius = {net: ring_inner + k * RING_PITCH for k, net in enumerate(RING_NETS)}
+edge = snap(ring_radius["vlane"] + RING_WIDTH + 3.0)
+
+core = layout.create_cell("core")
+for net, radius in ring_radius.items():
+    outer = radius + RING_WIDTH
+    ring = pya.Region(pya.DBox(-outer, -outer, outer, outer).to_itype(layout.dbu))
+    ring -= pya.Region(pya.DBox(-radius, -radius, radius, radius).to_itype(layout.dbu))
+    core.shapes(index["Metal3"]).insert(ring)
+    label(core, "Metal3", net, -outer, -RING_WIDTH / 2, -radius, RING_WIDTH / 2)
+
+# ----------------------------------------------------------------------------
+# branch cell: star resistor, lane capacitor, lane strip and detector
+# ----------------------------------------------------------------------------
+
+com_w, com_l = COM_CAP
+com_half = max(com_w, com_l) / 2
+res_w = max(w for w, _ in STAR_RES)
+res_inner = res_w / 2 + 1.3
+lane_w = max(w for w, _ in LANE_CAPS)
+lane_l = max(l for _, l in LANE_CAPS)
+arm_half = LANE_HALF + 0.1    # a 45 degree edge on the grid comes out slightly narrow
+# the lane strip keeps its TopMetal2 space from the common pad and arms
+lane_start = max(com_half - 0.345 + TM2_SPACE,
+                 LANE_HALF + math.sqrt(2) * arm_half + math.sqrt(2) * TM2_SPACE) + 0.2
+lane_cap_y = max(com_half + 1.0, lane_start - 0.3)
+lane_start = lane_cap_y + 0.3
+lane_stack_y = lane_cap_y + lane_l + 2.5
+
+
+def draw_branch(k):
+    cell = layout.create_cell(f"branch{k}")
+    res_wk, res_lk = STAR_RES[k - 1]
+    place(cell, pcell("rppd", w=f"{res_wk:.3f}u", l=f"{res_lk:.3f}u", b="0"), -res_wk / 2, res_inner)
+    outer_pad = res_inner + res_lk + 0.13
+    via_array(cell, "Via1", -res_wk / 2 + 0.02, outer_pad, res_wk / 2 - 0.02, outer_pad + 0.3)
+    box(cell, "Metal2", -res_wk / 2 + 0.02, outer_pad, res_wk / 2 - 0.02, outer_pad + 0.3)
+    box(cell, "Metal2", -0.5, outer_pad, 0.5, lane_stack_y)
+
+    cap_w, cap_l = LANE_CAPS[k - 1]
+    mim(cell, LANE_CAPS[k - 1], -cap_w / 2, lane_cap_y)
+    # bottom plate joins the common capacitor's, which is ground
+    box(cell, "Metal5", -cap_w / 2 - 0.6, com_half, cap_w / 2 + 0.6, lane_cap_y)
+    via_array(cell, "TopVia2", -cap_w / 2 + 0.345, lane_cap_y + 0.345,
+              cap_w / 2 - 0.345, lane_cap_y + cap_l - 0.345)
+    stack(cell, 0.0, lane_stack_y, "Metal2", "TopMetal2")
+    box(cell, "TopMetal2", -LANE_HALF, lane_start, LANE_HALF, edge)
+
+    place(cell, lane_detector, 0.0, DET_OFFSET)
+
+    # stubs out to the rings, and the detector output to the edge
+    top = DET_OFFSET + det_height
+    for net, x in stub_x.items():
+        ring = ring_radius["vlane" if net == "vb" else net] if net != "out" else None
+        end = edge if ring is None else ring + RING_WIDTH
+        box(cell, "Metal4", x - STUB / 2, top - 0.1, x + STUB / 2, end)
+        if ring is not None:
+            via_array(cell, "Via3", x - STUB / 2, ring, x + STUB / 2, ring + RING_WIDTH)
+    return cell
+
+
+# north, east, south and west; east and west mirror each other, as do north and south
+ORIENT = {1: pya.DTrans(pya.DTrans.R0), 2: pya.DTrans(pya.DTrans.M45),
+          3: pya.DTrans(pya.DTrans.M0), 4: pya.DTrans(pya.DTrans.R90)}
+
+
+def local_to_core(k, x, y):
+    point = ORIENT[k] * pya.DPoint(x, y)
+    return point.x, point.y
+
+
+for k in range(1, 5):
+    place(core, draw_branch(k), 0.0, 0.0, ORIENT[k])
+    x1, y1 = local_to_core(k, -LANE_HALF, edge - 2.0)
+    x2, y2 = local_to_core(k, LANE_HALF, edge)
+    label(core, "TopMetal2", f"lane{k}", x1, y1, x2, y2)
+    x1, y1 = local_to_core(k, stub_x["out"] - STUB / 2, edge - 1.0)
+    x2, y2 = local_to_core(k, stub_x["out"] + STUB / 2, edge)
+    label(core, "Metal4", f"det{k}", x1, y1, x2, y2)
+
+# ----------------------------------------------------------------------------
+# centre: common capacitor over the star
+# ----------------------------------------------------------------------------
+
+mim(core, COM_CAP, -com_w / 2, -com_l / 2)
+via_array(core, "TopVia2", -com_w / 2 + 0.345, -com_l / 2 + 0.345, com_w / 2 - 0.345, com_l / 2 - 0.345)
+pad_x, pad_y = com_w / 2 - 0.345, com_l / 2 - 0.345
+box(core, "TopMetal2", -pad_x, -pad_y, pad_x, pad_y)
+pad = min(pad_x, pad_y)
+star = res_inner - 0.13
+box(core, "Metal1", -star, -star, star, star)
+
+# The common node leaves by one arm: it is a single node, so one arm loads
+# every lane alike and costs a quarter of the wiring of four.
+diagonal(core, "TopMetal2", (0.0, 0.0), (edge - 1.0, edge - 1.0), arm_half)
+label(core, "TopMetal2", "com", edge - 2.0, edge - 2.0, edge, edge)
+
+# ground in from the four ring corners
+gnd_corner = ring_radius["gnd"] + RING_WIDTH / 2
+stack(core, 0.0, 0.0, "Metal3", "Metal5")
+for sx, sy in ((1, 1), (-1, 1), (-1, -1), (1, -1)):
+    # The block at the ring corner keeps the arm from meeting the ring at 45 degrees
+    diagonal(core, "Metal3", (0.0, 0.0), (sx * gnd_corner, sy * gnd_corner), 1.0)
+    inner = ring_radius["gnd"]
+    box(core, "Metal3", sx * (inner - 3.0), sy * (inner - 3.0), sx * inner, sy * inner)
+
+# ----------------------------------------------------------------------------
+# dummy and replica, side by side below the rings
+# ----------------------------------------------------------------------------
+
+track_vb = -(ring_radius["vlane"] + RING_WIDTH + 2.5)
+track_out = track_vb - 3.0
+pair_top = track_out - 2.5
+pair_y = pair_top - det_height
+pair_x = PAIR_GAP / 2 + det_half
+for side, orient, vb_name, out_name in ((-1, pya.DTrans(pya.DTrans.M90), "vdum", "detd"),
+                                        (1, pya.DTrans(pya.DTrans.R0), "vrep", "detr")):
+    place(core, tied_detector, side * pair_x, pair_y, orient)
+    for net, x_local in stub_x.items():
+        x = side * pair_x + (x_local if side > 0 else -x_local)
+        if net == "vb" or net == "out":
+            track = track_vb if net == "vb" else track_out
+            box(core, "Metal4", x - STUB / 2, pair_top - 0.1, x + STUB / 2, track + 1.0)
+            via_array(core, "Via3", x - STUB / 2, track - 1.0, x + STUB / 2, track + 1.0)
+            end = side * edge
+            box(core, "Metal3", x - side * STUB / 2, track - 1.0, end, track + 1.0)
+            label(core, "Metal3", vb_name if net == "vb" else out_name,
+                  end - side * 2.0, track - 1.0, end, track + 1.0)
+        else:
+            ring = ring_radius[net]
+            box(core, "Metal4", x - STUB / 2, pair_top - 0.1, x + STUB / 2, -ring)
+            via_array(core, "Via3", x - STUB / 2, -ring - RING_WIDTH, x + STUB / 2, -ring)
+
+# ----------------------------------------------------------------------------
+# output
+# ----------------------------------------------------------------------------
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+core_box = core.dbbox()
+layout.write(OUTPUT)
+print(f"core.py: wrote {OUTPUT}, {core_box.width():.2f} x {core_box.height():.2f} um, "
+      f"{core_box.width() * core_box.height():.0f} um2")
