@@ -1,0 +1,54 @@
+HELM-QUADSPLIT drawn core: lane-to-lane isolation of the divider with its detectors
+
+* ----------------------------------------------------------------------------
+* conditions
+* ----------------------------------------------------------------------------
+
+* lbranch is the branch inductance. rcom and cdrv are the driver's output as
+* the divider sees it, the 105 fF that Ccom absorbs and the source resistance
+* the branches are sized for.
+.param lbranch=663p
+.param rcom=50
+.param cdrv=105f
+.param base_drop=0.2
+.include $ROOT/spice/inductor.spice
+
+* ----------------------------------------------------------------------------
+* supply and detector bias as in mission mode
+* ----------------------------------------------------------------------------
+
+vdd     vdd    0  {vdd}
+vbase   vlane  0  {vdd-base_drop}
+iref    vdd    vbn  40u
+xmref   vbn    vbn  0  0  sg13_lv_nmos  w=10u l=1u ng=1
+
+* ----------------------------------------------------------------------------
+* core, branch inductors and the driver's output
+* ----------------------------------------------------------------------------
+
+xcore com lane1 lane2 lane3 lane4 vlane vlane vlane vbn
++ det1 det2 det3 det4 detd detr vdd 0 core
+xl1     com    lane1  ind  l={lbranch}
+xl2     com    lane2  ind  l={lbranch}
+xl3     com    lane3  ind  l={lbranch}
+xl4     com    lane4  ind  l={lbranch}
+rdrv    com    0  {rcom}
+cdrv    com    0  {cdrv}
+
+* ----------------------------------------------------------------------------
+* lane ports
+* ----------------------------------------------------------------------------
+
+vp1  lane1  0  dc 0 ac 1 portnum 1 z0 50
+vp2  lane2  0  dc 0 ac 0 portnum 2 z0 50
+vp3  lane3  0  dc 0 ac 0 portnum 3 z0 50
+vp4  lane4  0  dc 0 ac 0 portnum 4 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+sp lin 81 22G 26G
+wrdata core_iso.dat S_1_1 S_1_2 S_1_3 S_1_4 S_2_1 S_2_2 S_2_3 S_2_4
++ S_3_1 S_3_2 S_3_3 S_3_4 S_4_1 S_4_2 S_4_3 S_4_4
+.endc
+.end
