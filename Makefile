@@ -69,6 +69,7 @@ whole: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/core.toml
 	signoff run signoff/quadsplit.toml
 
 clean:
