@@ -79,7 +79,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots pin-faults
+.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -126,6 +126,10 @@ plots: all
 	    tt=$(BUILD)/runs/sparam_tt/spec/sparam/tt/sparam.dat \
 	    ss_hot=$(BUILD)/runs/sparam_ss_hot/spec/sparam/ss_hot/sparam.dat \
 	    ff_cold=$(BUILD)/runs/sparam_ff_cold/spec/sparam/ff_cold/sparam.dat
+
+# layout plot of the drawn core
+core-plot: layout
+	$(KLAYOUT) -zz -r layout/render.py
 
 # self-test with ith absent, ith reversed and ibias absent, one run each
 pin-faults: all
