@@ -46,6 +46,7 @@ layout: $(CORE_GDS)
 # device sizes are read from the leaf netlists
 $(CORE_GDS): layout/core.py $(BUILD)/xschem/wpd4_rc.spice $(BUILD)/xschem/peakdet.spice
 	@mkdir -p $(BUILD)/layout
+	rm -f $@
 	$(KLAYOUT) -zz -r layout/core.py
 
 # ----------------------------------------------------------------------------

@@ -9,6 +9,13 @@ import sys
 
 import pya
 
+
+def fail(message):
+    # KLayout swallows SystemExit and returns 0, so the exit is forced
+    print(message, file=sys.stderr, flush=True)
+    os._exit(1)
+
+
 ROOT = os.environ.get("CORE_ROOT", os.getcwd())
 NETLISTS = os.path.join(ROOT, "build", "xschem")
 OUTPUT = os.path.join(ROOT, "build", "layout", "core.gds")
@@ -43,13 +50,13 @@ GRID = 0.005
 
 # floorplan
 NPN_PITCH   = 7.2     # pSD rings 0.5 apart
-CAP_GAP     = 5.0     # between Cc and Ch, room for the grounded tab
+CAP_GAP     = 6.0     # between Cc and Ch, room for the grounded tab
 LANE_HALF   = 1.0     # lane and com strips on TopMetal2, at its least width
 TM2_SPACE   = 2.0
 STUB        = 1.0     # Metal4 stubs from the detectors
 RING_WIDTH  = 2.0
 RING_PITCH  = 4.0
-DET_OFFSET  = 38.0    # centre to the inner edge of a lane detector
+TM2_SLIT    = 29.5    # TopMetal2 pads stay narrower than the 30 um slit width
 PAIR_GAP    = 8.0     # dummy to replica, lane 3's strip passes between
 
 # ----------------------------------------------------------------------------
@@ -71,7 +78,7 @@ def to_um(text):
 def read_subckt(name):
     path = os.path.join(NETLISTS, f"{name}.spice")
     if not os.path.isfile(path):
-        sys.exit(f"core.py: {path} not found, run make netlists first")
+        fail(f"core.py: {path} not found, run make netlists first")
     lines = []
     for raw in open(path):
         raw = raw.rstrip("\n")
@@ -98,7 +105,7 @@ def read_subckt(name):
 
 def need(devices, name, model):
     if name not in devices or devices[name]["model"] != model:
-        sys.exit(f"core.py: netlist has no {model} named {name}")
+        fail(f"core.py: netlist has no {model} named {name}")
     return devices[name]["params"]
 
 
@@ -110,7 +117,7 @@ def cap_size(devices, name):
 def res_size(devices, name):
     params = need(devices, name, "rppd")
     if params.get("b", "0") != "0":
-        sys.exit(f"core.py: {name} is bent, the layout draws straight resistors")
+        fail(f"core.py: {name} is bent, the layout draws straight resistors")
     return to_um(params["w"]), to_um(params["l"])
 
 
@@ -129,7 +136,7 @@ FOLLOWERS = [f"XQ{k}" for k in range(1, 9)]
 for name in FOLLOWERS:
     params = need(detector, name, "npn13G2")
     if params.get("Nx", "1") != "1":
-        sys.exit(f"core.py: {name} has Nx={params['Nx']}, the kit cell is Nx=1")
+        fail(f"core.py: {name} has Nx={params['Nx']}, the kit cell is Nx=1")
 
 # ----------------------------------------------------------------------------
 # drawing helpers
@@ -141,7 +148,7 @@ index = {name: layout.layer(*number) for name, number in LAYERS.items()}
 pin_index = {name: layout.layer(LAYERS[name][0], 2) for name in METALS}
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    sys.exit("core.py: KLayout has no SG13_dev library, set KLAYOUT_PATH to the kit's klayout folder")
+    fail("core.py: KLayout has no SG13_dev library, set KLAYOUT_PATH to the kit's klayout folder")
 
 
 def snap(value):
@@ -236,10 +243,41 @@ def place(parent, child, x, y, orient=pya.DTrans.R0):
     parent.insert(pya.DCellInstArray(child.cell_index(), trans))
 
 
-def mim(parent, size, x1, y1):
-    """cap_cmim with its MIM's lower left corner at (x1, y1)."""
+def mim_cell(size):
     w, l = size
-    place(parent, pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u"), x1, y1)
+    return pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u")
+
+
+def plate_of(size):
+    """Top plate of a cap_cmim relative to its MIM's lower left corner.
+
+    The PCell insets it for most sizes but lets it overhang the MIM for
+    some, so it is read rather than assumed.
+    """
+    plate = pya.DBox()
+    for piece in shapes_of(mim_cell(size), "TopMetal1"):
+        plate += piece
+    return plate
+
+
+def mim(parent, size, x1, y1):
+    """cap_cmim with its MIM's lower left corner at (x1, y1), returning its top plate."""
+    place(parent, mim_cell(size), x1, y1)
+    return plate_of(size).moved(x1, y1)
+
+
+def top_pad(cell, plate, left=None, right=None):
+    """TopVia2 array and TopMetal2 pad over a top plate, narrower than the slit width."""
+    x1 = plate.left if left is None else max(plate.left, left)
+    x2 = plate.right if right is None else min(plate.right, right)
+    if x2 - x1 > TM2_SLIT:
+        if left is None:
+            x1 = x2 - TM2_SLIT
+        else:
+            x2 = x1 + TM2_SLIT
+    via_array(cell, "TopVia2", x1, plate.bottom, x2, plate.top)
+    box(cell, "TopMetal2", x1, plate.bottom, x2, plate.top)
+    return pya.DBox(x1, plate.bottom, x2, plate.top)
 
 
 # ----------------------------------------------------------------------------
@@ -281,30 +319,34 @@ vb_x = row_left - 3.5
 out_x = row_right + 2.0
 gnd_x = row_right + 5.0
 det_half = snap(max(-cc_left + 0.6, ch_right + 0.6, gnd_x + 1.6, -vb_x + 1.5))
+# the common arm passes the detectors' inner corners with TopMetal2 space
+DET_OFFSET = snap(det_half + 5.0)
 
 
 def draw_detector(name, tied):
     cell = layout.create_cell(name)
 
     # coupling and hold capacitors, Cc's top plate is the input
-    mim(cell, COUPLING_CAP, cc_left, 0.6)
-    mim(cell, HOLD_CAP, CAP_GAP / 2, 0.6)
+    cc_plate = mim(cell, COUPLING_CAP, cc_left, 0.6)
+    ch_plate = mim(cell, HOLD_CAP, CAP_GAP / 2, 0.6)
     # Ch's bottom plate reaches into the gap as a ground tab, and out to the ground stub
-    box(cell, "Metal5", -1.1, 0.0, ch_right + 0.6, lh + 1.2)
+    box(cell, "Metal5", -CAP_GAP / 2 + 1.4, 0.0, ch_right + 0.6, lh + 1.2)
     box(cell, "Metal5", ch_right, lh + 1.2 - 1.2, gnd_x + 0.6, lh + 1.2)
     # Cc's bottom plate reaches the base stack at the row's left end
     box(cell, "Metal5", min(cc_left - 0.6, vdd_x - 0.6), lc + 1.2 - 1.2, -CAP_GAP / 2 + 0.6, lc + 1.2)
 
     # top plates up to TopMetal2, Ch's pad kept clear of the lane strip
-    cc_pad = (cc_left + 0.345, 0.945, -CAP_GAP / 2 - 0.345, lc + 0.255)
-    ch_pad = (LANE_HALF + TM2_SPACE + 0.1, 0.945, ch_right - 0.345, lh + 0.255)
-    for pad in (cc_pad, ch_pad):
-        via_array(cell, "TopVia2", *pad)
-        box(cell, "TopMetal2", *pad)
-    box(cell, "TopMetal2", cc_pad[2], cc_pad[1], -LANE_HALF, cc_pad[3])
+    cc_pad = top_pad(cell, cc_plate, right=-LANE_HALF - TM2_SPACE - 0.1)
+    ch_pad = top_pad(cell, ch_plate, left=LANE_HALF + TM2_SPACE + 0.1)
+    link_y = min(lc, lh) / 2 + 0.6
+    box(cell, "TopMetal2", cc_pad.right - 0.5, link_y - 2.0, LANE_HALF, link_y + 2.0)
     if tied:
-        stack(cell, 0.0, lh / 2 + 0.6, "Metal5", "TopMetal2")
-        box(cell, "TopMetal2", cc_pad[2], lh / 2 + 0.6 - 1.1, 1.1, lh / 2 + 0.6 + 1.1)
+        # the ground tie keeps TopMetal1 space to both top plates
+        tie_x = snap((cc_plate.right + ch_plate.left) / 2)
+        if min(tie_x - cc_plate.right, ch_plate.left - tie_x) < PAD["TopMetal1"] / 2 + 1.64:
+            fail("core.py: the gap between Cc and Ch is too narrow for the ground tie")
+        stack(cell, tie_x, link_y, "Metal5", "TopMetal2")
+        box(cell, "TopMetal2", cc_pad.right - 0.5, link_y - 1.1, tie_x + 1.1, link_y + 1.1)
 
     # follower row, eight separate devices
     xs = [row_left + NPN_RING + k * NPN_PITCH for k in range(len(FOLLOWERS))]
@@ -334,7 +376,8 @@ def draw_detector(name, tied):
 
     # emitters: Ch's top plate comes down at the row's right end
     stack(cell, out_x, row_y, "Metal2", "TopMetal2")
-    box(cell, "TopMetal2", out_x - 1.1, lh / 2, out_x + 1.1, row_y)
+    box(cell, "TopMetal2", min(ch_pad.right - 2.2, out_x - 1.1), ch_pad.top - 2.2, out_x + 1.1, ch_pad.top)
+    box(cell, "TopMetal2", out_x - 1.1, ch_pad.top - 2.2, out_x + 1.1, row_y)
 
     # substrate ties above the row
     tie = pcell("ptap1", w="0.78u", l=f"{gnd_x + 0.5 - row_left:.2f}u")
@@ -412,12 +455,19 @@ res_inner = res_w / 2 + 1.3
 lane_w = max(w for w, _ in LANE_CAPS)
 lane_l = max(l for _, l in LANE_CAPS)
 arm_half = LANE_HALF + 0.1    # a 45 degree edge on the grid comes out slightly narrow
-# the lane strip keeps its TopMetal2 space from the common pad and arms
-lane_start = max(com_half - 0.345 + TM2_SPACE,
-                 LANE_HALF + math.sqrt(2) * arm_half + math.sqrt(2) * TM2_SPACE) + 0.2
-lane_cap_y = max(com_half + 1.0, lane_start - 0.3)
-lane_start = lane_cap_y + 0.3
-lane_stack_y = lane_cap_y + lane_l + 2.5
+# The lane pads keep TopMetal2 space from the common pad and arm: a pad
+# corner at (half, y) clears the arm's edge once y - half exceeds
+# sqrt(2) times the arm's half width plus the space.
+lane_plates = [plate_of(size) for size in LANE_CAPS]
+com_pad_top = plate_of(COM_CAP).top - com_l / 2
+lane_half = max([LANE_HALF, PAD["TopMetal2"] / 2] +
+                [max(-plate.left, plate.right) - w / 2 for plate, (w, _) in zip(lane_plates, LANE_CAPS)])
+clearance = max(com_pad_top + TM2_SPACE,
+                lane_half + math.sqrt(2) * (arm_half + TM2_SPACE)) + 0.2
+lane_cap_y = snap(max(com_half + 1.0, clearance - min(plate.bottom for plate in lane_plates)))
+lane_start = lane_cap_y + min(plate.bottom for plate in lane_plates)
+lane_plate_top = max(plate.top for plate in lane_plates)
+lane_stack_y = lane_cap_y + max(lane_l + 2.5, lane_plate_top + 1.64 + PAD["TopMetal1"] / 2 + 0.1)
 
 
 def draw_branch(k):
@@ -430,12 +480,14 @@ def draw_branch(k):
     box(cell, "Metal2", -0.5, outer_pad, 0.5, lane_stack_y)
 
     cap_w, cap_l = LANE_CAPS[k - 1]
-    mim(cell, LANE_CAPS[k - 1], -cap_w / 2, lane_cap_y)
+    plate = mim(cell, LANE_CAPS[k - 1], -cap_w / 2, lane_cap_y)
     # bottom plate joins the common capacitor's, which is ground
     box(cell, "Metal5", -cap_w / 2 - 0.6, com_half, cap_w / 2 + 0.6, lane_cap_y)
-    via_array(cell, "TopVia2", -cap_w / 2 + 0.345, lane_cap_y + 0.345,
-              cap_w / 2 - 0.345, lane_cap_y + cap_l - 0.345)
+    pad = top_pad(cell, plate)
     stack(cell, 0.0, lane_stack_y, "Metal2", "TopMetal2")
+    # one TopMetal2 block from the capacitor to the stack leaves no notch
+    half = max(pad.width() / 2, PAD["TopMetal2"] / 2)
+    box(cell, "TopMetal2", -half, pad.bottom, half, lane_stack_y + PAD["TopMetal2"] / 2)
     box(cell, "TopMetal2", -LANE_HALF, lane_start, LANE_HALF, edge)
 
     place(cell, lane_detector, 0.0, DET_OFFSET)
@@ -474,11 +526,7 @@ for k in range(1, 5):
 # centre: common capacitor over the star
 # ----------------------------------------------------------------------------
 
-mim(core, COM_CAP, -com_w / 2, -com_l / 2)
-via_array(core, "TopVia2", -com_w / 2 + 0.345, -com_l / 2 + 0.345, com_w / 2 - 0.345, com_l / 2 - 0.345)
-pad_x, pad_y = com_w / 2 - 0.345, com_l / 2 - 0.345
-box(core, "TopMetal2", -pad_x, -pad_y, pad_x, pad_y)
-pad = min(pad_x, pad_y)
+com_pad = top_pad(core, mim(core, COM_CAP, -com_w / 2, -com_l / 2))
 star = res_inner - 0.13
 box(core, "Metal1", -star, -star, star, star)
 

@@ -7,6 +7,13 @@ import sys
 
 import pya
 
+
+def fail(message):
+    # KLayout swallows SystemExit and returns 0, so the exit is forced
+    print(message, file=sys.stderr, flush=True)
+    os._exit(1)
+
+
 ROOT = os.getcwd()
 GDS = os.path.join(ROOT, "build", "layout", "core.gds")
 PNG = os.path.join(ROOT, "doc", "core.png")
@@ -15,7 +22,7 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 WIDTH, HEIGHT = 700, 880
 
 if not os.path.isfile(GDS):
-    sys.exit(f"render.py: {GDS} not found, run make layout first")
+    fail(f"render.py: {GDS} not found, run make layout first")
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
