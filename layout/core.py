@@ -16,7 +16,7 @@ def fail(message):
     os._exit(1)
 
 
-ROOT = os.environ.get("CORE_ROOT", os.getcwd())
+ROOT = os.getcwd()
 NETLISTS = os.path.join(ROOT, "build", "xschem")
 OUTPUT = os.path.join(ROOT, "build", "layout", "core.gds")
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
