@@ -7,15 +7,17 @@ PDK_ROOT   ?= /opt/pdk
 BUILD      := build
 VENV       := $(BUILD)/venv
 PYTHON     ?= $(VENV)/bin/python
-PY_PINS    := scikit-rf==2.3.0 numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2
+PY_PINS    := scikit-rf==2.3.0 numpy==2.4.6 pytest==9.2.0 matplotlib==3.11.2 klayout==0.30.8
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(BLOCKS)))
 SEQ_VVP    := $(BUILD)/rtl/selftest_seq.vvp
+CORE_GDS   := $(BUILD)/layout/core.gds
+KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
-.PHONY: all netlists rtl venv whole test signoff clean
+.PHONY: all netlists rtl venv layout whole test signoff clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # ----------------------------------------------------------------------------
 # Python venv
@@ -41,13 +43,31 @@ $(VENV)/pins.txt:
 
 netlists: $(NETLISTS)
 
-# xschem writes a top schematic's .subckt as a comment, so it is uncommented
+# xschem writes a top schematic's .subckt as a comment, so it is uncommented.
+# The undo buffer is kept in memory because parallel xschem runs share one
+# on disk under HOME.
 $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/home
 	cd xschem && HOME=$(CURDIR)/$(BUILD)/home PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' \
 	    -n -s -q -x -r -o $(CURDIR)/$(BUILD)/xschem -N $*.spice $*.sch >/dev/null
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
+
+# the core's netlist holds its children's subcircuits too
+$(BUILD)/xschem/core.spice: xschem/wpd4_rc.sch xschem/peakdet.sch xschem/wpd4_rc.sym xschem/peakdet.sym
+
+# ----------------------------------------------------------------------------
+# drawn core
+# ----------------------------------------------------------------------------
+
+layout: $(CORE_GDS)
+
+# device sizes are read from the leaf netlists
+$(CORE_GDS): layout/core.py $(BUILD)/xschem/wpd4_rc.spice $(BUILD)/xschem/peakdet.spice
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	$(KLAYOUT) -zz -r layout/core.py
 
 # ----------------------------------------------------------------------------
 # sequencer
@@ -70,7 +90,10 @@ whole: all venv
 
 test: all venv
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/quadsplit.toml
+	status=0; \
+	signoff run signoff/core.toml || status=1; \
+	signoff run signoff/quadsplit.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf $(BUILD)
@@ -79,7 +102,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots pin-faults
+.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -126,6 +149,10 @@ plots: all venv
 	    tt=$(BUILD)/runs/sparam_tt/spec/sparam/tt/sparam.dat \
 	    ss_hot=$(BUILD)/runs/sparam_ss_hot/spec/sparam/ss_hot/sparam.dat \
 	    ff_cold=$(BUILD)/runs/sparam_ff_cold/spec/sparam/ff_cold/sparam.dat
+
+# layout plot of the drawn core
+core-plot: layout
+	$(KLAYOUT) -zz -r layout/render.py
 
 # self-test with ith absent, ith reversed and ibias absent, one run each
 pin-faults: all venv
