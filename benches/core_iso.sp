@@ -7,8 +7,8 @@ HELM-QUADSPLIT drawn core: lane-to-lane isolation of the divider with its detect
 * lbranch is the branch inductance. rcom and cdrv are the driver's output as
 * the divider sees it, the 105 fF that Ccom absorbs and the source resistance
 * the branches are sized for.
-.param lbranch=663p
-.param rcom=50
+.param lbranch=580p
+.param rcom=36
 .param cdrv=105f
 .param base_drop=0.2
 .include $ROOT/spice/inductor.spice
@@ -19,7 +19,8 @@ HELM-QUADSPLIT drawn core: lane-to-lane isolation of the divider with its detect
 
 vdd     vdd    0  {vdd}
 vbase   vlane  0  {vdd-base_drop}
-iref    vdd    vbn  40u
+* 20 uA in one 10/1 um unit, as in the bias block, gives 80 uA sinks
+iref    vdd    vbn  20u
 xmref   vbn    vbn  0  0  sg13_lv_nmos  w=10u l=1u ng=1
 
 * ----------------------------------------------------------------------------

@@ -4,9 +4,10 @@
 
 .include inductor.spice
 
-* Wire loads are estimates until the core is drawn: 5 fF on the common node
-* and on each lane (absorbed in wpd4_rc), 10 fF on each detector output and
-* on the comparator inputs.
+* The drawn core carries its own wiring on the common node, the lanes and
+* the detector outputs inside it. The detector outputs and the comparator
+* inputs keep 10 fF each for the wiring to the mux and the comparator, which
+* are not drawn.
 .subckt quadsplit rf_in lane1 lane2 lane3 lane4 ibias ith test_en
 + sel0 sel1 sel2 sel3 sel4 comp vdd gnd
 
@@ -26,32 +27,21 @@ xlck   col   feed  ind  l=1n
 * divider
 * ----------------------------------------------------------------------------
 
-xwpd   com   lane1 lane2 lane3 lane4 gnd  wpd4_rc
+* divider capacitors and star resistors with the six detectors
+xcore  com lane1 lane2 lane3 lane4 vlane vdum vrep vbn
++ det1 det2 det3 det4 detd detr vdd gnd  core
 * 580 pH is the 85 ohm branch for the driver's 36 ohm (563 pH), centred
 * on the band at the cap corners
 xl1    com   lane1 ind  l=580p
 xl2    com   lane2 ind  l=580p
 xl3    com   lane3 ind  l=580p
 xl4    com   lane4 ind  l=580p
-cwcom  com   gnd   5f
-cw1    lane1 gnd   5f
-cw2    lane2 gnd   5f
-cw3    lane3 gnd   5f
-cw4    lane4 gnd   5f
 
 * ----------------------------------------------------------------------------
 * test path
 * ----------------------------------------------------------------------------
 
 xbias  ibias ith test_en vbq vrep vlane vdum vbn vbp vdd gnd  bias
-
-xdet1  lane1 vlane vbn det1 vdd gnd  peakdet
-xdet2  lane2 vlane vbn det2 vdd gnd  peakdet
-xdet3  lane3 vlane vbn det3 vdd gnd  peakdet
-xdet4  lane4 vlane vbn det4 vdd gnd  peakdet
-* dummy and replica load their coupling capacitors to ground
-xdetd  gnd   vdum  vbn detd vdd gnd  peakdet
-xdetr  gnd   vrep  vbn detr vdd gnd  peakdet
 
 xmux   detd det1 det2 det3 det4 sel0 sel1 sel2 sel3 sel4 muxout vdd gnd  tgmux
 xcomp  muxout detr vbp test_en comp vdd gnd  comp
