@@ -79,7 +79,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots pin-faults
+.PHONY: compression offset comp-cm testpath y22 plots pin-faults crossings
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -130,3 +130,24 @@ plots: all venv
 # self-test with ith absent, ith reversed and ibias absent, one run each
 pin-faults: all venv
 	signoff sim benches/design_runs.toml pin_faults --corner tt --out $(BUILD)/runs/pin_faults
+
+# each block's shortest bench once at the range crossings, without mismatch
+# A missed row or a failed run does not stop the loop. The record keeps every
+# figure from the decks' logs, because signoff sim shortens a long line, and a
+# record with a run missing or a measure that did not run is refused.
+CROSSINGS        := ss_cold_1v26 ff_hot_1v14 ss_hot_rc_bcs ff_cold_rc_wcs
+CROSSING_BENCHES := sparam testpath comp_cm offset driver_y22
+
+crossings: all venv
+	@mkdir -p $(BUILD)/runs
+	for corner in $(CROSSINGS); do \
+	    for bench in $(CROSSING_BENCHES); do \
+	        out=$(BUILD)/runs/crossings_$${bench}_$$corner; \
+	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out $$out \
+	            || echo "failed: $$bench at $$corner, exit $$?"; \
+	        grep -hE '^[a-z][a-z0-9_]* *= *[-+0-9.]' $$out/spec/$$bench/$$corner/*.log \
+	            | sed 's/^/    /'; \
+	    done; \
+	done 2>&1 | tee $(BUILD)/runs/crossings.txt
+	grep -cE '^(sparam|testpath|comp_cm|offset|driver_y22) [a-z0-9_]+: ' $(BUILD)/runs/crossings.txt | grep -qx 20
+	! grep -E '^failed: |=none' $(BUILD)/runs/crossings.txt
