@@ -115,16 +115,21 @@ compression: all venv
 	done | tee $(BUILD)/runs/compression.txt
 	grep -c '^power ' $(BUILD)/runs/compression.txt | grep -qx 16
 
-# lane minus replica over 40 seeds at ss_hot with RF off
+# decision threshold and its parts over 40 seeds with RF off
 offset: all venv
-	signoff sim benches/design_runs.toml offset --corner ss_hot --samples 40 --out $(BUILD)/runs/offset
+	for corner in ss_hot ff_cold; do \
+	    signoff sim benches/design_runs.toml offset --corner $$corner --samples 40 \
+	        --out $(BUILD)/runs/offset_$$corner || exit 1; \
+	done | tee $(BUILD)/runs/offset.txt
+	grep -c '^offset .*mismatch:' $(BUILD)/runs/offset.txt | grep -qx 2
 
-# comparator tail current against input common mode
+# comparator tail current against input common mode, and the sink and tail
+# saturation margins at the detector level
 comp-cm: all venv
-	for corner in ss_hot ss_cold; do \
-	    signoff sim benches/design_runs.toml comp_cm --corner $$corner --samples 0 \
+	for corner in ss_hot ss_cold ff_cold; do \
+	    signoff sim benches/design_runs.toml comp_cm headroom --corner $$corner --samples 0 \
 	        --out $(BUILD)/runs/comp_cm_$$corner || exit 1; \
-	done
+	done | tee $(BUILD)/runs/comp_cm.txt
 
 # test path alone with hand-stepped selects
 testpath: all venv
@@ -154,9 +159,15 @@ plots: all venv
 core-plot: layout
 	$(KLAYOUT) -zz -r layout/render.py
 
-# self-test with ith absent, ith reversed and ibias absent, one run each
+# self-test with ith absent, reversed or at vdd, and ibias absent, over
+# mismatch samples at three corners
+PIN_FAULT_SAMPLES ?= 3
+
 pin-faults: all venv
-	signoff sim benches/design_runs.toml pin_faults --corner tt --out $(BUILD)/runs/pin_faults
+	for corner in tt ss_hot ff_cold; do \
+	    signoff sim benches/design_runs.toml pin_faults --corner $$corner \
+	        --samples $(PIN_FAULT_SAMPLES) --out $(BUILD)/runs/pin_faults_$$corner || exit 1; \
+	done | tee $(BUILD)/runs/pin_faults.txt
 
 # each block's shortest bench once at the range crossings, without mismatch
 # A missed row or a failed run does not stop the loop. The record keeps every

@@ -72,16 +72,21 @@ cdone   done    0      50f
 
 * One transient only, because the Icarus process cannot be restarted.
 * reltol 1e-3 stalls on the bias reference near 12 ns, so 2e-4 with looser
-* absolute tolerances keeps a sample near 4 minutes.
+* absolute tolerances.
 .options method=gear reltol=2e-4 vntol=10u abstol=1n
 * Two of 40 mismatch samples found no operating point without these
 .nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.base)=0.9
 
+* The XSPICE bridges lower trtol to 1. At 3 the detector outputs stay within
+* 0.2 mV of a trtol 1 run and every decision is the same; 7 stalls on the bias
+* reference at the wake.
 .control
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-* 72 ns is 36 tclk cycles at settle_ns = 4, two runs of 16 cycles each
-tran 1p 72n 0 1p
+save xdut.muxout xdut.detr comp sel0 sel1 sel2 sel3 sel4 test_en done pass0 pass1 pass2 pass3
+* The second run's done edge comes near 33 cycles, so 68 ns at settle_ns = 4
+tran 1p 68n 0 1p
 let inp = v(xdut.muxout)
 let inn = v(xdut.detr)
 let comp = v(comp)

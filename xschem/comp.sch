@@ -8,7 +8,7 @@ T {comp.sch  five-transistor OTA comparator} 0 -300 0 0 0.4 0.4 {}
 T {OTA} 100 -220 0 0 0.3 0.3 {}
 T {Tail is 5/6 of the 240/1 um bias diode, 140 uA at tt and 125 uA or more at every corner; its 0.1 V of overdrive keeps it saturated to 0.38 V of input at ss_hot} 100 80 0 0 0.25 0.25 {}
 T {30/0.5 um pair, separate instances, n-wells on cs: its 0.1 pF of gate is under a tenth of the 1.35 pF hold, so a mux step moves a detector by under 3 mV, and W/L 60 keeps VSG low for the input window} 100 110 0 0 0.25 0.25 {}
-T {4/0.5 um load keeps o1 small and low in gain (about 15), so o1 swings little and reverses fast} 100 140 0 0 0.25 0.25 {}
+T {8/1 um load halves the 4/0.5 um load's mismatch (comparator offset 1.85 mV sigma at ss_hot against 3.2 mV) and still keeps o1 low in gain, so it reverses within 2 ns; 16/2 um slowed the crossing to 4 ns} 100 140 0 0 0.25 0.25 {}
 T {enable and bias sense} 700 -220 0 0 0.3 0.3 {}
 T {MPs (four 6/1 um units, as the bias diode grew fourfold) mirrors 15 uA from vbp against the 0.5 uA of MNw, enough at ff_cold too, so ok is low when en is low or vbp is at vdd or floating} 700 80 0 0 0.25 0.25 {}
 T {second stage and output NOR} 100 200 0 0 0.3 0.3 {}
@@ -35,12 +35,12 @@ C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=cs}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 30 0 0 {name=l11 lab=m}
 C {lab_pin.sym} 320 0 0 0 {name=l12 lab=cs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNa l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNa l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 lab=o1}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=m}
 C {lab_pin.sym} 420 30 0 0 {name=l15 lab=gnd}
 C {lab_pin.sym} 420 0 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNb l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNb l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=m}
 C {lab_pin.sym} 480 0 0 0 {name=l18 lab=m}
 C {lab_pin.sym} 520 30 0 0 {name=l19 lab=gnd}
@@ -105,7 +105,7 @@ C {lab_pin.sym} 620 270 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 580 300 0 0 {name=l66 lab=y}
 C {lab_pin.sym} 620 330 0 0 {name=l67 lab=y}
 C {lab_pin.sym} 620 300 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNy l=0.5u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNy l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l69 lab=y}
 C {lab_pin.sym} 680 300 0 0 {name=l70 lab=m}
 C {lab_pin.sym} 720 330 0 0 {name=l71 lab=gnd}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 820 270 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 780 300 0 0 {name=l74 lab=y}
 C {lab_pin.sym} 820 330 0 0 {name=l75 lab=o2}
 C {lab_pin.sym} 820 300 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNx l=0.5u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNx l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 0 {name=l77 lab=o2}
 C {lab_pin.sym} 880 300 0 0 {name=l78 lab=o1}
 C {lab_pin.sym} 920 330 0 0 {name=l79 lab=gnd}

@@ -1,7 +1,9 @@
 # HELM-QUADSPLIT design failures
 
 Each entry gives what was seen, its cause, the fix and the run that showed the
-fix. All runs are on the schematics.
+fix. Entries 1 to 11 are runs on the schematics; from entry 12 on, the
+divider's capacitors and resistors and the six detectors are the extracted
+drawn core wherever the top level is simulated.
 
 ## 1 Collector too low with a 2 nH choke
 
@@ -103,3 +105,85 @@ Cause: the bias reference's loop (ibias into the diode, vbq and the driver
 base) started far from its solution. Fix: a .nodeset of 0.9 V on ibias, vbq
 and the driver base, which KLU cannot take, so the sparse solver is used.
 Shown by: sample 5 rerun alone at ss_hot, operating point found.
+
+## 12 Isolation held down by the driver's output
+
+Seen: 21.8 dB of port-to-port isolation at ff_cold with 663 pH branches,
+against about 27 dB for one lumped section at a Q of 14 (sparam, ff_cold).
+Cause: the driver presents about 36 ohm and 105 fF at its output (make y22),
+so branches sized for a 50 ohm source left the even-mode reflection at the
+lanes near -12 dB at the band edge. Fix: sizing.py takes the source
+resistance (Zb = sqrt(N Z0 Rs), 85 ohm for 36 ohm), the branches became
+580 pH with 26 fF at each lane and 181 fF at com after the absorbed
+parasitics, and the star resistors rose to 58 ohm for the inductor loss and
+the detector loading. Shown by: sparam at the four corners on the extracted
+core, 26.5 to 27.5 dB, with the lowest lane gain 1.73 dB against 1.68 dB
+before.
+
+## 13 Self-test decisions unsettled and off centre, second direction
+
+Seen: the first test path latched wrong bits in up to two thirds of the
+samples (entry 10). Its threshold followed rppd (28.4 mV at ss_hot, 24.9 mV
+at ff_cold), the comparator pair's 0.37 pF shared charge with each hold
+capacitor at every select, a detector recovered with about 2 ns of time
+constant on 40 uA, and the sinks were in triode at both ss corners. Three
+attempts are recorded in this direction.
+
+First, the threshold became a ratio of like resistors: the tester sets a
+voltage on ith, and RT (1 kohm) and Rth (22.6 kohm) divide vr0 - v(ith), so
+the lanes sit 4.4 percent of it below the replica. The dummy hangs from a
+tap 10 to 12.5 mV above vr0 through its own divider. The sinks became
+80 uA in four 10/1 um units (0.45 ns recovery, saturated at 0.18 V), the
+comparator pair 30/0.5 um (0.1 pF) on a 200/1 um tail, and Rrep was set so
+the outputs sit between the sinks' floor at ss_cold and the comparator's
+ceiling at ss_hot. All 12 samples were right (selftest, 4 samples at each
+corner), with the worst crossing 2.2 ns, but the fail margin fell to 6.8 mV
+at ff_cold while the pass margin was 16 to 19 mV: the detectors converted
+more than the plan's table, most of all in the cold.
+
+Second, the coupling capacitor went from 1.1 to 0.3 pF (91 percent
+coupling), which lowers the -12 dBm rise by about 5 mV and the -18 dBm rise
+by about 2 mV. The worst margin in the same two samples a corner rose from
+6.8 to 8.8 mV, now at ss_hot on the pass side (selftest).
+
+Third, the decision path's offset was taken down where it was largest. The
+offset bench gave 3.98 mV sigma for the whole path at ss_hot, 3.23 mV of it
+in the comparator, whose 4/0.5 um NMOS load mirror dominated. A 16/2 um load
+(with the second stage's scaled copy at 2.67/2 um) gave 1.96 mV for the path
+and 1.05 mV for the comparator (offset, ss_hot, 40 seeds), but its 0.6 pF on
+the mirror node slowed the worst crossing to 4.0 ns and one of six samples
+latched a wrong bit at ss_cold (selftest, two samples a corner). An 8/1 um
+load with a 1.33/1 um copy was kept: 2.8 mV for the path and 1.85 mV for
+the comparator (offset, ss_hot, 40 seeds).
+
+## 14 Time step with trtol 7 on the self-test bench
+
+Seen: with xtrtol 7 and a 2 ps step cap a selftest sample took 0.45 of the
+CPU of a trtol 1 run, but its margins moved by 0.4 to 0.7 mV (selftest, two
+samples at each of the three corners, rerun from the same decks); with a
+1 ps cap the run stopped at 12 ns with a time step of 1e-24 s on the bias
+reference's npn (ss_hot). Cause: the 24 GHz peaks are sampled too coarsely at
+2 ps, and the reference's model does not converge at the wake with the
+looser truncation error. Fix: xtrtol 3 at a 1 ps cap, whose margins stayed
+within 0.2 mV with every decision the same (same samples), is what the
+bench uses.
+
+## 15 Circuit fault out of reach of the extracted core
+
+Seen: the planted fault that left lane 3's star resistor open in
+wpd4_rc.sch no longer reached any simulation once the top level used the
+extracted core. Cause: a schematic change inside a drawn cell is seen only
+by LVS, which the core's own configuration runs. Fix: the core's
+configuration carries a layout fault (the star resistors' vias left off,
+caught by LVS), and the top level's circuit fault moved to the driver, whose
+degeneration entered as 350 pH takes the lane gain 13 dB down (sparam at tt,
+ss_hot and ff_cold, gain -10.1 to -10.2 dB).
+
+## 16 Layout script failing silently
+
+Seen: a KLayout script stopped by sys.exit() inside `klayout -zz -r` exited
+with 0 and printed nothing, so `make layout` went on with an old GDS. Cause:
+KLayout's runner swallows the exit code of sys.exit(). Fix: the script
+forces its exit code on failure and the Makefile removes core.gds before
+each run. Shown by: the script run with the detector's netlist moved away,
+which now exits with 1 and a one-line message.
