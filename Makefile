@@ -102,7 +102,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults crossings
+.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -164,10 +164,23 @@ core-plot: layout
 PIN_FAULT_SAMPLES ?= 3
 
 pin-faults: all venv
-	for corner in tt ss_hot ff_cold; do \
-	    signoff sim benches/design_runs.toml pin_faults --corner $$corner \
-	        --samples $(PIN_FAULT_SAMPLES) --out $(BUILD)/runs/pin_faults_$$corner || exit 1; \
-	done | tee $(BUILD)/runs/pin_faults.txt
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; signoff sim benches/design_runs.toml pin_faults --corner tt,ss_hot,ff_cold \
+	    --samples $(PIN_FAULT_SAMPLES) --out $(BUILD)/runs/pin_faults \
+	    | tee $(BUILD)/runs/pin_faults.txt
+
+# the tester's level over mismatch samples: every lane of a good part at
+# ss_hot must pass, and lane 4 with its branch open at ff_cold must fail
+TESTER_LEVEL_SAMPLES ?= 8
+
+tester-level: all venv
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; { \
+	    signoff sim benches/design_runs.toml whole --corner ss_hot --at pin_dbm=-14 \
+	        --samples $(TESTER_LEVEL_SAMPLES) --out $(BUILD)/runs/tester_level_good && \
+	    signoff sim benches/design_runs.toml open_branch --corner ff_cold --at pin_dbm=-14 \
+	        --samples $(TESTER_LEVEL_SAMPLES) --out $(BUILD)/runs/tester_level_open; \
+	} | tee $(BUILD)/runs/tester_level.txt
 
 # each block's shortest bench once at the range crossings, without mismatch
 # A missed row or a failed run does not stop the loop. The record keeps every

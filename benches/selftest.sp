@@ -72,21 +72,22 @@ cdone   done    0      50f
 
 * One transient only, because the Icarus process cannot be restarted.
 * reltol 1e-3 stalls on the bias reference near 12 ns, so 2e-4 with looser
-* absolute tolerances.
-.options method=gear reltol=2e-4 vntol=10u abstol=1n
+* absolute tolerances. Trapezoidal integration keeps the 24 GHz peaks that
+* gear damps at a coarse step: at a 2 ps cap its margins stay within 0.15 mV
+* of a gear run at trtol 1 and a 1 ps cap, at about half its CPU.
+.options method=trap reltol=2e-4 vntol=10u abstol=1n
 * Two of 40 mismatch samples found no operating point without these
 .nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.base)=0.9
 
-* The XSPICE bridges lower trtol to 1. At 3 the detector outputs stay within
-* 0.2 mV of a trtol 1 run and every decision is the same; 7 stalls on the bias
-* reference at the wake.
+* The XSPICE bridges lower trtol to 1; 3 keeps the margins as above, while 7
+* repeats time points at a select edge.
 .control
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save xdut.muxout xdut.detr comp sel0 sel1 sel2 sel3 sel4 test_en done pass0 pass1 pass2 pass3
 * The second run's done edge comes near 33 cycles, so 68 ns at settle_ns = 4
-tran 1p 68n 0 1p
+tran 1p 68n 0 2p
 let inp = v(xdut.muxout)
 let inn = v(xdut.detr)
 let comp = v(comp)

@@ -69,6 +69,7 @@ cdone   done    0      50f
 .control
 set wr_singlescale
 set wr_vecnames
+save lane1 lane2 lane3 lane4 pass0 pass1 pass2 pass3 done comp sel1
 tran 1p 44n 0 1p
 meas tran dummy_comp_v find v(comp) when v(sel1)=0.55 rise=1
 print dummy_comp_v

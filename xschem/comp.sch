@@ -8,7 +8,7 @@ T {comp.sch  five-transistor OTA comparator} 0 -300 0 0 0.4 0.4 {}
 T {OTA} 100 -220 0 0 0.3 0.3 {}
 T {Tail is 5/6 of the 240/1 um bias diode, 140 uA at tt and 125 uA or more at every corner; its 0.1 V of overdrive keeps it saturated to 0.38 V of input at ss_hot} 100 80 0 0 0.25 0.25 {}
 T {30/0.5 um pair, separate instances, n-wells on cs: its 0.1 pF of gate is under a tenth of the 1.35 pF hold, so a mux step moves a detector by under 3 mV, and W/L 60 keeps VSG low for the input window} 100 110 0 0 0.25 0.25 {}
-T {8/1 um load halves the 4/0.5 um load's mismatch (comparator offset 1.85 mV sigma at ss_hot against 3.2 mV) and still keeps o1 low in gain, so it reverses within 2 ns; 16/2 um slowed the crossing to 4 ns} 100 140 0 0 0.25 0.25 {}
+T {4/1 um load: twice the 4/0.5 um load's area for its mismatch (comparator offset 2.1 mV sigma at ss_hot against 3.2 mV), still low in gain on o1, so it reverses in about 3 ns at 9 mV; 16/2 um slowed the crossing to 4 ns} 100 140 0 0 0.25 0.25 {}
 T {enable and bias sense} 700 -220 0 0 0.3 0.3 {}
 T {MPs (four 6/1 um units, as the bias diode grew fourfold) mirrors 15 uA from vbp against the 0.5 uA of MNw, enough at ff_cold too, so ok is low when en is low or vbp is at vdd or floating} 700 80 0 0 0.25 0.25 {}
 T {second stage and output NOR} 100 200 0 0 0.3 0.3 {}

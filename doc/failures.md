@@ -148,25 +148,42 @@ by about 2 mV. The worst margin in the same two samples a corner rose from
 
 Third, the decision path's offset was taken down where it was largest. The
 offset bench gave 3.98 mV sigma for the whole path at ss_hot, 3.23 mV of it
-in the comparator, whose 4/0.5 um NMOS load mirror dominated. A 16/2 um load
-(with the second stage's scaled copy at 2.67/2 um) gave 1.96 mV for the path
-and 1.05 mV for the comparator (offset, ss_hot, 40 seeds), but its 0.6 pF on
-the mirror node slowed the worst crossing to 4.0 ns and one of six samples
-latched a wrong bit at ss_cold (selftest, two samples a corner). An 8/1 um
-load with a 1.33/1 um copy was kept: 2.8 mV for the path and 1.85 mV for
-the comparator (offset, ss_hot, 40 seeds).
+in the comparator, whose 4/0.5 um NMOS load mirror dominated. Longer loads
+cut the offset but slow the reversal, because the mirror node's gate
+capacitance grows with the area while its transconductance falls with the
+length: 16/2 um (copy 2.67/2 um) gave 1.96 mV for the path and 1.05 mV for
+the comparator but a worst crossing of 4.0 ns and a wrong bit at ss_cold
+(offset, ss_hot, 40 seeds; selftest, two samples at each of ss_hot, ss_cold
+and ff_cold). A 4/1 um load (copy 0.67/1 um) gave 3.0 mV for the path and
+2.11 mV for the comparator. On the same two samples a corner, the 4/0.5 um
+load latched a wrong bit in the second sample at all three corners, with
+8.8 to 9.8 mV of margin at its inputs at ss_cold and ff_cold, which is its
+own offset; the 4/1 um load decided those right, crossing within 3.05 ns,
+and missed only at ss_hot, where that sample's pass margin was 3.9 mV
+(selftest, same seeds). The 4/1 um load was kept. What is left is the
+threshold's centring at ss_hot: the pass margins there are 3.9 and 7.5 mV
+against 11.8 and 13.5 mV to fail, while both sides are near 11 mV at
+ss_cold and ff_cold, so the threshold would need about 3 mV less at 85 C
+than at -5 C. The row stays listed with its figure from CI.
 
-## 14 Time step with trtol 7 on the self-test bench
+## 14 Time step on the self-test bench
 
 Seen: with xtrtol 7 and a 2 ps step cap a selftest sample took 0.45 of the
 CPU of a trtol 1 run, but its margins moved by 0.4 to 0.7 mV (selftest, two
 samples at each of the three corners, rerun from the same decks); with a
 1 ps cap the run stopped at 12 ns with a time step of 1e-24 s on the bias
-reference's npn (ss_hot). Cause: the 24 GHz peaks are sampled too coarsely at
-2 ps, and the reference's model does not converge at the wake with the
-looser truncation error. Fix: xtrtol 3 at a 1 ps cap, whose margins stayed
-within 0.2 mV with every decision the same (same samples), is what the
-bench uses.
+reference's npn (ss_hot). The setting first kept, gear at xtrtol 3 and a
+1 ps cap, later moved a detector output by 0.49 mV at ss_hot against a gear
+run at xtrtol 1 and a 1 ps cap. Cause: gear integration damps a sinusoid
+sampled a few tens of times a period, so the 24 GHz peaks that the detectors
+hold shrink with the step, and a looser truncation error lets the step grow.
+Fix: trapezoidal integration, which does not damp, at xtrtol 3 and a 2 ps
+cap. Against the gear run at xtrtol 1 and 1 ps, the detector outputs at every
+decision point stayed within 0.196 mV and every decision was the same (five
+samples: the first two at ss_hot and ff_cold, the first at ss_cold), at 0.5
+of its CPU (121 s a sample with eight runs at once). Trapezoidal at a 3 ps
+cap was no faster; at xtrtol 5 it was 0.43 of the CPU but 0.69 mV off, and at
+xtrtol 7 it repeated time points at a select edge.
 
 ## 15 Circuit fault out of reach of the extracted core
 
