@@ -15,6 +15,13 @@ SEQ_VVP    := $(BUILD)/rtl/selftest_seq.vvp
 CORE_GDS   := $(BUILD)/layout/core.gds
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
+# Magic, run by signoff for the core's extraction, stops with no HOME, so an
+# unset, empty or missing HOME gets a fresh one inside the build
+ifeq ($(wildcard $(HOME)),)
+export HOME := $(CURDIR)/$(BUILD)/home
+$(shell mkdir -p $(HOME))
+endif
+
 .PHONY: all netlists rtl venv layout whole test signoff clean
 
 all: netlists rtl layout

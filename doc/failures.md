@@ -204,3 +204,13 @@ KLayout's runner swallows the exit code of sys.exit(). Fix: the script
 forces its exit code on failure and the Makefile removes core.gds before
 each run. Shown by: the script run with the detector's netlist moved away,
 which now exits with 1 and a one-line message.
+
+## 17 First command stopped by a missing HOME
+
+Seen: `make whole` in a fresh clone with HOME unset built everything and
+then reported no value for any row: Magic, which signoff runs to extract the
+drawn core, stopped with signal 11 (extract.log: "Switching to BOX tool.").
+Cause: Magic crashes when HOME is unset, while the same extraction runs with
+HOME set; .ci/run gave CI a HOME of its own, but the Makefile did not. Fix: the Makefile
+exports a fresh HOME under build/ when HOME is unset, empty or missing.
+Shown by: `make whole` in a fresh clone with HOME unset.
