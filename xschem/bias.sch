@@ -21,7 +21,7 @@ T {Four sink units (80 uA) and the two threshold dividers (50 uA) in Rrep and Rt
 T {RT (1 kohm) and Rth (22.6 kohm) divide vr0 - v(ith), so the threshold is 4.4 percent of it, a ratio of like resistors; vr0 falls with temperature, which gives the threshold its slight negative temperature coefficient} 700 450 0 0 0.25 0.25 {}
 T {Rm (3.85 kohm) is four times RT || Rth, because vlane carries four detectors' base currents and vrep one; it also gives the replica base the lane bases' time constant} 700 480 0 0 0.25 0.25 {}
 T {dummy offset} 100 560 0 0 0.3 0.3 {}
-T {Rtap (73 ohm) lifts vr0p 10 to 12.5 mV above vr0, and the dummy's own RTd and Rthd divider hangs from vr0p, so the dummy sits half a threshold below the replica with ith and half a threshold above without it, and an absent or wrong ith fails the dummy check} 100 780 0 0 0.25 0.25 {}
+T {Rtap (73 ohm) lifts vr0p 10 to 12.5 mV above vr0, and the dummy's own RTd and Rthd divider hangs from vr0p, so the dummy sits half a threshold below the replica with ith and half a threshold above without it, and an absent ith or one at vdd fails the dummy check; a reversed ith only raises the threshold} 100 780 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=ith}
 C {ipin.sym} -200 -90 0 0 {name=p3 lab=test_en}

@@ -8,7 +8,7 @@ T {core.sch  divider and six detectors of the drawn core} -160 -860 0 0 0.4 0.4 
 T {lane detectors} 420 -720 0 0 0.3 0.3 {}
 T {dummy and replica} 420 120 0 0 0.3 0.3 {}
 T {The dummy and the replica take their coupling capacitors to ground, so all six detectors load alike} -160 520 0 0 0.25 0.25 {}
-T {The dummy has its own base feed (vdum) so the bias block can trim it apart from the lanes} -160 550 0 0 0.25 0.25 {}
+T {The dummy has its own base feed (vdum), so the bias block can hold it a fixed tap above the lanes' divider} -160 550 0 0 0.25 0.25 {}
 N -160 -300 -80 -300 {lab=com}
 N 80 -360 140 -360 {lab=lane1}
 N 140 -360 140 -630 {lab=lane1}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {tgmux.sch  5:1 transmission-gate test mux} 0 -300 0 0 0.4 0.4 {}
-T {Each gate is 2/0.13 um a side: 0.3 kohm on the 0.3 pF comparator input settles 1 mV in well under 1 ns, with little charge kicked back into the 0.5 pF holds} 0 420 0 0 0.25 0.25 {}
+T {Each gate is 2/0.13 um a side: 0.3 kohm on the comparator's 0.1 pF input settles 1 mV in well under 1 ns, with little charge kicked back into the 1.35 pF holds} 0 420 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -150 0 0 {name=p1 lab=in0}
 C {ipin.sym} -200 -120 0 0 {name=p2 lab=in1}
 C {ipin.sym} -200 -90 0 0 {name=p3 lab=in2}
