@@ -5,14 +5,19 @@
 HELM-QUADSPLIT design review
 ============================
 
+Every figure below names the run that made it. "CI run" is the sign-off
+run of a clean-clone CI (`signoff run signoff/quadsplit.toml`, report in
+build/signoff/quadsplit), in which the divider's capacitors and resistors and
+the six detectors are the extracted drawn core (capacitance only) and the
+other blocks are schematics. Design runs are the make targets named, on the
+same netlists unless marked schematic.
+
 1 Findings
 ----------
 
 The plan was reviewed before any circuit existed, by hand calculation. The
 table below keeps each finding with its failing case, severity, fix, the test
-or run that covers it, the figure that run gave and its status. Every figure
-comes from the schematics with estimated wire loads; none is from an
-extracted layout yet.
+or run that covers it, the figure that run gave and its status.
 
 .. list-table::
    :header-rows: 1
@@ -32,14 +37,14 @@ extracted layout yet.
      - Driver at 14 mA, swing budget rederived.
      - whole at every corner (rows function_tt, function); compression
        sweep ``make compression``.
-     - lanes_ok 4 at all four corners, lowest lane gain 2.3 dB at ss_hot (whole); at -6 dBm lane 1 still has 1.1 dB at ss_hot (compression)
+     - lanes_ok 4 at all four corners, lowest lane gain 2.32 dB at ss_hot and -10 dBm (whole, CI run); at -6 dBm lane 1 keeps 1.26 dB at ss_hot (make compression, extracted core)
      - met
    * - DR2
      - Collector peak of 1.51 to 1.66 V at ff_cold, 1.26 V, -6 dBm.
      - high
      - Collector DC 1.0 V at 1.26 V from Rfeed and the choke.
      - overdrive at every corner (row collector_peak).
-     - 1.449 V at ff_cold, -6 dBm (overdrive)
+     - 1.380 V at ff_cold, -6 dBm; 1.222 to 1.380 V over the four corners (overdrive, CI run)
      - met
    * - DR3
      - A series Cin and Lin cannot raise the base's real part, S11 -4.5 to
@@ -48,25 +53,32 @@ extracted layout yet.
      - Shunt Cm at rf_in and series Lin; 35 pH of emitter degeneration
        raises the base's real part to 34 ohm.
      - sparam at every corner (rows input_match, stability).
-     - S11 -15.5 dB at ff_cold, the worst corner; mu 1.36 or more from 0.1 to 100 GHz (sparam)
+     - S11 -14.0 dB at ff_cold, the worst corner; mu 1.177 or more from 0.1 to 100 GHz, lowest at ss_cold (sparam, CI run)
      - met
    * - DR4
      - The driver's Miller output capacitance left out of the absorption.
      - medium
-     - The driver's measured Im(Y22)/omega is taken out of 4C.
+     - The driver's measured Im(Y22)/omega is taken out of the common
+       node's capacitor.
      - ``make y22`` (driver alone, Y22 at 22, 24 and 26 GHz at every
-       corner); sparam isolation at every corner.
-     - 97 to 115 fF over 22 to 26 GHz and the four corners, 105 fF at tt and 24 GHz (driver_y22); isolation 21.7 dB or more (sparam)
+       corner) and at the crossings (``make crossings``); sparam isolation
+       at every corner.
+     - 93 to 113 fF over 22 to 26 GHz at the four crossings, 106.6 fF at
+       ss_cold 1.26 V and 24 GHz (driver_y22, make crossings, schematic);
+       isolation 26.5 dB or more at the four corners (sparam, CI run)
      - met
    * - DR5
      - One device per detector gives 4.4 mV sigma per lane/replica pair at
        85 C.
      - high
      - Eight separate Nx 1 instances per detector.
-     - ``make offset`` (lane minus replica, 40 seeds, ss_hot, RF off);
-       selftest (row test_decision).
-     - 1.95 mV sigma for the detector pair and 3.1 mV for the whole decision path (offset, ss_hot, 40 seeds)
-     - missed, listed
+     - ``make offset`` (lane minus replica and the decision path's parts,
+       40 seeds, ss_hot and ff_cold, RF off).
+     - detector pair 1.85 mV sigma at ss_hot and 1.38 mV at ff_cold against
+       1.9 mV; whole decision path 3.0 and 2.63 mV, of which the comparator
+       2.11 and 2.03 mV and the threshold 0.31 and 0.29 mV (offset, 40
+       seeds each)
+     - met
    * - DR6
      - The comparator is too slow for a 4 ns slot, and a bench driving every
        lane alike never asks for a reversal.
@@ -75,38 +87,52 @@ extracted layout yet.
        from its own source, pass and fail alternating, then the complement.
      - selftest at ss_hot, ss_cold and ff_cold, 40 samples (row
        test_decision), printing the worst crossing time.
-     - 0.625 at ss_hot, 0.8 at ss_cold, 0.325 at ff_cold; worst crossing 4.0 ns at each (selftest, 40 samples, CI run)
-     - missed, listed
+     - share of right samples 0.7 at ss_hot, 0.975 at ss_cold and 1.0 at ff_cold; worst crossing in a sample decided right 3.60, 3.00 and 3.17 ns (selftest, 40 samples each, CI run)
+     - missed at ss_hot, listed
    * - DR7
      - With ith absent or reversed a -18 dBm lane passes; with ibias absent
        the comparator output is undefined.
      - medium
      - Dummy detector checked at the end of wake; comparator output clamped
-       low when unbiased; tester measures the ith compliance voltage.
-     - selftest with ith absent, ith reversed and ibias absent, one run
-       each (``make pin-faults``, the whole-circuit bench with one bench
-       current changed).
-     - test_pass 0000 and test_done 1 in all three cases, ith absent caught
-       in the nominal sample (``make pin-faults``, tt)
-     - met at tt; other corners and mismatch not run
+       low when unbiased; the dummy hangs from a tap above the lane bias
+       (see D5).
+     - ``make pin-faults``: the whole-circuit bench with ith open, reversed
+       or at vdd, or ibias absent, three mismatch samples at each of tt,
+       ss_hot and ff_cold.
+     - with ith open, with ith at vdd and with ibias absent, test_pass 0000 and
+       test_done 1 in all nine samples; with ith reversed (-0.41 V) the
+       threshold rises to about 61 mV and the dummy check passes, so a good
+       part at -10 dBm reads 1111 at tt and ff_cold and loses lane 1 or all
+       lanes at ss_hot (make pin-faults, three samples at each of tt, ss_hot
+       and ff_cold)
+     - met for ith open, ith at vdd and ibias absent; ith reversed listed
    * - DR8
      - Detector outputs above the comparator pair's input ceiling at
        ss_hot.
      - high
      - Detector bases about 0.1 V below vdd; the pair's n-well tied to its
-       sources.
-     - ``make comp-cm`` (tail current against input common mode at ss_hot
-       and ss_cold).
-     - tail saturated up to 0.290 V at ss_hot and 0.321 V at ss_cold (comp_cm)
-     - missed at ss_hot, listed
+       sources; a wider tail (see D4).
+     - ``make comp-cm`` (tail current against input common mode, and the
+       headroom bench, at ss_hot, ss_cold and ff_cold).
+     - tail saturated up to 0.388 V at ss_hot, 0.377 V at ss_cold and
+       0.539 V at ff_cold, against 0.295, 0.217 and 0.361 V for the replica,
+       the highest detector output without RF (comp_cm and headroom,
+       schematic)
+     - met
    * - DR9
      - The CI time budget is optimistic for the selftest transient.
      - medium
-     - One transient per sample with two patterns; sample timed first.
-     - One selftest sample timed at ss_hot; the wall time of the whole CI
-       run.
-     - one selftest sample took 4 min 19 s at ss_hot with eight samples running at once; the whole CI run took 64 min 52 s on 8 cores, against the 30-minute aim
-     - measured; over the aim, because the 120 self-test samples take about 55 minutes
+     - One transient per sample with two patterns; the integration method
+       and step set against a tighter run (see D7).
+     - Selftest samples timed; the wall and CPU time of the whole CI run.
+     - CI on a clean clone with HOME unset took 32 min 59 s and 246 CPU
+       minutes on 8 cores; of the runs' time, selftest 216 min (120 runs,
+       108 s each on average with eight at once), whole 13.3 min (5 runs),
+       overdrive 9.9 min, open_branch 2.0 min, imbalance 2.0 min (160 runs),
+       power and sparam under half a minute (CI run, from each run folder's
+       file times); the same CI with gear in the whole bench took 39 min 12 s
+       and 277 CPU minutes, and the first circuits' CI 70 minutes
+     - met against the 45-minute bound, 3 minutes over the 30-minute aim
 
 2 Cases from the second review
 ------------------------------
@@ -129,22 +155,23 @@ listed below with its fix and the run that covers it.
      - A lane whose divider branch is open is still fed through the star
        resistors and passes the self-test at -6 dBm.
      - high
-     - The self-test input level is set at -12 dBm in the tester
-       procedure.
+     - The self-test input level is set at -14 dBm in the tester
+       procedure, where an open branch fails at ff_cold.
      - Own row open_branch: the whole-circuit bench with lane 4's inductor
-       removed, at ff_cold and -12 dBm, must report lane 4 failed.
-     - lane 4 reads fail at ff_cold and -14 dBm (open_branch); at -12 dBm it read pass with -2.8 dB of gain
-     - met for the open branch; a good part fails lane 1 at ss_hot and -14 dBm (tester_level), listed
+       removed, at ff_cold and -14 dBm, must report lane 4 failed; over
+       mismatch samples with ``make tester-level``.
+     - lane 4 reads fail at ff_cold and -14 dBm with -3.68 dB of gain, lanes 1 to 3 pass (open_branch, CI run), and in all eight mismatch samples (make tester-level)
+     - met
    * - R2
      - 20 pF of tester capacitance on ith, with ith on the lane bias node,
        keeps the lanes unsettled through the wake, so a good part reads
        0000.
      - high
-     - ith enters an on-chip NMOS mirror whose switched 1:5 copy sinks from
-       the lane bias node through a 200 ohm RT, so the pin's capacitance
-       never moves.
-     - whole and selftest carry 20 pF on ith.
-     - lanes_ok 4 at all four corners with 20 pF on ith (whole)
+     - ith is a voltage pin at the far end of a 22.6 kohm resistor, and the
+       tester holds it before the run, so its capacitance never moves
+       during a run.
+     - whole and selftest carry 20 pF on ith behind 50 ohm.
+     - lanes_ok 4 at all four corners with 20 pF on ith (whole, CI run)
      - met
    * - R3
      - A test_start edge inside a flop's setup window is lost while
@@ -154,15 +181,18 @@ listed below with its fix and the run that covers it.
        low times and the test_done fall delay in the pin table.
      - logic bench: test_start at many phases against tclk, including the
        setup window and the minimum high and low times.
-     - 0 failures in 15,709 checks, 80 start edges inside the setup window (logic)
+     - 0 failures in 15,709 checks, 80 start edges inside the setup window (logic, CI run)
      - met
 
 3 Changes after the review
 --------------------------
 
-Two changes to the plan were made while the first circuits were simulated.
-They have not been through a separate review yet, and are listed here with
-the failing case that led to each.
+Three changes to the plan were made while the circuits were simulated, each
+with the failing case that led to it. C1 and C2 were read against the
+selftest runs and no fault was found in them: the dummy check read fail in
+every sample, with margins of 10.3 to 17.1 mV at the three corners (selftest,
+two samples at each of ss_hot, ss_cold and ff_cold, design run), and with
+7.1 mV or more in all 120 samples of the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -174,18 +204,264 @@ the failing case that led to each.
      - Run
    * - C1
      - With the test path off in mission mode, the detector bias, the base
-       nodes behind the 1.1 pF coupling capacitors and the emitters all
-       started from their rails at test_en and were not settled after the
-       8 ns wake, so the dummy read pass.
+       nodes behind the coupling capacitors and the emitters all started
+       from their rails at test_en and were not settled after the 8 ns
+       wake, so the dummy read pass.
      - The detector bias (reference, sinks and base bias) and the
        comparator tail stay on in mission mode; only the comparator output
-       clamp follows test_en. Mission power rises by about 1 mW.
-     - testpath at four corners, whole at tt, power at tt.
+       clamp follows test_en. The test path then draws 1.5 to 2.0 mW in
+       mission mode (testpath, mission_uw at the crossings).
+     - testpath at four corners, whole at every corner, power at tt.
    * - C2
      - With the threshold mirror switched by test_en, 125 uA stepped through
        the replica resistor at wake, and the dummy and replica bases moved
        apart by up to 33 mV before settling, so the comparator started the
        dummy check from the wrong side.
-     - The threshold mirror is not switched; the tester applies ith before
-       the run, as the tester procedure states.
-     - selftest at ss_hot, two samples.
+     - The threshold is not switched; the tester applies ith before the run,
+       as the tester procedure states.
+     - selftest at the three corners, two samples each.
+   * - C3
+     - A threshold made as ith times an rppd resistor followed the
+       resistor's spread (28.4 mV at ss_hot, 24.9 mV at ff_cold), and an
+       NMOS mirror on ith could not tell a reversed ith from an absent one.
+     - ith became a voltage pin. The threshold is 4.4 percent of the
+       voltage between the replica's bias and ith, across RT (1 kohm) and
+       Rth (22.6 kohm) of one resistor type, and the dummy hangs from a tap
+       10 to 12.5 mV above the replica's bias through an equal divider. The
+       pin table, the tester procedure and every bench follow.
+     - ``make offset`` (threshold 0.31 mV sigma at ss_hot), selftest,
+       ``make pin-faults``.
+
+4 Findings of the second round
+------------------------------
+
+The plan was reviewed again against the first circuits. Each finding below
+has its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 20 18 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - D1
+     - The selected detector settles within 1 mV only 2.7 to 3.1 ns after
+       its select, and decisions cross at 3.3 ns or never.
+     - high
+     - Comparator pair 30/0.5 um (0.1 pF, under a tenth of the 1.35 pF
+       hold); detector sinks 80 uA (recovery under 1 ns); tail 200/1 um,
+       saturated at ss_hot.
+     - selftest at ss_hot, ss_cold and ff_cold, 40 samples (row
+       test_decision), worst crossing and both margins.
+     - worst crossing in a sample decided right 3.60 ns at ss_hot, 3.00 ns at
+       ss_cold and 3.17 ns at ff_cold; the samples decided wrong at ss_hot are
+       those whose pass margin fell under the comparator's offset, where it
+       never reverses (selftest, 40 samples each, CI run)
+     - met within the 4 ns slot; decisions listed under D2
+   * - D2
+     - The threshold is not centred between the -12 and -18 dBm rises, and
+       the decision path's offset is 3.1 mV sigma.
+     - high
+     - Threshold as a ratio of like resistors (C3); coupling capacitor
+       0.3 pF; isolation raised (D6); comparator load 4/1 um.
+     - selftest margins at the three corners (CI run); ``make offset`` at
+       ss_hot and ff_cold.
+     - median pass and fail margins 5.0 and 13.9 mV at ss_hot, 10.1 and
+       12.6 mV at ss_cold, 9.1 and 12.8 mV at ff_cold; smallest 0.7, 5.7 and
+       5.8 mV to pass, 10.7, 9.7 and 10.3 mV to fail; test_decision 0.7, 0.975
+       and 1.0 (selftest, 40 samples each, CI run); decision path 3.0 mV sigma
+       at ss_hot and 2.63 mV at ff_cold (offset, 40 seeds)
+     - centred at ss_cold and ff_cold; off centre by about 4.5 mV at ss_hot, listed
+   * - D3
+     - At -14 dBm a good ss_hot lane keeps about 4 mV of margin.
+     - medium
+     - The tester level stays at -14 dBm, balanced between a good lane at
+       ss_hot and an open branch at ff_cold.
+     - Own rows tester_level (ss_hot) and open_branch (ff_cold) in the CI
+       run; ``make tester-level`` over eight mismatch samples each.
+     - good part at ss_hot and -14 dBm: 1111 in the nominal sample and in seven
+       of eight mismatch samples, 0000 in the one whose replica and comparator
+       offsets also fail its self-test, lowest lane gain 2.53 dB; lane 4 open at
+       ff_cold: lane 4 reads fail in all eight mismatch samples, at -3.9 to
+       -3.6 dB, lanes 1 to 3 pass (make tester-level); lanes_ok 4 at ss_hot and -14 dBm (tester_level, CI run); lane 4 fails at ff_cold (open_branch, CI run)
+     - open_branch met; a good part fails in one of eight samples, listed
+   * - D4
+     - The comparator's window and the sinks' headroom close over
+       temperature.
+     - medium
+     - Tail 200/1 um (about 170 uA at ss_hot); sinks four 10/1 um units;
+       Rrep set so the detector outputs sit between the sinks' floor at
+       ss_cold and the comparator's ceiling at ss_hot.
+     - ``make comp-cm`` (comp_cm and headroom at ss_hot, ss_cold and
+       ff_cold).
+     - ceiling 93 mV above the replica at ss_hot, 160 mV at ss_cold and
+       178 mV at ff_cold; sink saturation margin 83, 54 and 194 mV; tail
+       margin 76, 190 and 285 mV (comp_cm and headroom, schematic)
+     - met
+   * - D5
+     - A reversed or absent ith escapes half the time.
+     - medium
+     - ith open or at vdd lifts the dummy above the replica, so the dummy
+       check fails the run; a reversed ith raises the threshold, so it can
+       only fail good lanes.
+     - ``make pin-faults`` at tt, ss_hot and ff_cold, three mismatch samples
+       each.
+     - with ith open, with ith at vdd and with ibias absent, test_pass 0000 and
+       test_done 1 in all nine samples; with ith reversed (-0.41 V) the
+       threshold rises to about 61 mV and the dummy check passes, so a good
+       part at -10 dBm reads 1111 at tt and ff_cold and loses lane 1 or all
+       lanes at ss_hot (make pin-faults, three samples at each of tt, ss_hot
+       and ff_cold)
+     - met for ith open or at vdd; a reversed ith passes the dummy check and only fails good lanes, listed
+   * - D6
+     - Isolation limited by the driver's source resistance (21.8 dB at
+       ff_cold).
+     - medium
+     - Branches for the driver's 36 ohm: 580 pH, 26 fF a lane and 179 fF at
+       com after the absorbed parasitics; star resistors 58 ohm.
+     - sparam at every corner (CI run); pytest test_sizing (36 ohm: 562.7
+       pH, 78.15 fF, 312.6 fF; 50 ohm: 663 pH and 66.3 fF, 469 pH and
+       93.8 fF).
+     - isolation 26.5 dB at ff_cold to 27.5 dB at tt; lowest lane gain 1.73 dB
+       at ss_hot against 1.68 dB before; S22 -16.2 dB or better; mu 1.177 or
+       more; imbalance within 0.5 dB in all 40 samples at each corner
+       (sparam and imbalance, CI run); pytest test_sizing passes
+     - met
+   * - D7
+     - CI time over its aim and toward its limit.
+     - medium
+     - The selftest and whole benches integrate trapezoidally at xtrtol 3
+       and a 2 ps cap and save only the vectors read; the selftest ends at
+       68 ns.
+     - Five selftest samples at ss_hot, ss_cold and ff_cold against a gear
+       run at xtrtol 1 and a 1 ps cap; the whole bench at the four corners
+       against its gear run at trtol 1 and a 1 ps cap; CI wall and CPU
+       time.
+     - detector outputs within 0.196 mV at every decision point and every
+       decision the same, at 0.5 of the CPU (121 s a sample with eight runs
+       at once, design run); whole bench lane gains within 0.02 dB with the
+       same pass bits at the four corners (design run); CI on a clean clone with HOME unset took 32 min 59 s and 246 CPU
+       minutes on 8 cores; of the runs' time, selftest 216 min (120 runs,
+       108 s each on average with eight at once), whole 13.3 min (5 runs),
+       overdrive 9.9 min, open_branch 2.0 min, imbalance 2.0 min (160 runs),
+       power and sparam under half a minute (CI run, from each run folder's
+       file times); the same CI with gear in the whole bench took 39 min 12 s
+       and 277 CPU minutes, and the first circuits' CI 70 minutes
+     - met against the 45-minute bound, 3 minutes over the 30-minute aim
+   * - D8
+     - The first README command fails in a fresh clone.
+     - medium
+     - The Makefile builds the venv for every target that runs Python.
+     - ``make whole`` in a fresh clone with HOME unset.
+     - function_tt met: lanes_ok 4, lowest lane gain 3.62 dB at tt and -10 dBm; exit 0 (whole, fresh clone, HOME unset)
+     - met
+   * - D9
+     - Bad input prints a wrong figure as valid.
+     - high
+     - sparam.py requires the sweep to span 0.1 to 100 GHz before it
+       reports mu; the shared reader refuses a last line without its
+       newline; lane_gain.py refuses levels outside 0 to vdd; every script
+       gives a one-line error for a bad environment value.
+     - pytest: test_sweep_cut_at_26_5_ghz_fails, test_mu_span_boundary,
+       test_last_newline_both_sides, test_cut_before_exponent_fails,
+       test_level_over_supply_fails, test_bad_vdd_variable_fails and the
+       other bad-input cases.
+     - all pass (CI run, pytest)
+     - met
+   * - D10
+     - Schematics cannot be read at a design review.
+     - medium
+     - New sheets are drawn with wires in signal-flow order.
+     - xschem/core.sch is drawn with wires; the six leaf sheets and their
+       netlist comparison follow with the datasheet.
+     - core.sch: wires, labels on ports and rails only
+     - core.sch met; leaf sheets listed
+
+No block of HELM-QUADSPLIT is self-biased: every bias is mirrored from the
+ibias pin, so no start-up row applies.
+
+5 Crossings
+-----------
+
+Each block's shortest bench was run once, without mismatch, at the crossings
+that the ranges allow, beside the locked corners (``make crossings``,
+benches/crossings.toml; every line is kept in build/runs/crossings.txt). The
+crossings are ss devices at -5 C and 1.26 V (ss_cold_1v26), ff devices at
+85 C and 1.14 V (ff_hot_1v14), ss devices with bcs passives at 85 C and
+1.14 V (ss_hot_rc_bcs) and ff devices with wcs passives at -5 C and 1.26 V
+(ff_cold_rc_wcs). The core is the extracted drawing; comp_cm, offset and
+testpath use the detector schematic beside the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Figure
+     - ss_cold_1v26
+     - ff_hot_1v14
+     - ss_hot_rc_bcs
+     - ff_cold_rc_wcs
+   * - lowest lane gain (sparam)
+     - 2.61 dB
+     - 3.31 dB
+     - 1.52 dB
+     - 4.17 dB
+   * - isolation (sparam)
+     - 27.1 dB
+     - 26.4 dB
+     - 26.4 dB
+     - 27.0 dB
+   * - input S11 at 24 GHz (sparam)
+     - -15.1 dB
+     - -15.5 dB
+     - -20.7 dB
+     - -12.0 dB
+   * - mu, 0.1 to 100 GHz (sparam)
+     - 1.18
+     - 1.22
+     - 1.22
+     - 1.17
+   * - worst lane S22 (sparam)
+     - -16.2 dB
+     - -21.0 dB
+     - -18.8 dB
+     - -17.6 dB
+   * - comparator ceiling (comp_cm)
+     - 0.464 V
+     - 0.493 V
+     - 0.375 V
+     - 0.545 V
+   * - threshold (offset)
+     - 30.0 mV
+     - 25.8 mV
+     - 25.1 mV
+     - 30.7 mV
+   * - driver Cout at 24 GHz (driver_y22)
+     - 106.6 fF
+     - 104.0 fF
+     - 108.8 fF
+     - 99.7 fF
+   * - testpath pass margin, -12 dBm lanes
+     - 3.3 mV, both read fail
+     - 2.9 mV, lane 3 reads fail
+     - 1.3 mV, both read fail
+     - 5.1 mV, both pass
+   * - testpath fail margin, -18 dBm lanes
+     - 19.0 mV
+     - 16.8 mV
+     - 17.0 mV
+     - 18.5 mV
+
+Every RF row holds at the crossings, and the comparator's ceiling stays above
+the detectors. The test path does not: with 1 ns select edges the -12 dBm
+lanes keep only 1.3 to 5.1 mV over the threshold, averaged over the last
+0.5 ns of their slot, while the -18 dBm lanes sit 17 to 19 mV under it, and
+at three of the four crossings a good lane reads fail. At 1.26 V the
+threshold rises with the supply (4.4 percent of the supply's change, about
+30 mV), and at 85 C the -12 dBm rise falls. This is the centring that D2
+names; it is listed in signoff/pending as crossing_decision.

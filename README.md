@@ -10,15 +10,15 @@ comparator that holds each one against a replica, so a production tester
 screens all four ports with DC signals while the clock runs.
 
 ```
-                 vdd                      lumped Wilkinson (wpd4_rc + 4 x 663 pH)
-                  |                       4C at com, C and 50 ohm at each lane
+                 vdd                      lumped Wilkinson (wpd4_rc + 4 x 580 pH)
+                  |                       C at com, C and 58 ohm at each lane
                  Lck + Rfeed              +--L1--lane1--+--[peakdet 1]--+
                   |                       |             |               |
  rf_in--Cdc1--Lin-+-B  Q1  C--+--Cdc2--com+--L2--lane2--+--[peakdet 2]--+
       |           |    E      |           |             |               |   [tgmux 5:1]--+
      Cm          Rb    |     Rbt          +--L3--lane3--+--[peakdet 3]--+        |       |
       |           |    Le    Cbt          |             |               |     sel[4:0] [comp]--comp
-     gnd   [bias: npn mirror, ith mirror] +--L4--lane4--+--[peakdet 4]--+   [dummy]--+   |
+     gnd   [bias: npn mirror, ith divider]+--L4--lane4--+--[peakdet 4]--+   [dummy]--+   |
             ^ibias   ^ith                 lanes 1-4 to a star node via R    [replica]----+
 
  tclk, test_rst_n, test_start --> [selftest_seq] --> test_en, sel[4:0]; comp --> test_pass[3:0], test_done
@@ -26,59 +26,92 @@ screens all four ports with DC signals while the clock runs.
 
 ## Results
 
-The table below lists the main figures. Every figure comes from the
-schematics with estimated wire loads, from the sign-off run of CI
-(`signoff run signoff/quadsplit.toml`, report in build/signoff/quadsplit), at
-the corners of the locked limits. Nothing is drawn or extracted yet.
+The table below lists the main figures from the sign-off run of a
+clean-clone CI (`signoff run signoff/quadsplit.toml`, report in
+build/signoff/quadsplit), at the corners of the locked limits. In that run
+the divider's capacitors and star resistors and the six detectors are the
+drawn core, extracted with its capacitance (build/layout/core.gds from
+`make layout`); the driver, bias, mux, comparator and the lumped inductors
+are schematics or models. The Source column says which.
 
-| Row | Limit | Worst figure | Corner | Bench | Status |
-|---|---|---|---|---|---|
-| gain, 22 to 26 GHz | at least 0 dB | 1.68 dB | ss_hot | sparam | met |
-| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 21.8 dB | ff_cold | sparam | met |
-| input S11 at 24 GHz | at most -8 dB | -15.5 dB | ff_cold | sparam | met |
-| stability mu, 0.1 to 100 GHz | at least 1 | 1.36 | ss_cold | sparam | met |
-| output S22 (stretch) | at most -15 dB | -21.9 dB | ss_cold | sparam | met |
-| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.013 dB, all within | ss_hot | imbalance | met |
-| collector peak at -6 dBm | at most 1.5 V | 1.450 V | ff_cold | overdrive | met |
-| mission power at -10 dBm | at most 24 mW | 20.4 mW | tt | power | met |
-| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.3 dB) | all four | whole | met |
-| self-test decision, 40 samples at 1.14 V | 95 % | 32.5 % | ff_cold | selftest | missed, pending |
-| open branch caught at -14 dBm | lane 4 fails | fails | ff_cold | open_branch | met |
-| good part passes at -14 dBm | 4 lanes | 3 lanes | ss_hot | whole | missed, pending |
-| sequencer bench and reset test | 0 | 0 and 0 | | logic | met |
-| model gain against transistors | within 1 dB | | | | not built, pending |
-| sequencer flow slack and violations | 0 | | | | not built, pending |
+| Row | Limit | Worst figure | Corner | Bench | Source | Status |
+|---|---|---|---|---|---|---|
+| gain, 22 to 26 GHz | at least 0 dB | 1.73 dB | ss_hot | sparam | extracted core | met |
+| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 26.5 dB | ff_cold | sparam | extracted core | met |
+| input S11 at 24 GHz | at most -8 dB | -14.0 dB | ff_cold | sparam | extracted core | met |
+| stability mu, 0.1 to 100 GHz | at least 1 | 1.177 | ss_cold | sparam | extracted core | met |
+| output S22 (stretch) | at most -15 dB | -16.2 dB | ss_cold | sparam | extracted core | met |
+| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.019 dB, all within | ss_hot, ss_cold | imbalance | extracted core | met |
+| collector peak at -6 dBm | at most 1.5 V | 1.380 V | ff_cold | overdrive | extracted core | met |
+| mission power at -10 dBm | at most 24 mW | 20.7 mW | tt | power | extracted core | met |
+| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.32 dB) | all four | whole | extracted core | met |
+| self-test decision, 40 samples at 1.14 V | 95 % | 70 % (97.5 % at ss_cold, 100 % at ff_cold) | ss_hot | selftest | extracted core | missed, pending |
+| open branch caught at -14 dBm | lane 4 fails | fails, -3.68 dB | ff_cold | open_branch | extracted core | met |
+| good part passes at -14 dBm | 4 lanes | 4 lanes | ss_hot | whole | extracted core | met |
+| sequencer bench and reset test | 0 | 0 and 0 | | logic | RTL | met |
+| core isolation, kit inductors outside | at least 20 dB | 26.8 dB | ff_cold | core_iso (core.toml) | extracted core | met |
+| core DRC, LVS, LU.b and wide-line spacing | clean | 0, match, 0 | | core.toml | drawn core | met |
+| model gain against transistors | within 1 dB | | | | | not built, pending |
+| sequencer flow slack and violations | 0 | | | | | not built, pending |
 
-The lanes' figures come from the schematics, so each also waits for the drawn
-and extracted core. Only `SIGNOFF PASS` is signed off; the sign-off run ends
-`SIGNOFF OPEN` while the items in signoff/pending stand, each with its reason,
-and no release is cut while one does.
+"Extracted core" means the sign-off run's netlist: the drawn core, extracted
+with its capacitance, and the schematics of the other blocks. Over mismatch,
+outside CI, one good part in eight reads 0000 at ss_hot and -14 dBm, and the
+open branch fails in all eight (`make tester-level`); both the self-test row
+and that sample miss because the threshold sits about 4.5 mV too close to the
+-12 dBm rise at ss_hot (doc/design_review.rst, D2).
+
+Only `SIGNOFF PASS` is signed off; the sign-off run ends `SIGNOFF OPEN`
+while the items in signoff/pending stand, each with its reason, and no
+release is cut while one does.
+
+The drawn core (`make layout`, KLayout script layout/core.py) is
+227.88 x 287.67 um, 65,554 um2: the lane branches on the four sides, the star
+resistors under the common node, the replica and dummy on the axis, and each
+detector's eight npn13G2 in a row. Its own configuration,
+signoff/core.toml, runs the kit's DRC and LVS, the extraction and the core's
+isolation bench, and ends SIGNOFF PASS in CI (DRC 0, LVS match, core isolation 26.8 to 28.4 dB, all own rule counts 0).
+
+![drawn core](doc/core.png)
 
 ## Use
 
-Two commands cover normal work. The first builds everything from source and
-runs the whole circuit (driver, divider, test path and the sequencer in
-Icarus) at the typical corner. The second runs the tests and the sign-off.
+Two commands cover normal work. The first builds everything from source (the
+netlists, the sequencer, the drawn core and a Python venv under build/) and
+runs the whole circuit (driver, drawn core, test path and the sequencer in
+Icarus) at the typical corner. It works in a fresh clone with HOME unset,
+since the Makefile then gives itself a HOME under build/. The second runs
+the tests and the sign-off.
 
 ```
 make whole
 make test
 ```
 
-`make test` runs pytest on the scripts, then `signoff run
-signoff/quadsplit.toml`. CI (`.ci/run`) installs the Python packages in a
-venv under build/, builds from source and calls `make test`.
+`make test` runs pytest on the scripts, then `signoff run signoff/core.toml`
+and `signoff run signoff/quadsplit.toml`. CI (`.ci/run`) makes the venv,
+builds from source, calls `make test` and prints signoff/pending, its wall
+time and its CPU time.
 
 The project needs these tools on the path: xschem, ngspice 45 with d_cosim
-and the Icarus bridge, Icarus Verilog, Yosys and `signoff`, the sign-off
-command that judges every row of the specification. The PDK is read from
-$PDK_ROOT (IHP SG13G2 with its standard cells). Python packages come from
-PyPI: scikit-rf, numpy and pytest (matplotlib only for `make plots`).
+and the Icarus bridge, Icarus Verilog, Yosys, KLayout, Magic, Netgen and
+`signoff`, the sign-off command that judges every row of the specification
+and the drawn core. The PDK is read from $PDK_ROOT (IHP SG13G2 with its
+standard cells). Python packages come from PyPI at pinned versions, in the
+venv that the Makefile makes: scikit-rf, numpy, pytest, matplotlib and
+klayout.
 
-Longer design runs are make targets outside CI: `make compression` (lane gain
-from -15 to -6 dBm at every corner), `make y22` (the driver's output
-admittance for the absorption), `make pin-faults` (the self-test with ith or
-ibias absent), `make offset`, `make comp-cm` and `make testpath`.
+Longer design runs are make targets outside CI, each recorded in
+doc/design_review.rst with its figures: `make compression` (lane gain from
+-15 to -6 dBm at every corner), `make y22` (the driver's output admittance
+for the absorption), `make offset` (the decision path's offset and its parts
+over 40 seeds), `make comp-cm` (the comparator's window and the sinks' and
+tail's headroom), `make pin-faults` (the self-test with ith open, reversed or
+at vdd, or ibias absent, over mismatch samples), `make tester-level` (a good
+part at ss_hot and an open branch at ff_cold at the tester's level, over
+mismatch samples), `make crossings` (each block's shortest bench at the
+crossings of the ranges, every line kept, misses too), `make testpath`,
+`make plots` and `make core-plot`.
 
 ## Documents
 
