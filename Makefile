@@ -191,8 +191,9 @@ tester-level: all venv
 
 # each block's shortest bench once at the range crossings, without mismatch
 # A missed row or a failed run does not stop the loop. The record keeps every
-# figure from the decks' logs, because signoff sim shortens a long line, and a
-# record with a run missing or a measure that did not run is refused.
+# figure from the decks' logs, because signoff sim shortens a long line. Once
+# every line is recorded, the target fails on a missed row, a failed run, a
+# run missing or a measure that did not run.
 CROSSINGS        := ss_cold_1v26 ff_hot_1v14 ss_hot_rc_bcs ff_cold_rc_wcs
 CROSSING_BENCHES := sparam testpath comp_cm offset driver_y22
 
@@ -202,10 +203,10 @@ crossings: all venv
 	    for bench in $(CROSSING_BENCHES); do \
 	        out=$(BUILD)/runs/crossings_$${bench}_$$corner; \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out $$out \
-	            || echo "failed: $$bench at $$corner, exit $$?"; \
+	            || echo "missed or failed: $$bench at $$corner, exit $$?"; \
 	        grep -hE '^[a-z][a-z0-9_]* *= *[-+0-9.]' $$out/spec/$$bench/$$corner/*.log \
 	            | sed 's/^/    /'; \
 	    done; \
 	done 2>&1 | tee $(BUILD)/runs/crossings.txt
 	grep -cE '^(sparam|testpath|comp_cm|offset|driver_y22) [a-z0-9_]+: ' $(BUILD)/runs/crossings.txt | grep -qx 20
-	! grep -E '^failed: |=none' $(BUILD)/runs/crossings.txt
+	! grep -E '^missed or failed: |=none' $(BUILD)/runs/crossings.txt

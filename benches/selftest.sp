@@ -73,8 +73,9 @@ cdone   done    0      50f
 * One transient only, because the Icarus process cannot be restarted.
 * reltol 1e-3 stalls on the bias reference near 12 ns, so 2e-4 with looser
 * absolute tolerances. Trapezoidal integration keeps the 24 GHz peaks that
-* gear damps at a coarse step: at a 2 ps cap its margins stay within 0.15 mV
-* of a gear run at trtol 1 and a 1 ps cap, at about half its CPU.
+* gear damps at a coarse step: at a 2 ps cap the detector outputs at every
+* decision point stay within 0.2 mV of a gear run at trtol 1 and a 1 ps cap,
+* at about half its CPU.
 .options method=trap reltol=2e-4 vntol=10u abstol=1n
 * Two of 40 mismatch samples found no operating point without these
 .nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.base)=0.9

@@ -11,6 +11,7 @@ import numpy as np
 import skrf
 
 from command_line import Parser, not_negative
+from wrdata import DataError, read_text
 
 PORTS = 5
 LANES = range(1, PORTS)
@@ -36,17 +37,9 @@ def read_sweep(path):
     if not os.path.isfile(path):
         raise SweepError(f"{path}: file not found")
     try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise SweepError(f"{path}: cannot read: {error.strerror}")
-    except UnicodeDecodeError:
-        raise SweepError(f"{path}: not a text file")
-
-    # A file cut while being written can end inside a number that still
-    # parses, so its last line must end with a newline.
-    if text and not text.endswith("\n"):
-        raise SweepError(f"{path}: last line has no newline (file cut short)")
+        text = read_text(path)
+    except DataError as error:
+        raise SweepError(f"{path}: {error}")
     lines = [line.split() for line in text.split("\n")
              if line.strip() and not line.lstrip().startswith("#")]
     if not lines:

@@ -21,11 +21,8 @@ def bare_name(name):
     return name
 
 
-def read_wrdata(path, columns):
-    """Columns by name from an ngspice wrdata file with vector names.
-
-    Lines starting with '#' are skipped, so a generated file can say so.
-    """
+def read_text(path):
+    """Whole text of a data file whose last line ends with its newline."""
     try:
         with open(path) as handle:
             text = handle.read()
@@ -38,6 +35,15 @@ def read_wrdata(path, columns):
     # parses, so its last line must end with a newline.
     if text and not text.endswith("\n"):
         raise DataError("last line has no newline (file cut short)")
+    return text
+
+
+def read_wrdata(path, columns):
+    """Columns by name from an ngspice wrdata file with vector names.
+
+    Lines starting with '#' are skipped, so a generated file can say so.
+    """
+    text = read_text(path)
     lines = [(number, line) for number, line in enumerate(text.split("\n"), start=1)
              if line.strip() and not line.startswith("#")]
     if not lines:

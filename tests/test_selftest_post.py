@@ -8,6 +8,8 @@ import sys
 
 import pytest
 
+from script_checks import figures, one_line_error
+
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "selftest_post.py")
 CASES  = os.path.join(ROOT, "tests", "cases")
@@ -17,23 +19,6 @@ def run(name, *options):
     command = [sys.executable, SCRIPT, "--dat", os.path.join(CASES, name),
                "--vdd", "1.2", *options]
     return subprocess.run(command, capture_output=True, text=True)
-
-
-def figures(result):
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        values[name] = float(value)
-    return values
-
-
-def one_line_error(result):
-    assert result.returncode != 0
-    assert "Traceback" not in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
-    assert result.stdout == ""
-    return result.stderr
 
 
 # ----------------------------------------------------------------------------

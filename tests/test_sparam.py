@@ -10,6 +10,8 @@ import sys
 import numpy as np
 import pytest
 
+from script_checks import one_line_error
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 SCRIPT = os.path.join(ROOT, "scripts", "sparam.py")
@@ -25,14 +27,6 @@ STAR = os.path.join(CASES, "sparam_resistive_star.dat")
 
 def run_script(*args):
     return subprocess.run([sys.executable, SCRIPT, *args], capture_output=True, text=True)
-
-
-def one_line_error(result):
-    assert result.returncode != 0
-    assert "Traceback" not in result.stderr
-    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
-    assert result.stdout == ""
-    return result.stderr
 
 
 def star_s(l, k):
