@@ -131,7 +131,8 @@ or run that covers it, the figure that run gave and its status.
        overdrive 9.9 min, open_branch 2.0 min, imbalance 2.0 min (160 runs),
        power and sparam under half a minute (CI run, from each run folder's
        file times); the same CI with gear in the whole bench took 39 min 12 s
-       and 277 CPU minutes, and the first circuits' CI 70 minutes
+       and 277 CPU minutes, a later CI of the same benches 30 min 4 s and
+       226 CPU minutes, and the first circuits' CI 70 minutes
      - met against the 45-minute bound, 3 minutes over the 30-minute aim
 
 2 Cases from the second review
@@ -351,7 +352,8 @@ has its run.
        overdrive 9.9 min, open_branch 2.0 min, imbalance 2.0 min (160 runs),
        power and sparam under half a minute (CI run, from each run folder's
        file times); the same CI with gear in the whole bench took 39 min 12 s
-       and 277 CPU minutes, and the first circuits' CI 70 minutes
+       and 277 CPU minutes, a later CI of the same benches 30 min 4 s and
+       226 CPU minutes, and the first circuits' CI 70 minutes
      - met against the 45-minute bound, 3 minutes over the 30-minute aim
    * - D8
      - The first README command fails in a fresh clone.
