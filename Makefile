@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 SHELL      := /bin/bash
+comma      := ,
+space      := $(subst ,, )
 PDK_ROOT   ?= /opt/pdk
 BUILD      := build
 VENV       := $(BUILD)/venv
@@ -13,6 +15,7 @@ BLOCKS     := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(BLOCKS)))
 SEQ_VVP    := $(BUILD)/rtl/selftest_seq.vvp
 CORE_GDS   := $(BUILD)/layout/core.gds
+MODEL_OSDI := $(BUILD)/models/quadsplit.osdi
 KLAYOUT    := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 # Magic, run by signoff for the core's extraction, stops with no HOME, so an
@@ -22,9 +25,9 @@ export HOME := $(CURDIR)/$(BUILD)/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all netlists rtl venv layout whole test signoff clean
+.PHONY: all netlists rtl model venv layout whole test signoff clean
 
-all: netlists rtl layout
+all: netlists rtl layout model
 
 # ----------------------------------------------------------------------------
 # Python venv
@@ -77,6 +80,16 @@ $(CORE_GDS): layout/core.py $(BUILD)/xschem/wpd4_rc.spice $(BUILD)/xschem/peakde
 	$(KLAYOUT) -zz -r layout/core.py
 
 # ----------------------------------------------------------------------------
+# RF model
+# ----------------------------------------------------------------------------
+
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): models/quadsplit.va
+	@mkdir -p $(BUILD)/models
+	openvaf $< -o $@
+
+# ----------------------------------------------------------------------------
 # sequencer
 # ----------------------------------------------------------------------------
 
@@ -109,7 +122,8 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings
+.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings \
+        model-band star-faults touchstone gain-plot margins-plot flow sheets-check
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -210,3 +224,67 @@ crossings: all venv
 	done 2>&1 | tee $(BUILD)/runs/crossings.txt
 	grep -cE '^(sparam|testpath|comp_cm|offset|driver_y22) [a-z0-9_]+: ' $(BUILD)/runs/crossings.txt | grep -qx 20
 	! grep -E '^missed or failed: |=none' $(BUILD)/runs/crossings.txt
+
+# the model's band from 20 to 28 GHz at every corner, each fitted to its own
+# corner's block runs
+MODEL_CORNERS := tt ss_hot ss_cold ff_cold
+
+model-band: all venv
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; signoff sim signoff/quadsplit.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) \
+	    --out $(BUILD)/runs/model_band | tee $(BUILD)/runs/model_band_bench.txt
+	$(PYTHON) scripts/model.py band \
+	    $(foreach corner,$(MODEL_CORNERS),$(corner)=$(BUILD)/runs/model_band/spec/model/$(corner)) \
+	    | tee $(BUILD)/runs/model_band.txt
+
+# lane 1's star resistor shorted and open, against the intact core
+star-faults: all venv
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; signoff sim benches/design_runs.toml star_faults --corner tt,ss_hot,ff_cold \
+	    --out $(BUILD)/runs/star_faults | tee $(BUILD)/runs/star_faults.txt
+
+# leaf netlists against the references taken before the sheets were redrawn
+SHEET_CELLS := driver bias wpd4_rc peakdet tgmux comp
+
+sheets-check: $(addprefix $(BUILD)/xschem/,$(addsuffix .spice,$(SHEET_CELLS)))
+	status=0; \
+	for cell in $(SHEET_CELLS); do \
+	    python3 scripts/netlist_compare.py tests/cases/leaf_netlists/$$cell.spice \
+	        $(BUILD)/xschem/$$cell.spice || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
+# Touchstone files and datasheet plots
+# ----------------------------------------------------------------------------
+
+# sign-off run whose sweeps and self-test samples are read
+SIGNOFF_RUN ?= $(BUILD)/signoff/quadsplit
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
+
+# Old files are removed first, so a failed run leaves none behind.
+touchstone: venv
+	@test -d $(SIGNOFF_RUN)/spec/sparam || { echo "touchstone: no sign-off run in $(SIGNOFF_RUN);" \
+	    "run 'make test' or give SIGNOFF_RUN=FOLDER" >&2; exit 1; }
+	@mkdir -p $(BUILD)/touchstone
+	rm -f $(BUILD)/touchstone/quadsplit_*.s5p
+	$(PYTHON) scripts/touchstone.py $(BUILD)/touchstone \
+	    $(foreach corner,$(TOUCHSTONE_CORNERS),$(corner)=$(SIGNOFF_RUN)/spec/sparam/$(corner)/sparam.dat)
+
+# lane 1 gain against input level, from the compression record
+gain-plot: compression
+	$(PYTHON) scripts/plot_compression.py $(BUILD)/runs/compression.txt doc/gain_vs_level.png
+
+# self-test pass and fail margins of every sample at the decision corners
+margins-plot: venv
+	@test -d $(SIGNOFF_RUN)/spec/selftest || { echo "margins-plot: no sign-off run in $(SIGNOFF_RUN);" \
+	    "run 'make test' or give SIGNOFF_RUN=FOLDER" >&2; exit 1; }
+	$(PYTHON) scripts/plot_margins.py $(SIGNOFF_RUN) doc/decision_margins.png
+
+# ----------------------------------------------------------------------------
+# sequencer layout
+# ----------------------------------------------------------------------------
+
+# the sequencer through the stock OpenROAD flow into build/flow
+flow:
+	env -u SIGNOFF_DIR FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} bash benches/flow.sh

@@ -379,10 +379,19 @@ has its run.
      - Schematics cannot be read at a design review.
      - medium
      - New sheets are drawn with wires in signal-flow order.
-     - xschem/core.sch is drawn with wires; the six leaf sheets and their
-       netlist comparison follow with the datasheet.
-     - core.sch: wires, labels on ports and rails only
-     - core.sch met; leaf sheets listed
+     - xschem/core.sch and the six leaf sheets (driver, bias, wpd4_rc,
+       peakdet, tgmux, comp) are drawn with wires, labels on rails, ports and
+       bias lines, each size reason beside its device and the tt operating
+       points as labels; ``make sheets-check`` and pytest
+       test_netlist_compare compare each sheet's netlist with the one before
+       the redraw (tests/cases/leaf_netlists), device for device.
+     - every sheet gives the same subcircuit, ports, instances and
+       parameters, with only internal nets renamed (driver 8, bias 20,
+       wpd4_rc 9, peakdet 12, tgmux 20, comp 22 devices); the drawn core
+       still passes DRC and LVS. The tt operating points put some bias
+       currents above the sizes' notes (Qt 171 uA against 150 uA, the sink
+       98 uA against 80 uA), which the sheets show side by side.
+     - met
 
 No block of HELM-QUADSPLIT is self-biased: every bias is mirrored from the
 ibias pin, so no start-up row applies.
@@ -467,3 +476,54 @@ at three of the four crossings a good lane reads fail. At 1.26 V the
 threshold rises with the supply (4.4 percent of the supply's change, about
 30 mV), and at 85 C the -12 dBm rise falls. This is the centring that D2
 names; it is listed in signoff/pending as crossing_decision.
+
+6 Model, sequencer flow and planted faults
+------------------------------------------
+
+The parts added after the drawn core are listed below with the runs that
+cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 30 22
+
+   * - Part
+     - Check
+     - Run
+     - Figure
+   * - Verilog-A model (models/quadsplit.va)
+     - Fitted at each corner to the driver and the drawn core simulated
+       alone, then compared with the transistor macro; row model_gain
+       (within 1 dB at 24 GHz).
+     - model bench at the four corners (CI run); ``make model-band`` from 20
+       to 28 GHz.
+     - largest lane gain difference at 24 GHz 0.016 dB (ff_cold) to
+       0.039 dB (ss_hot); over 22 to 26 GHz at most 0.15 dB, at 20 and
+       28 GHz at most 0.49 dB (make model-band)
+   * - Model fit
+     - Known divider elements and a known biquad are fitted back; unstable
+       poles are refused; the worst lane is taken in either order; cut or
+       missing sweeps fail.
+     - pytest test_model.
+     - all pass
+   * - Circuit fault moving the model
+     - Lane 1's capacitor entered as 260 fF instead of 26 fF
+       (tests/faults/lane_cap_slip.patch), the core redrawn from the sheet;
+       must fail row gain.
+     - fault run of row gain at the four corners (signoff faults group);
+       model bench on a patched copy at tt and ss_hot.
+     - gain -2.46 dB at ss_hot, three corners under 0 dB; the model's
+       lowest lane gain at 24 GHz falls from 3.98 to 0.98 dB at tt and from
+       2.76 to -0.78 dB at ss_hot, still within 0.04 dB of the transistors
+   * - Sequencer flow (flow/config.mk, benches/flow.sh)
+     - Stock OpenROAD flow at 500 MHz, slow and fast corners, 5 percent
+       derate; rows flow_slack and flow_violations.
+     - flow bench (CI run).
+     - worst slack 0.125 ns (hold, fast corner), setup 0.367 ns at the slow
+       corner; routing DRC, antennas and KLayout DRC 0, with 14 chip-level
+       density rules printed apart
+   * - What the self-test cannot see
+     - Lane 1's star resistor shorted or open in the extracted core.
+     - ``make star-faults`` at tt, ss_hot and ff_cold.
+     - isolation 14.55 to 14.73 dB shorted and 13.02 to 13.17 dB open,
+       band minimum gain within 0.02 dB of the intact core

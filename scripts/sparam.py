@@ -32,7 +32,7 @@ class SweepError(Exception):
 # reading
 # ----------------------------------------------------------------------------
 
-def read_sweep(path):
+def read_sweep(path, ports=PORTS):
     """Frequency vector and S matrices from a wrdata file of S_i_j vectors."""
     if not os.path.isfile(path):
         raise SweepError(f"{path}: file not found")
@@ -71,9 +71,9 @@ def read_sweep(path):
     freq = data[:, 0]
     if np.any(np.diff(freq) <= 0):
         raise SweepError(f"{path}: frequencies do not rise")
-    s = np.zeros((len(freq), PORTS, PORTS), dtype=complex)
-    for i in range(PORTS):
-        for j in range(PORTS):
+    s = np.zeros((len(freq), ports, ports), dtype=complex)
+    for i in range(ports):
+        for j in range(ports):
             name = f"S_{i + 1}_{j + 1}"
             found = columns.get(name)
             if not found or len(found) != 2:

@@ -4,129 +4,254 @@ K {}
 V {}
 S {}
 E {}
-T {comp.sch  five-transistor OTA comparator} 0 -300 0 0 0.4 0.4 {}
-T {OTA} 100 -220 0 0 0.3 0.3 {}
-T {Tail is 5/6 of the 240/1 um bias diode, 140 uA at tt and 125 uA or more at every corner; its 0.1 V of overdrive keeps it saturated to 0.38 V of input at ss_hot} 100 80 0 0 0.25 0.25 {}
-T {30/0.5 um pair, separate instances, n-wells on cs: its 0.1 pF of gate is under a tenth of the 1.35 pF hold, so a mux step moves a detector by under 3 mV, and W/L 60 keeps VSG low for the input window} 100 110 0 0 0.25 0.25 {}
-T {4/1 um load: twice the 4/0.5 um load's area for its mismatch (comparator offset 2.1 mV sigma at ss_hot against 3.2 mV), still low in gain on o1, so it reverses in about 3 ns at 9 mV; 16/2 um slowed the crossing to 4 ns} 100 140 0 0 0.25 0.25 {}
-T {enable and bias sense} 700 -220 0 0 0.3 0.3 {}
-T {MPs (four 6/1 um units, as the bias diode grew fourfold) mirrors 15 uA from vbp against the 0.5 uA of MNw, enough at ff_cold too, so ok is low when en is low or vbp is at vdd or floating} 700 80 0 0 0.25 0.25 {}
-T {second stage and output NOR} 100 200 0 0 0.3 0.3 {}
-T {o1 is compared with the load diode node m by a scaled copy of the load (1/6) with a PMOS mirror, so the trip sits at o1 = m at every corner} 100 420 0 0 0.25 0.25 {}
-C {ipin.sym} -200 -150 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 -120 0 0 {name=p2 lab=inn}
-C {ipin.sym} -200 -90 0 0 {name=p3 lab=vbp}
-C {ipin.sym} -200 -60 0 0 {name=p4 lab=en}
-C {opin.sym} -200 -30 0 0 {name=p5 lab=out}
-C {iopin.sym} -200 0 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -200 30 0 0 {name=p7 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=MT l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -30 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 80 0 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 120 30 0 0 {name=l3 lab=cs}
-C {lab_pin.sym} 120 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MPa l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=cs}
-C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inp}
-C {lab_pin.sym} 220 30 0 0 {name=l7 lab=o1}
-C {lab_pin.sym} 220 0 0 0 {name=l8 lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPb l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l9 lab=cs}
-C {lab_pin.sym} 280 0 0 0 {name=l10 lab=inn}
-C {lab_pin.sym} 320 30 0 0 {name=l11 lab=m}
-C {lab_pin.sym} 320 0 0 0 {name=l12 lab=cs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MNa l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l13 lab=o1}
-C {lab_pin.sym} 380 0 0 0 {name=l14 lab=m}
-C {lab_pin.sym} 420 30 0 0 {name=l15 lab=gnd}
-C {lab_pin.sym} 420 0 0 0 {name=l16 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=MNb l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l17 lab=m}
-C {lab_pin.sym} 480 0 0 0 {name=l18 lab=m}
-C {lab_pin.sym} 520 30 0 0 {name=l19 lab=gnd}
-C {lab_pin.sym} 520 0 0 0 {name=l20 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPe l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 680 0 0 0 {name=l22 lab=en}
-C {lab_pin.sym} 720 30 0 0 {name=l23 lab=enb}
-C {lab_pin.sym} 720 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MNe l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l25 lab=enb}
-C {lab_pin.sym} 780 0 0 0 {name=l26 lab=en}
-C {lab_pin.sym} 820 30 0 0 {name=l27 lab=gnd}
-C {lab_pin.sym} 820 0 0 0 {name=l28 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MPs l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 880 0 0 0 {name=l30 lab=vbp}
-C {lab_pin.sym} 920 30 0 0 {name=l31 lab=ok}
-C {lab_pin.sym} 920 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=MNw l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 0 {name=l33 lab=ok}
-C {lab_pin.sym} 980 0 0 0 {name=l34 lab=vdd}
-C {lab_pin.sym} 1020 30 0 0 {name=l35 lab=gnd}
-C {lab_pin.sym} 1020 0 0 0 {name=l36 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=MNd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 0 {name=l37 lab=ok}
-C {lab_pin.sym} 1080 0 0 0 {name=l38 lab=enb}
-C {lab_pin.sym} 1120 30 0 0 {name=l39 lab=gnd}
-C {lab_pin.sym} 1120 0 0 0 {name=l40 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=ok}
-C {lab_pin.sym} 1220 30 0 0 {name=l43 lab=off}
-C {lab_pin.sym} 1220 0 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MNo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 0 {name=l45 lab=off}
-C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=ok}
-C {lab_pin.sym} 1320 30 0 0 {name=l47 lab=gnd}
-C {lab_pin.sym} 1320 0 0 0 {name=l48 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=MPn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 270 0 0 {name=l49 lab=vdd}
-C {lab_pin.sym} 80 300 0 0 {name=l50 lab=off}
-C {lab_pin.sym} 120 330 0 0 {name=l51 lab=x}
-C {lab_pin.sym} 120 300 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 300 0 0 {name=MPn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 270 0 0 {name=l53 lab=x}
-C {lab_pin.sym} 180 300 0 0 {name=l54 lab=o3}
-C {lab_pin.sym} 220 330 0 0 {name=l55 lab=out}
-C {lab_pin.sym} 220 300 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MNn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l57 lab=out}
-C {lab_pin.sym} 280 300 0 0 {name=l58 lab=o3}
-C {lab_pin.sym} 320 330 0 0 {name=l59 lab=gnd}
-C {lab_pin.sym} 320 300 0 0 {name=l60 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MNn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l61 lab=out}
-C {lab_pin.sym} 380 300 0 0 {name=l62 lab=off}
-C {lab_pin.sym} 420 330 0 0 {name=l63 lab=gnd}
-C {lab_pin.sym} 420 300 0 0 {name=l64 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 300 0 0 {name=MPy l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 580 300 0 0 {name=l66 lab=y}
-C {lab_pin.sym} 620 330 0 0 {name=l67 lab=y}
-C {lab_pin.sym} 620 300 0 0 {name=l68 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MNy l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 0 {name=l69 lab=y}
-C {lab_pin.sym} 680 300 0 0 {name=l70 lab=m}
-C {lab_pin.sym} 720 330 0 0 {name=l71 lab=gnd}
-C {lab_pin.sym} 720 300 0 0 {name=l72 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 300 0 0 {name=MPx l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 270 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 780 300 0 0 {name=l74 lab=y}
-C {lab_pin.sym} 820 330 0 0 {name=l75 lab=o2}
-C {lab_pin.sym} 820 300 0 0 {name=l76 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNx l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 270 0 0 {name=l77 lab=o2}
-C {lab_pin.sym} 880 300 0 0 {name=l78 lab=o1}
-C {lab_pin.sym} 920 330 0 0 {name=l79 lab=gnd}
-C {lab_pin.sym} 920 300 0 0 {name=l80 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 300 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 0 {name=l81 lab=vdd}
-C {lab_pin.sym} 980 300 0 0 {name=l82 lab=o2}
-C {lab_pin.sym} 1020 330 0 0 {name=l83 lab=o3}
-C {lab_pin.sym} 1020 300 0 0 {name=l84 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 270 0 0 {name=l85 lab=o3}
-C {lab_pin.sym} 1080 300 0 0 {name=l86 lab=o2}
-C {lab_pin.sym} 1120 330 0 0 {name=l87 lab=gnd}
-C {lab_pin.sym} 1120 300 0 0 {name=l88 lab=gnd}
+T {comp.sch  five-transistor OTA comparator} -900 -680 0 0 0.4 0.4 {}
+T {operating points at tt (1.20 V, 27 C) with test_en high, sel1 high and -10 dBm in (lane 1 passes)} -900 -620 0 0 0.2 0.2 {layer=10}
+T {OTA} -900 -540 0 0 0.3 0.3 {}
+T {second stage} 380 -540 0 0 0.3 0.3 {}
+T {output NOR} 900 -540 0 0 0.3 0.3 {}
+T {enable and bias sense} -900 280 0 0 0.3 0.3 {}
+T {5/6 of the 240/1 um bias diode: 140 uA at tt and 125 uA or
+more at every corner, with 0.1 V of overdrive to stay saturated
+up to 0.38 V of input at ss_hot} -700 -340 0 0 0.2 0.2 {}
+T {30/0.5 um pair, separate instances, n-wells on cs: 0.1 pF
+of gate, under a tenth of the 1.35 pF hold, so a mux step
+moves a detector by under 3 mV; W/L 60 keeps VSG low for
+the input window} -860 -50 0 0 0.2 0.2 {}
+T {4/1 um load: twice the 4/0.5 um area for mismatch
+(offset 2.1 mV sigma at ss_hot against 3.2 mV), low in
+gain on o1, so it reverses in about 3 ns at 9 mV
+(16/2 um slowed the crossing to 4 ns)} -860 130 0 0 0.2 0.2 {}
+T {1/6 copies of the load with a PMOS mirror
+compare o1 with the diode node m, so the trip
+sits at o1 = m at every corner} 380 250 0 0 0.2 0.2 {}
+T {four 6/1 um units mirror 15 uA from vbp against MNw,
+so ok is low when en is low or vbp is at vdd or floating} -300 640 0 0 0.2 0.2 {}
+T {140 uA} -110 -190 0 0 0.2 0.2 {layer=10}
+T {0.89 V} -60 -135 0 0 0.2 0.2 {layer=10}
+T {0.73 V} -880 -230 0 0 0.2 0.2 {layer=10}
+T {0.40 V} -880 -410 0 0 0.2 0.2 {layer=10}
+T {0.34 V} -880 -110 0 0 0.2 0.2 {layer=10}
+T {88 uA} -200 -30 0 0 0.2 0.2 {layer=10}
+T {52 uA} 180 -40 0 0 0.2 0.2 {layer=10}
+T {0.60 V} -110 -20 0 0 0.2 0.2 {layer=10}
+T {0.12 V} 180 -30 0 0 0.2 0.2 {layer=10}
+T {13 uA} 330 -20 0 0 0.2 0.2 {layer=10}
+T {0.56 V} 450 -10 0 0 0.2 0.2 {layer=10}
+T {1.20 V, MNx off} 680 -30 0 0 0.2 0.2 {layer=10}
+T {0 V} 860 -30 0 0 0.2 0.2 {layer=10}
+T {1.20 V} 1380 -30 0 0 0.2 0.2 {layer=10}
+T {0 V} -440 440 0 0 0.2 0.2 {layer=10}
+T {1.19 V} -270 410 0 0 0.2 0.2 {layer=10}
+T {2.9 uA} -20 450 0 0 0.2 0.2 {layer=10}
+T {0 V} 400 410 0 0 0.2 0.2 {layer=10}
+N -900 -380 240 -380 {lab=inp}
+N 240 -380 240 -80 {lab=inp}
+N 240 -80 160 -80 {lab=inp}
+N -900 -80 -160 -80 {lab=inn}
+N -900 -200 -40 -200 {lab=vbp}
+N 0 -230 0 -250 {lab=vdd}
+N 0 -200 10 -200 {lab=vdd}
+N 10 -200 10 -250 {lab=vdd}
+N 10 -250 0 -250 {lab=vdd}
+N 0 -170 0 -140 {}
+N -120 -140 0 -140 {}
+N 0 -140 120 -140 {}
+N -120 -140 -120 -110 {}
+N 120 -140 120 -110 {}
+N -120 -80 -110 -80 {}
+N -110 -80 -110 -110 {}
+N -110 -110 -120 -110 {}
+N 120 -80 110 -80 {}
+N 110 -80 110 -110 {}
+N 110 -110 120 -110 {}
+N -120 -50 -120 0 {}
+N -120 0 -120 30 {}
+N 120 -50 120 0 {}
+N 120 0 120 30 {}
+N -80 60 -60 60 {}
+N -60 60 0 60 {}
+N 0 60 80 60 {}
+N -60 60 -60 0 {}
+N -60 0 -120 0 {}
+N -120 90 -120 110 {lab=gnd}
+N -120 60 -130 60 {lab=gnd}
+N -130 60 -130 110 {lab=gnd}
+N -130 110 -120 110 {lab=gnd}
+N 120 90 120 110 {lab=gnd}
+N 120 60 130 60 {lab=gnd}
+N 130 60 130 110 {lab=gnd}
+N 130 110 120 110 {lab=gnd}
+N 0 60 0 220 {}
+N 0 220 360 220 {}
+N 360 220 360 60 {}
+N 360 60 400 60 {}
+N 120 0 300 0 {}
+N 300 0 300 180 {}
+N 300 180 600 180 {}
+N 600 180 600 60 {}
+N 600 60 620 60 {}
+N 440 -110 440 -130 {lab=vdd}
+N 440 -80 430 -80 {lab=vdd}
+N 430 -80 430 -130 {lab=vdd}
+N 430 -130 440 -130 {lab=vdd}
+N 660 -110 660 -130 {lab=vdd}
+N 660 -80 670 -80 {lab=vdd}
+N 670 -80 670 -130 {lab=vdd}
+N 670 -130 660 -130 {lab=vdd}
+N 480 -80 520 -80 {}
+N 520 -80 620 -80 {}
+N 520 -80 520 -20 {}
+N 520 -20 440 -20 {}
+N 440 -50 440 -20 {}
+N 440 -20 440 30 {}
+N 440 90 440 110 {lab=gnd}
+N 440 60 450 60 {lab=gnd}
+N 450 60 450 110 {lab=gnd}
+N 450 110 440 110 {lab=gnd}
+N 660 90 660 110 {lab=gnd}
+N 660 60 670 60 {lab=gnd}
+N 670 60 670 110 {lab=gnd}
+N 670 110 660 110 {lab=gnd}
+N 660 -50 660 0 {}
+N 660 0 660 30 {}
+N 660 0 760 0 {}
+N 800 -110 800 -130 {lab=vdd}
+N 800 -80 810 -80 {lab=vdd}
+N 810 -80 810 -130 {lab=vdd}
+N 810 -130 800 -130 {lab=vdd}
+N 800 90 800 110 {lab=gnd}
+N 800 60 810 60 {lab=gnd}
+N 810 60 810 110 {lab=gnd}
+N 810 110 800 110 {lab=gnd}
+N 760 -80 760 0 {}
+N 760 0 760 60 {}
+N 800 -50 800 0 {}
+N 800 0 800 30 {}
+N 800 0 1000 0 {}
+N 1000 -110 1000 0 {}
+N 1000 0 1000 60 {}
+N 1000 -110 1060 -110 {}
+N 1000 60 1060 60 {}
+N 1100 -230 1100 -250 {lab=vdd}
+N 1100 -200 1110 -200 {lab=vdd}
+N 1110 -200 1110 -250 {lab=vdd}
+N 1110 -250 1100 -250 {lab=vdd}
+N 1100 -110 1110 -110 {lab=vdd}
+N 1110 -110 1110 -200 {lab=vdd}
+N 1100 -170 1100 -140 {}
+N 1100 -80 1100 0 {lab=out}
+N 1100 0 1100 30 {lab=out}
+N 1100 0 1320 0 {lab=out}
+N 1320 0 1320 30 {lab=out}
+N 1320 0 1500 0 {lab=out}
+N 1100 90 1100 110 {lab=gnd}
+N 1100 60 1110 60 {lab=gnd}
+N 1110 60 1110 110 {lab=gnd}
+N 1110 110 1100 110 {lab=gnd}
+N 1320 90 1320 110 {lab=gnd}
+N 1320 60 1330 60 {lab=gnd}
+N 1330 60 1330 110 {lab=gnd}
+N 1330 110 1320 110 {lab=gnd}
+N 140 440 960 440 {}
+N 960 440 960 200 {}
+N 960 200 960 -200 {}
+N 960 -200 1060 -200 {}
+N 960 200 1240 200 {}
+N 1240 200 1240 60 {}
+N 1240 60 1280 60 {}
+N -900 480 -520 480 {lab=en}
+N -520 380 -520 480 {lab=en}
+N -480 350 -480 330 {lab=vdd}
+N -480 380 -470 380 {lab=vdd}
+N -470 380 -470 330 {lab=vdd}
+N -470 330 -480 330 {lab=vdd}
+N -480 510 -480 530 {lab=gnd}
+N -480 480 -470 480 {lab=gnd}
+N -470 480 -470 530 {lab=gnd}
+N -470 530 -480 530 {lab=gnd}
+N -480 410 -480 430 {}
+N -480 430 -480 450 {}
+N -480 430 -370 430 {}
+N -370 430 -370 500 {}
+N -370 500 -320 500 {}
+N -280 530 -280 550 {lab=gnd}
+N -280 500 -270 500 {lab=gnd}
+N -270 500 -270 550 {lab=gnd}
+N -270 550 -280 550 {lab=gnd}
+N -160 350 -160 330 {lab=vdd}
+N -160 380 -150 380 {lab=vdd}
+N -150 380 -150 330 {lab=vdd}
+N -150 330 -160 330 {lab=vdd}
+N -40 530 -40 550 {lab=gnd}
+N -40 500 -30 500 {lab=gnd}
+N -30 500 -30 550 {lab=gnd}
+N -30 550 -40 550 {lab=gnd}
+N -280 470 -280 440 {}
+N -280 440 -160 440 {}
+N -160 410 -160 440 {}
+N -160 440 -40 440 {}
+N -40 440 -40 470 {}
+N -40 440 60 440 {}
+N 60 440 60 500 {}
+N 60 500 100 500 {}
+N 100 380 100 500 {}
+N 140 350 140 330 {lab=vdd}
+N 140 380 150 380 {lab=vdd}
+N 150 380 150 330 {lab=vdd}
+N 150 330 140 330 {lab=vdd}
+N 140 530 140 550 {lab=gnd}
+N 140 500 150 500 {lab=gnd}
+N 150 500 150 550 {lab=gnd}
+N 150 550 140 550 {lab=gnd}
+N 140 410 140 440 {}
+N 140 440 140 470 {}
+C {ipin.sym} -900 -380 0 0 {name=p1 lab=inp}
+C {ipin.sym} -900 -80 0 0 {name=p2 lab=inn}
+C {ipin.sym} -900 -200 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -900 480 0 0 {name=p4 lab=en}
+C {opin.sym} 1500 0 0 0 {name=p5 lab=out}
+C {iopin.sym} -900 -480 0 1 {name=p6 lab=vdd}
+C {iopin.sym} -900 680 0 1 {name=p7 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=MT l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -80 0 1 {name=MPa l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -80 0 0 {name=MPb l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNa l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 110 3 0 {name=l2 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=MNb l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -120 110 3 0 {name=l3 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -500 380 0 0 {name=MPe l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -480 330 1 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 480 0 0 {name=MNe l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -480 530 3 0 {name=l5 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 380 0 0 {name=MPs l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -160 330 1 0 {name=l6 lab=vdd}
+C {lab_pin.sym} -200 380 0 0 {name=l7 lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 500 0 0 {name=MNw l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -40 550 3 0 {name=l8 lab=gnd}
+C {lab_pin.sym} -80 500 0 0 {name=l9 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 500 0 0 {name=MNd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 550 3 0 {name=l10 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 380 0 0 {name=MPo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 140 330 1 0 {name=l11 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 500 0 0 {name=MNo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 140 550 3 0 {name=l12 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -200 0 0 {name=MPn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -250 1 0 {name=l13 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -110 0 0 {name=MPn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 60 0 0 {name=MNn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 110 3 0 {name=l14 lab=gnd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=MNn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 110 3 0 {name=l15 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -80 0 1 {name=MPy l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -130 1 0 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MNy l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 110 3 0 {name=l17 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -80 0 0 {name=MPx l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -130 1 0 {name=l18 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 60 0 0 {name=MNx l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 110 3 0 {name=l19 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 -80 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 -130 1 0 {name=l20 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 60 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 110 3 0 {name=l21 lab=gnd}

@@ -1,0 +1,28 @@
+HELM-QUADSPLIT divider alone, five-port for the model
+* ----------------------------------------------------------------------------
+* model_core.sp  drawn core with its branches, common node to lanes
+* ----------------------------------------------------------------------------
+
+.param ibias=1.4m
+.include blocks.spice
+
+vdd     vdd     0      {vdd}
+iibias  vdd     ibias  {ibias}
+iith    vdd     ith    0
+vten    test_en 0      0
+
+xdiv    com lane1 lane2 lane3 lane4 ibias ith test_en vdd 0  core_alone
+
+vp1  com    0  dc 0 ac 1 portnum 1 z0 50
+vp2  lane1  0  dc 0 ac 0 portnum 2 z0 50
+vp3  lane2  0  dc 0 ac 0 portnum 3 z0 50
+vp4  lane3  0  dc 0 ac 0 portnum 4 z0 50
+vp5  lane4  0  dc 0 ac 0 portnum 5 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+sp lin 81 20G 28G
+wrdata core.dat S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_2_1 S_2_2 S_2_3 S_2_4 S_2_5 S_3_1 S_3_2 S_3_3 S_3_4 S_3_5 S_4_1 S_4_2 S_4_3 S_4_4 S_4_5 S_5_1 S_5_2 S_5_3 S_5_4 S_5_5
+.endc
+.end

@@ -51,11 +51,17 @@ are schematics or models. The Source column says which.
 | sequencer bench and reset test | 0 | 0 and 0 | | logic | RTL | met |
 | core isolation, kit inductors outside | at least 20 dB | 26.8 dB | ff_cold | core_iso (core.toml) | extracted core | met |
 | core DRC, LVS, LU.b and wide-line spacing | clean | 0, match, 0 | | core.toml | drawn core | met |
-| model gain against transistors | within 1 dB | | | | | not built, pending |
-| sequencer flow slack and violations | 0 | | | | | not built, pending |
+| model gain at 24 GHz against transistors | within 1 dB | 0.039 dB | ss_hot | model | Verilog-A model and extracted core | met |
+| sequencer worst setup or hold slack, 500 MHz | at least 0 ns | 0.125 ns (hold) | fast Liberty corner | flow | routed sequencer | met |
+| sequencer routing and DRC violations | 0 | 0 | | flow | routed sequencer | met |
 
 "Extracted core" means the sign-off run's netlist: the drawn core, extracted
-with its capacitance, and the schematics of the other blocks. Over mismatch,
+with its capacitance, and the schematics of the other blocks. The model row
+compares the Verilog-A model (models/quadsplit.va), fitted in the same run
+to the driver and the drawn core simulated alone, with the transistor
+macro. The flow rows leave out the 14 chip-level density rules of the
+flow's KLayout deck, which judge a whole chip after its fill; the bench
+prints them apart. Over mismatch,
 outside CI, one good part in eight reads 0000 at ss_hot and -14 dBm, and the
 open branch fails in all eight (`make tester-level`); both the self-test row
 and that sample miss because the threshold sits about 4.5 mV too close to the
@@ -94,9 +100,10 @@ builds from source, calls `make test` and prints signoff/pending, its wall
 time and its CPU time.
 
 The project needs these tools on the path: xschem, ngspice 45 with d_cosim
-and the Icarus bridge, Icarus Verilog, Yosys, KLayout, Magic, Netgen and
-`signoff`, the sign-off command that judges every row of the specification
-and the drawn core. The PDK is read from $PDK_ROOT (IHP SG13G2 with its
+and the Icarus bridge, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts at $FLOW_HOME, KLayout, Magic, Netgen and `signoff`,
+the sign-off command that judges every row of the specification and the
+drawn core. The PDK is read from $PDK_ROOT (IHP SG13G2 with its
 standard cells). Python packages come from PyPI at pinned versions, in the
 venv that the Makefile makes: scikit-rf, numpy, pytest, matplotlib and
 klayout.
@@ -110,12 +117,18 @@ tail's headroom), `make pin-faults` (the self-test with ith open, reversed or
 at vdd, or ibias absent, over mismatch samples), `make tester-level` (a good
 part at ss_hot and an open branch at ff_cold at the tester's level, over
 mismatch samples), `make crossings` (each block's shortest bench at the
-crossings of the ranges, every line kept, misses too), `make testpath`,
-`make plots` and `make core-plot`.
+crossings of the ranges, every line kept, misses too), `make model-band`
+(the model against the transistors from 20 to 28 GHz at every corner),
+`make star-faults` (lane 1's star resistor shorted and open), `make flow`
+(the sequencer through the OpenROAD flow by hand), `make sheets-check`
+(each leaf sheet's netlist against the one before the redraw), `make testpath`,
+`make plots`, `make gain-plot`, `make margins-plot` and `make core-plot`.
+`make touchstone` writes the last sign-off run's five-port sweeps as
+Touchstone files under build/touchstone.
 
 ## Documents
 
-- doc/datasheet.md: pins, ratings, characteristics, curves and the tester
-  procedure.
+- doc/datasheet.md: pins, ratings, characteristics at each corner, curves,
+  the RF model, the tester procedure and what the self-test cannot see.
 - doc/design_review.rst: review findings and the runs that cover them.
 - doc/failures.md: design failures met, with cause and fix.

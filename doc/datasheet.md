@@ -12,6 +12,9 @@ optical-link transmitter in IHP SG13G2.
 - Self-test with DC signals while the clock runs: six peak detectors, a 5:1
   mux, a comparator and a sequencer report a pass bit for each lane.
 - One supply of 1.14 to 1.26 V, -5 to 85 C.
+- A small-signal Verilog-A model of the RF ports, fitted at each corner
+  from block runs, and five-port Touchstone files of the transistor
+  netlist.
 
 ## 2 Design
 
@@ -34,7 +37,8 @@ the drawn core.
 
 Every lane carries an emitter-follower peak detector: eight separate npn13G2
 devices with a 0.3 pF coupling capacitor to their common base, a 1.35 pF
-hold capacitor and an 80 uA sink, which recovers from the mux's charge
+hold capacitor and a sink sized for 80 uA (98 uA at tt, from the operating
+points on the sheet), which recovers from the mux's charge
 sharing with a time constant of about 0.45 ns.
 A dummy detector and a replica, both without RF, complete the six. The
 replica's base bias hangs from the supply through Rrep and a current mirrored
@@ -95,55 +99,140 @@ The ratings below must not be exceeded.
 
 ## 5 Electrical characteristics
 
-The table below gives the characteristics over the four sign-off corners
-(tt 1.20 V 27 C, ss 1.14 V 85 C, ss 1.14 V -5 C, ff 1.26 V -5 C) at
-ibias 1.4 mA. Unless a row says otherwise, each figure comes from the CI
-sign-off run (`signoff run signoff/quadsplit.toml`), whose netlist holds the
-drawn core extracted with its capacitance and the schematics of the driver,
-bias, mux and comparator; Typ is tt. Rows from design runs name their make
-target.
+The table below gives the characteristics at each of the four sign-off
+corners (tt 1.20 V 27 C, ss_hot 1.14 V 85 C, ss_cold 1.14 V -5 C, ff_cold
+1.26 V -5 C, with the resistor, capacitor and HBT corners that match the
+process) at ibias 1.4 mA. Unless the source says otherwise, each figure comes
+from the CI sign-off run (`signoff run signoff/quadsplit.toml`), whose
+netlist holds the drawn core extracted with its capacitance and the
+schematics of the driver, bias, mux and comparator. Model rows come from the
+Verilog-A model of section 7, fitted in the same run.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Bench |
-|---|---|---|---|---|---|---|
-| Lane gain S21 | 22 to 26 GHz, band minimum | 1.73 | 3.07 | | dB | sparam |
-| Lane gain at -10 dBm | 24 GHz, large signal | 2.32 | 3.60 | 4.50 | dB | whole |
-| Lane gain at -6 dBm | lane 1, 24 GHz | 1.26 | 2.46 | 3.39 | dB | make compression |
-| Port-to-port isolation | 22 to 26 GHz | 26.5 | 27.5 | | dB | sparam |
-| Input S11 | 24 GHz | | -15.3 | -14.0 | dB | sparam |
-| Lane S22 | 22 to 26 GHz, worst lane | | -18.3 | -16.2 | dB | sparam |
-| Stability mu | 0.1 to 100 GHz | 1.177 | 1.192 | | | sparam |
-| Lane imbalance | 24 GHz, 40 samples a corner | | | 0.019 | dB | imbalance |
-| Collector peak | -6 dBm | | 1.303 | 1.380 | V | overdrive |
-| Mission supply power | tt, -10 dBm, bias currents counted at vdd | | 20.7 | | mW | power |
-| Driver output capacitance | 24 GHz, absorbed at com | 103.7 | 105.0 | 108.6 | fF | make y22 (driver schematic) |
-| Self-test threshold | v(ith) = 0.41 V, 1.14 V, ss_hot | 23.9 | | 25.5 | mV | make offset, 40 seeds |
-| Self-test threshold | v(ith) = 0.41 V, 1.26 V, ff_cold | 30.9 | | 32.4 | mV | make offset, 40 seeds |
-| Decision-path offset, sigma | RF off, 40 seeds | 2.63 (ff_cold) | | 3.0 (ss_hot) | mV | make offset |
-| ith pin current | v(ith) = 0.41 V, 1.14 V | | 48 | | uA | calculated from the dividers |
-| Self-test decisions right | 1.14 V, 40 samples, -12 and -18 dBm ports | 70 (ss_hot) | | 100 (ff_cold) | % | selftest (97.5 % at ss_cold; the specification asks 95 %) |
+| Parameter | Conditions | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| Lane gain S21 | 22 to 26 GHz, band minimum | 3.07 | 1.73 | 2.54 | 4.02 | dB | sparam |
+| Lane gain S21 | 24 GHz, worst lane | 3.96 | 2.72 | 3.52 | 4.84 | dB | model bench, transistors |
+| Lane gain S21, model | 24 GHz, worst lane | 3.98 | 2.76 | 3.55 | 4.85 | dB | model bench, Verilog-A |
+| Model gain error | 24 GHz, worst lane | 0.024 | 0.039 | 0.028 | 0.016 | dB | model bench |
+| Lane gain, large signal | -10 dBm, 24 GHz, self-test running, lowest lane | 3.60 | 2.32 | 3.17 | 4.50 | dB | whole |
+| Lane gain at -6 dBm | lane 1, 24 GHz | 2.46 | 1.26 | 1.80 | 3.39 | dB | make compression |
+| Port-to-port isolation | 22 to 26 GHz, worst pair | 27.5 | 27.3 | 26.9 | 26.5 | dB | sparam |
+| Input S11 | 24 GHz | -15.3 | -16.6 | -15.4 | -14.0 | dB | sparam |
+| Lane S22 | 22 to 26 GHz, worst lane | -18.3 | -16.2 | -16.2 | -20.8 | dB | sparam |
+| Stability mu | 0.1 to 100 GHz, each lane | 1.192 | 1.181 | 1.177 | 1.213 | | sparam |
+| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.012 | 0.019 | 0.018 | 0.008 | dB | imbalance |
+| Collector peak | -6 dBm | 1.303 | 1.222 | 1.236 | 1.380 | V | overdrive |
+| Mission supply power | -10 dBm, bias currents counted at vdd | 20.7 | | | | mW | power |
+| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 70 | 97.5 | 100 | % | selftest |
+| Self-test, good part | -10 dBm, lanes passed | 4 | 4 | 4 | 4 | | whole |
+
+The specification asks for 95 percent of right decisions. The ss_hot figure
+misses it (section 9 and signoff/pending). The rows below come from design
+runs outside CI, each at the corners it names.
+
+| Parameter | Conditions | Value | Unit | Source |
+|---|---|---|---|---|
+| Driver output capacitance | 24 GHz, absorbed at com, four corners | 103.7 to 108.6 | fF | make y22 (driver schematic) |
+| Self-test threshold | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.9 to 25.5 | mV | make offset |
+| Self-test threshold | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 30.9 to 32.4 | mV | make offset |
+| Decision-path offset, sigma | RF off, 40 seeds | 3.0 (ss_hot), 2.63 (ff_cold) | mV | make offset |
+| ith pin current | v(ith) = 0.41 V, 1.14 V | 48 | uA | calculated from the dividers |
+| Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.55 to 14.73 | dB | make star-faults |
+| Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 13.02 to 13.17 | dB | make star-faults |
 
 ## 6 Curves
 
 The S-parameters at tt, ss_hot and ff_cold are shown below (`make plots`,
 sparam bench, extracted core): lane gain S21 and isolation S32 on the left,
 input match S11 and lane match S22 on the right, with the 22 to 26 GHz band
-shaded.
+shaded. The same sweeps at all four corners are written as five-port
+Touchstone files by `make touchstone` (section 7).
 
 ![S-parameters](sparam.png)
 
-Lane 1 gain against input level is listed below (`make compression`, power
-bench, gain from the lane's peak-to-peak swing, extracted core). The run
-prints the mission_power row as missed away from tt and -10 dBm, where that
-row does not apply.
+Lane 1 gain against input level is shown below (`make compression`, power
+bench at -15, -12, -9 and -6 dBm, gain from the lane's peak-to-peak swing,
+extracted core). The gain falls by about 1.2 dB from -15 to -6 dBm at every
+corner, most of it above -9 dBm. The run prints the mission_power row as
+missed away from tt and -10 dBm, where that row does not apply.
 
-| Input | tt | ss_hot | ss_cold | ff_cold |
+![Lane gain against input level](gain_vs_level.png)
+
+The self-test's pass and fail margins are shown below for every mismatch
+sample at the three decision corners (`make margins-plot` on the CI run's
+selftest samples, extracted core, 1.14 V, ports at -12 and -18 dBm). The pass
+margin is the -12 dBm lane's rise above the threshold and the fail margin the
+threshold's height above the -18 dBm lane, both at the comparator's input
+and before its own offset, so a sample with a small positive margin can
+still decide wrong (crosses). At ss_hot the pass margins have a median of
+5.0 mV against 13.9 mV for the fail margins, which is the threshold's
+centring error of section 9.
+
+![Decision margins](decision_margins.png)
+
+## 7 RF model
+
+models/quadsplit.va is a small-signal model of the macro's five RF ports
+(rf_in, lane1 to lane4, against gnd) for system simulation. It is compiled
+by OpenVAF (`make model`, build/models/quadsplit.osdi) and loaded in ngspice
+with `osdi` or `pre_osdi`. It is linear and holds no DC operating point,
+no compression and no self-test path.
+
+The driver is its two-port Y-parameters from rf_in to the common node, each
+written as a biquad in the normalised frequency p = s / (2 pi fn) with
+fn = 24 GHz:
+
+    y(p) = (b0 + b1 p + b2 p^2) / (1 + a1 p + a2 p^2)
+
+y21 carries the transconductance with the roll-off of the input match and
+the transistor, y11 the input admittance, y22 the output admittance of the
+collector, choke and back termination, and y12 the reverse transfer. Each
+biquad is realised with two internal nodes and ddt, so the model uses no
+Laplace, delay or event construct. The divider is written element by
+element. The parameters are listed below, with the values fitted at tt
+(`make model-band`).
+
+| Parameter | Meaning | tt value |
+|---|---|---|
+| l1 to l4, r1 to r4 | branch inductance and series loss, common node to lane | 583.5 pH, 6.33 ohm |
+| rs1 to rs4 | star resistor of each lane | 57.6 ohm |
+| c_star | star node capacitance | 7.4 fF |
+| g_lane1 to g_lane4, c_lane1 to c_lane4 | lane shunt: lane capacitor, detector loading, inductor end and wiring | 0.59 mS, 91.6 fF |
+| g_com, c_com | common node shunt | 0.04 mS, 218 fF |
+| y11_b0 ... y22_a2 | driver Y-parameter biquads | per corner |
+
+The model bench (`model` in signoff/quadsplit.toml, scripts/model.py) fits
+the parameters at each corner from two block runs made in the same run:
+the driver with its inductors and the bias block alone as a two-port from
+rf_in to the common node, and the drawn core with its four branch inductors
+alone as a five-port from the common node to the lanes, both from 20 to
+28 GHz. The fits use 22 to 26 GHz: each driver biquad is the lowest-error
+stable one of five orders, and the divider's elements come from the branch,
+lane-to-lane and row-sum admittances. The bench then sweeps the model and
+the transistor macro and prints the worst lane's gain difference at 24 GHz.
+The model is composed from the blocks and never fitted to the macro. The
+fitted card is written beside each run as model_card.spice.
+
+The model against the transistors over 20 to 28 GHz is listed below (`make
+model-band`, model bench at the four corners, extracted core): the largest
+lane gain difference at each frequency.
+
+| Frequency | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| -15 dBm | 3.77 dB | 2.49 dB | 3.31 dB | 4.66 dB |
-| -12 dBm | 3.67 dB | 2.40 dB | 3.24 dB | 4.57 dB |
-| -9 dBm | 3.44 dB | 2.14 dB | 2.98 dB | 4.34 dB |
-| -6 dBm | 2.46 dB | 1.26 dB | 1.80 dB | 3.39 dB |
+| 20 GHz | 0.27 dB | 0.21 dB | 0.31 dB | 0.19 dB |
+| 22 GHz | 0.05 dB | 0.02 dB | 0.06 dB | 0.04 dB |
+| 24 GHz | 0.02 dB | 0.04 dB | 0.03 dB | 0.02 dB |
+| 26 GHz | 0.04 dB | 0.15 dB | 0.04 dB | 0.02 dB |
+| 28 GHz | 0.20 dB | 0.49 dB | 0.23 dB | 0.11 dB |
 
-## 7 Modes
+Outside 22 to 26 GHz the biquads are extrapolated, so the model is to be
+used in the band. `make touchstone` writes the sign-off run's transistor
+sweeps (0.1 to 100 GHz, 1000 points, extracted core) as
+build/touchstone/quadsplit_CORNER.s5p, with the ports in the order rf_in,
+lane1 to lane4 at 50 ohm. The files are generated and are not kept in the
+repository.
+
+## 8 Modes
 
 In mission mode test_en is low, the comparator output is clamped low and the
 sequencer is idle. The detectors and their bias stay on, so the lanes load
@@ -155,7 +244,7 @@ and after the last lane test_en falls and test_done rises. If the dummy read
 pass, test_pass reports 0000. test_rst_n clears test_pass and test_done at
 once, and a test_start during a run is ignored.
 
-## 8 Tester procedure
+## 9 Tester procedure
 
 The procedure below screens the four ports with DC signals.
 
@@ -188,7 +277,30 @@ replica and comparator offsets also fail its self-test at ss_hot: the
 threshold sits closer to the -12 dBm rise than to the -18 dBm rise when hot
 (signoff/pending, tester_level_mismatch).
 
-## 9 Layout
+## 10 Test coverage
+
+The self-test compares each lane's detector rise with the replica plus the
+threshold, so it screens what changes a lane's amplitude at 24 GHz. The
+cases below were run on the whole circuit or the S-parameter bench; each
+names its run.
+
+| Defect | Lane amplitude | Self-test | Run |
+|---|---|---|---|
+| Divider branch open (lane 4) | -3.9 to -3.6 dB of gain | lane fails at -14 dBm, 8 of 8 samples at ff_cold | open_branch row, make tester-level |
+| ith open or at vdd, ibias absent | unchanged | 0000, test_done 1 | make pin-faults |
+| ith reversed (-0.41 V) | unchanged | lanes pass or fail on a 61 mV threshold; the ith current (118 uA against 48 uA) shows it | make pin-faults |
+| Star resistor of lane 1 shorted | band minimum within 0.01 dB | not run; the detectors see the same amplitude | make star-faults |
+| Star resistor of lane 1 open | band minimum within 0.02 dB | not run; the detectors see the same amplitude | make star-faults |
+
+A shorted or open star resistor leaves every lane's gain where it was, but
+the isolation between lanes falls to 14.6 to 14.7 dB (shorted) or 13.0 to
+13.2 dB (open) and the lane match S22 to -7 dB or -3 dB (extracted core, tt,
+ss_hot and ff_cold). The self-test cannot see either, and nor can any
+amplitude test. The star resistors are drawn as single rppd devices with
+their vias checked by LVS, and a part whose lanes pull each other must be
+screened by a two-port measurement of isolation or S22.
+
+## 11 Layout
 
 The core (the divider's capacitors and star resistors and the six
 detectors) is drawn by layout/core.py, a KLayout script run by `make layout`,
@@ -198,7 +310,7 @@ branches on the four sides, each with its capacitor, star resistor and
 detector; the star resistors under the common node; the replica and dummy
 detectors side by side on the axis; each detector's eight npn13G2 in a row.
 The inductors attach at the core's edge and stay lumped models. The driver,
-bias, mux, comparator and sequencer are not drawn yet.
+bias, mux and comparator are not drawn yet.
 
 ![drawn core](core.png)
 
@@ -208,3 +320,22 @@ inductor model outside it. In the CI run it ends SIGNOFF PASS: DRC clean,
 LVS matched, the core's isolation 26.8 dB at ff_cold to 28.4 dB at tt, and
 the project's own LU.b and wide-line spacing counts (scripts/kit_rules.py)
 all 0.
+
+The sequencer is a separate digital block, placed and routed from
+rtl/selftest_seq.sv by the kit's stock OpenROAD flow (benches/flow.sh with
+flow/config.mk, the flow bench in CI, `make flow` by hand) at 500 MHz with
+the slow and fast Liberty corners and a 5 percent derate. Its figures from
+the flow bench are listed below.
+
+| Figure | Value |
+|---|---|
+| Cells | 137 (25 flip-flops), 2,250 um2 |
+| Die | 140.64 x 147.42 um, core 100.32 x 102.06 um |
+| Worst setup slack | 0.367 ns (slow: 1.08 V, 125 C) |
+| Worst hold slack | 0.125 ns (fast: 1.32 V, -40 C) |
+| Routing DRC, antenna and KLayout DRC violations | 0 |
+
+The flow's KLayout deck also runs 14 chip-level density rules (minimum
+metal and active density after fill), which an almost empty block of this
+size cannot meet on its own. They are printed by the bench and are left to
+the chip's fill.

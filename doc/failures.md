@@ -214,3 +214,37 @@ Cause: Magic crashes when HOME is unset, while the same extraction runs with
 HOME set; .ci/run gave CI a HOME of its own, but the Makefile did not. Fix: the Makefile
 exports a fresh HOME under build/ when HOME is unset, empty or missing.
 Shown by: `make whole` in a fresh clone with HOME unset.
+
+## 18 Unstable biquad in the model's driver fit
+
+Seen: the first fit of the driver's input admittance y11 with a second-order
+numerator and denominator matched the driver alone to 0.3 percent from 22 to
+26 GHz, but its denominator had a negative second coefficient, a pole pair
+in the right half plane. An AC sweep hides it; any transient run of the
+model would grow without bound. Cause: the linearised least-squares fit does
+not constrain the poles. Fix: model.py tries five orders and keeps the
+lowest-error one whose denominator coefficients are all positive; y11 then
+takes a first-order denominator at 0.8 percent. Shown by: pytest
+test_biquad_fit_keeps_its_poles_stable, and the fitted card of every corner
+(model bench, make model-band).
+
+## 19 Continuation lines dropped inside .control
+
+Seen: the model bench's five-port block run and the star-fault run of the
+sign-off S-parameter deck failed with "vector S_3_1 missing or not complex".
+Cause: ngspice joins `+` continuation lines in the netlist but not inside a
+.control block, so wrdata wrote only the vectors of its first line; signoff
+prepares the decks it runs itself, so the sign-off bench never showed it.
+Fix: model.py and star_faults.sh join continuation lines before running a
+deck. Shown by: both runs writing all 25 vectors.
+
+## 20 Chip-level density rules on the routed sequencer
+
+Seen: the flow's KLayout deck reported 14 rules on the routed sequencer,
+all of them minimum metal or active density over the die after fill
+(AFil.g, M1.j to M5.j, M1Fil.h to M5Fil.h, TM1.c, TM2.c and their pairs).
+Cause: the block's 2,250 um2 of cells sit in a 140 by 147 um die, and the
+flow's metal fill cleared only the top metals; these rules judge a whole
+chip. Fix: none in the block. The flow bench prints them as
+chip_density_rules and leaves them out of violations, which count the
+router's DRC, antennas and every other KLayout rule (all 0).
