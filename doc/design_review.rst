@@ -132,8 +132,12 @@ or run that covers it, the figure that run gave and its status.
        power and sparam under half a minute (CI run, from each run folder's
        file times); the same CI with gear in the whole bench took 39 min 12 s
        and 277 CPU minutes, a later CI of the same benches 30 min 4 s and
-       226 CPU minutes, and the first circuits' CI 70 minutes
-     - met against the 45-minute bound, 3 minutes over the 30-minute aim
+       226 CPU minutes, and the first circuits' CI 70 minutes; with the
+       model, flow and lane capacitor fault added, CI on a clean clone with
+       HOME unset took 30 min 41 s and 227 CPU minutes (selftest 200 min,
+       whole 11.0 min, overdrive 8.2 min, open_branch 2.0 min, imbalance
+       1.7 min, flow 1.0 min, model 0.1 min)
+     - met against the 45-minute bound, 41 s over the 30-minute aim
 
 2 Cases from the second review
 ------------------------------
@@ -353,8 +357,12 @@ has its run.
        power and sparam under half a minute (CI run, from each run folder's
        file times); the same CI with gear in the whole bench took 39 min 12 s
        and 277 CPU minutes, a later CI of the same benches 30 min 4 s and
-       226 CPU minutes, and the first circuits' CI 70 minutes
-     - met against the 45-minute bound, 3 minutes over the 30-minute aim
+       226 CPU minutes, and the first circuits' CI 70 minutes; with the
+       model, flow and lane capacitor fault added, CI on a clean clone with
+       HOME unset took 30 min 41 s and 227 CPU minutes (selftest 200 min,
+       whole 11.0 min, overdrive 8.2 min, open_branch 2.0 min, imbalance
+       1.7 min, flow 1.0 min, model 0.1 min)
+     - met against the 45-minute bound, 41 s over the 30-minute aim
    * - D8
      - The first README command fails in a fresh clone.
      - medium
