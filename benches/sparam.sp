@@ -42,8 +42,8 @@ vp5  lane4  0  dc 0 ac 0 portnum 5 z0 50
 set wr_singlescale
 set wr_vecnames
 sp lin 1000 0.1G 100G
-wrdata sparam.dat S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_2_1 S_2_2 S_2_3 S_2_4 S_2_5
-+ S_3_1 S_3_2 S_3_3 S_3_4 S_3_5 S_4_1 S_4_2 S_4_3 S_4_4 S_4_5
-+ S_5_1 S_5_2 S_5_3 S_5_4 S_5_5
+* one line, because ngspice joins no continuation lines inside .control
+* when the deck is run by model.py or star_faults.sh
+wrdata sparam.dat S_1_1 S_1_2 S_1_3 S_1_4 S_1_5 S_2_1 S_2_2 S_2_3 S_2_4 S_2_5 S_3_1 S_3_2 S_3_3 S_3_4 S_3_5 S_4_1 S_4_2 S_4_3 S_4_4 S_4_5 S_5_1 S_5_2 S_5_3 S_5_4 S_5_5
 .endc
 .end

@@ -36,10 +36,7 @@ for fault in intact short open; do
         echo "HELM-QUADSPLIT S-parameters, lane 1 star resistor $fault"
         echo ".include $SIGNOFF_HEADER"
         echo ".include $work/cells_$fault.spice"
-        # continuation lines joined, since ngspice reads none inside .control
-        sed -e '1d' -e "s#\$ROOT#$root#g" "$root/benches/sparam.sp" \
-            | awk '/^\+/ { sub(/^\+/, " "); line = line $0; next }
-                   NR > 1 { print line } { line = $0 } END { print line }'
+        sed -e '1d' -e "s#\$ROOT#$root#g" "$root/benches/sparam.sp"
     } > "$work/$fault/sparam.sp"
     (cd "$work/$fault" && ngspice -b sparam.sp > sparam.log 2>&1) \
         || { tail -20 "$work/$fault/sparam.log" >&2; exit 1; }

@@ -92,18 +92,10 @@ def run_deck(root, work, deck, data, header=None, netlist=None):
     """Runs a bench deck in the work folder with the kit's header and cells."""
     with open(os.path.join(root, "benches", deck)) as handle:
         lines = handle.read().split("\n")
-    # ngspice reads no continuation lines inside .control, so every one is joined
-    body = []
-    for line in lines[1:]:
-        line = line.replace("$ROOT", root)
-        if line.startswith("+") and body:
-            body[-1] += " " + line[1:].strip()
-        else:
-            body.append(line)
     text = [lines[0]]
     if header:
         text += [f".include {header}", f".include {netlist}"]
-    text += body
+    text += [line.replace("$ROOT", root) for line in lines[1:]]
     with open(os.path.join(work, deck), "w") as handle:
         handle.write("\n".join(text))
 
@@ -244,12 +236,12 @@ def at(freq, values, hz):
     return values[index]
 
 
-def lane_gains(freq, s):
-    return np.array([at(freq, db(s[:, k, 0]), CENTRE_HZ) for k in LANES])
+def lane_gains(freq, s, hz=CENTRE_HZ):
+    return np.array([at(freq, db(s[:, k, 0]), hz) for k in LANES])
 
 
-def isolation(freq, s):
-    return min(-at(freq, db(s[:, k, l]), CENTRE_HZ) for k in LANES for l in LANES if k != l)
+def isolation(freq, s, hz=CENTRE_HZ):
+    return min(-at(freq, db(s[:, k, l]), hz) for k in LANES for l in LANES if k != l)
 
 
 def compare(model, transistors):
@@ -313,13 +305,11 @@ def band(runs, points):
         transistor_freq, transistor_s = read_sweep(os.path.join(folder, "sparam.dat"))
         for ghz in np.arange(20, 28.01, 0.5):
             hz = ghz * 1e9
-            gains = np.array([at(freq, db(s[:, k, 0]), hz) for k in LANES])
-            reference = np.array([at(transistor_freq, db(transistor_s[:, k, 0]), hz)
-                                  for k in LANES])
-            leak = max(at(freq, db(s[:, k, l]), hz) for k in LANES for l in LANES if k != l)
+            gains = lane_gains(freq, s, hz)
+            reference = lane_gains(transistor_freq, transistor_s, hz)
             s22 = max(at(freq, db(s[:, k, k]), hz) for k in LANES)
             rows.append(f"{corner:8s} {ghz:5.1f} {gains.min():11.3f} {reference.min():16.3f} "
-                        f"{np.max(np.abs(gains - reference)):11.3f} {-leak:10.2f} "
+                        f"{np.max(np.abs(gains - reference)):11.3f} {isolation(freq, s, hz):10.2f} "
                         f"{at(freq, db(s[:, 0, 0]), hz):7.2f} {s22:8.2f}")
     print("\n".join(rows))
 

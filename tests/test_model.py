@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import skrf
 
-from script_checks import one_line_error
+from script_checks import one_line_error, write_sweep
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "model.py")
@@ -159,18 +159,6 @@ def test_top_level_without_the_macro_is_refused(tmp_path):
 def test_bench_without_signoff_fails_on_one_line():
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     assert "SIGNOFF_DIR" in one_line_error(run_script(env=env))
-
-
-def write_sweep(path, freq, s):
-    names = [f"S_{i + 1}_{j + 1}" for i in range(5) for j in range(5)]
-    with open(path, "w") as handle:
-        handle.write("frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
-        for index, hz in enumerate(freq):
-            values = []
-            for i in range(5):
-                for j in range(5):
-                    values += [s[index, i, j].real, s[index, i, j].imag]
-            handle.write(f"{hz:.8e} " + " ".join(f"{value:.8e}" for value in values) + "\n")
 
 
 def band_run(folder, model_gains, transistor_gains, points=81):

@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 import skrf
 
-from script_checks import one_line_error
+from script_checks import one_line_error, write_sweep
 
 ROOT   = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES  = os.path.join(ROOT, "tests", "cases")
@@ -71,17 +71,10 @@ def test_entries_keep_their_ports(tmp_path):
     # every entry distinct, S_ij = i + j/10 scaled by a phase, so a swap or
     # transpose of any two ports changes the file
     freq = np.linspace(0.1e9, 100e9, 100)
-    names = [f"S_{i}_{j}" for i in range(1, 6) for j in range(1, 6)]
+    s = np.array([[[(i + j / 10) / 10 * np.exp(1j * point / 50e9) for j in range(1, 6)]
+                   for i in range(1, 6)] for point in freq])
     path = tmp_path / "distinct.dat"
-    with open(path, "w") as handle:
-        handle.write(" frequency " + " ".join(f"{name} {name}" for name in names) + "\n")
-        for point in freq:
-            fields = [f"{point:.8e}"]
-            for i in range(1, 6):
-                for j in range(1, 6):
-                    value = (i + j / 10) / 10 * np.exp(1j * point / 50e9)
-                    fields += [f"{value.real:.8e}", f"{value.imag:.8e}"]
-            handle.write(" " + " ".join(fields) + "\n")
+    write_sweep(path, freq, s)
 
     outdir = tmp_path / "out"
     result = run(outdir, f"ss_hot={path}")

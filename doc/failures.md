@@ -235,8 +235,9 @@ sign-off S-parameter deck failed with "vector S_3_1 missing or not complex".
 Cause: ngspice joins `+` continuation lines in the netlist but not inside a
 .control block, so wrdata wrote only the vectors of its first line; signoff
 prepares the decks it runs itself, so the sign-off bench never showed it.
-Fix: model.py and star_faults.sh join continuation lines before running a
-deck. Shown by: both runs writing all 25 vectors.
+Fix: the wrdata lines of the model's decks and of the sign-off
+S-parameter deck are written on one line. Shown by: both runs writing all
+25 vectors.
 
 ## 20 Chip-level density rules on the routed sequencer
 
