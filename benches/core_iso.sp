@@ -18,6 +18,8 @@ HELM-QUADSPLIT drawn core: lane-to-lane isolation of the divider with its detect
 * ----------------------------------------------------------------------------
 
 vdd     vdd    0  {vdd}
+lret    vss    vret   10p
+rret    vret   0      20m
 vbase   vlane  0  {vdd-base_drop}
 * 20 uA in one 10/1 um unit, as in the bias block, gives 80 uA sinks
 iref    vdd    vbn  20u
@@ -28,13 +30,13 @@ xmref   vbn    vbn  0  0  sg13_lv_nmos  w=10u l=1u ng=1
 * ----------------------------------------------------------------------------
 
 xcore com lane1 lane2 lane3 lane4 vlane vlane vlane vbn
-+ det1 det2 det3 det4 detd detr vdd 0 core
-xl1     com    lane1  ind  l={lbranch}
-xl2     com    lane2  ind  l={lbranch}
-xl3     com    lane3  ind  l={lbranch}
-xl4     com    lane4  ind  l={lbranch}
-rdrv    com    0  {rcom}
-cdrv    com    0  {cdrv}
++ det1 det2 det3 det4 detd detr vdd vss core
+xl1     com    lane1  vss  ind  l={lbranch}
+xl2     com    lane2  vss  ind  l={lbranch}
+xl3     com    lane3  vss  ind  l={lbranch}
+xl4     com    lane4  vss  ind  l={lbranch}
+rdrv    com    vss  {rcom}
+cdrv    com    vss  {cdrv}
 
 * ----------------------------------------------------------------------------
 * lane ports

@@ -14,15 +14,19 @@ HELM-QUADSPLIT driver output admittance for the divider's absorption
 * driver alone, as placed in quadsplit
 * ----------------------------------------------------------------------------
 
-vdd     vdd     0  {vdd}
+* bench supply through a 1 nH lead, and the chip's ground return
+vdd     vdds    0      {vdd}
+lvdd    vdds    vdd    1n
+lret    vss     vret   10p
+rret    vret    0      20m
 iibias  vdd     ibias  {ibias}
 iith    vdd     ith    0
 vten    test_en 0  0
-xbias   ibias ith test_en vbq vrep vlane vdum vbn vbp vdd 0  bias
-xdrv    rf_in rfb base emit col feed out vbq vdd 0  driver
-xlin    rfb   base  ind  l=450p
-xle     emit  0     ind  l=35p
-xlck    col   feed  ind  l=1n
+xbias   ibias ith test_en vbq vrep vlane vdum vbn vbp vdd vss  bias
+xdrv    rf_in rfb base emit col feed out vbq vdd vss  driver
+xlin    rfb   base  vss  ind  l=450p
+xle     emit  vss   vss  ind  l=35p
+xlck    col   feed  vss  ind  l=1n
 
 vp1  rf_in  0  dc 0 ac 1 portnum 1 z0 50
 vp2  out    0  dc 0 ac 0 portnum 2 z0 50

@@ -14,7 +14,11 @@ HELM-QUADSPLIT five-port S-parameters in mission mode
 * macro in mission mode
 * ----------------------------------------------------------------------------
 
-vdd     vdd     0  {vdd}
+* bench supply through a 1 nH lead, and the chip's ground return
+vdd     vdds    0      {vdd}
+lvdd    vdds    vdd    1n
+lret    vss     vret   10p
+rret    vret    0      20m
 iibias  vdd     ibias  {ibias}
 iith    vdd     ith    0
 vten    test_en 0  0
@@ -25,7 +29,7 @@ vsel3   sel3    0  0
 vsel4   sel4    0  0
 
 xdut rf_in lane1 lane2 lane3 lane4 ibias ith test_en sel0 sel1 sel2 sel3 sel4
-+ comp vdd 0 quadsplit
++ comp vdd vss quadsplit
 ccomp   comp    0  5f
 
 * ----------------------------------------------------------------------------

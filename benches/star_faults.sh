@@ -16,7 +16,7 @@ work="${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 
 # lane 1's star resistor in the extracted core, nodes in either order: the
 # only rppd on a lane
-pattern='^X[^ ]* (lane1 [^ ]+|[^ ]+ lane1) gnd rppd '
+pattern='^X[^ ]* (lane1 [^ ]+|[^ ]+ lane1) vss rppd '
 count="$(grep -cE "$pattern" "$SIGNOFF_NETLIST" || true)"
 [ "$count" = 1 ] || { echo "star_faults.sh: $count star resistors on lane 1 in $SIGNOFF_NETLIST" >&2; exit 1; }
 star="$(grep -E "$pattern" "$SIGNOFF_NETLIST" | awk '{print ($2 == "lane1") ? $3 : $2}')"

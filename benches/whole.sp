@@ -22,7 +22,11 @@ HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
 * tester
 * ----------------------------------------------------------------------------
 
-vdd     vdd     0      {vdd}
+* bench supply through a 1 nH lead, and the chip's ground return
+vdd     vdds    0      {vdd}
+lvdd    vdds    vdd    1n
+lret    vss     vret   10p
+rret    vret    0      20m
 iibias  vdd     ibias  {ibias}
 * The threshold voltage comes through a tester channel with 20 pF on the pin
 vith    iths    0      {vith}
@@ -42,7 +46,7 @@ rstart  starts  test_start  50
 * ----------------------------------------------------------------------------
 
 xdut rf_in lane1 lane2 lane3 lane4 ibias ith test_en sel0 sel1 sel2 sel3 sel4
-+ comp vdd 0 quadsplit
++ comp vdd vss quadsplit
 xseq tclk test_rst_n test_start comp test_en sel0 sel1 sel2 sel3 sel4
 + pass0 pass1 pass2 pass3 done vdd 0 selftest_io
 

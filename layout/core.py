@@ -418,7 +418,7 @@ def draw_detector(name, tied):
 
     height = snap(top + 3.0)
     stubs = {"vb": (vb_x, vb_y), "vdd": (vdd_x, vdd_y), "out": (out_x, row_y),
-             "gnd": (gnd_x, ptap_y + 0.39), "vbn": (gate_x, vbn_y)}
+             "vss": (gnd_x, ptap_y + 0.39), "vbn": (gate_x, vbn_y)}
     for x, y in stubs.values():
         box(cell, "Metal4", x - STUB / 2, y, x + STUB / 2, height)
     return cell, height, {net: x for net, (x, _) in stubs.items()}
@@ -431,7 +431,7 @@ tied_detector, _, _ = draw_detector("peakdet_tied", tied=True)
 # rings
 # ----------------------------------------------------------------------------
 
-RING_NETS = ["gnd", "vdd", "vbn", "vlane"]
+RING_NETS = ["vss", "vdd", "vbn", "vlane"]
 ring_inner = snap(DET_OFFSET + det_height + 2.0)
 ring_radius = {net: ring_inner + k * RING_PITCH for k, net in enumerate(RING_NETS)}
 edge = snap(ring_radius["vlane"] + RING_WIDTH + 3.0)
@@ -536,12 +536,12 @@ diagonal(core, "TopMetal2", (0.0, 0.0), (edge - 1.0, edge - 1.0), arm_half)
 label(core, "TopMetal2", "com", edge - 2.0, edge - 2.0, edge, edge)
 
 # ground in from the four ring corners
-gnd_corner = ring_radius["gnd"] + RING_WIDTH / 2
+gnd_corner = ring_radius["vss"] + RING_WIDTH / 2
 stack(core, 0.0, 0.0, "Metal3", "Metal5")
 for sx, sy in ((1, 1), (-1, 1), (-1, -1), (1, -1)):
     # The block at the ring corner keeps the arm from meeting the ring at 45 degrees
     diagonal(core, "Metal3", (0.0, 0.0), (sx * gnd_corner, sy * gnd_corner), 1.0)
-    inner = ring_radius["gnd"]
+    inner = ring_radius["vss"]
     box(core, "Metal3", sx * (inner - 3.0), sy * (inner - 3.0), sx * inner, sy * inner)
 
 # ----------------------------------------------------------------------------

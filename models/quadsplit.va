@@ -12,9 +12,9 @@
 // four resistors with its node capacitance, and each lane's shunt
 // conductance and capacitance (lane capacitor, detector loading, wiring).
 
-module quadsplit(rf_in, lane1, lane2, lane3, lane4, gnd);
-    inout rf_in, lane1, lane2, lane3, lane4, gnd;
-    electrical rf_in, lane1, lane2, lane3, lane4, gnd;
+module quadsplit(rf_in, lane1, lane2, lane3, lane4, vss);
+    inout rf_in, lane1, lane2, lane3, lane4, vss;
+    electrical rf_in, lane1, lane2, lane3, lane4, vss;
     electrical com, star;
 
     // biquad states: x = V / D(p) and its normalised derivative d = p x
@@ -98,19 +98,19 @@ module quadsplit(rf_in, lane1, lane2, lane3, lane4, gnd);
         // --------------------------------------------------------------------
 
         // D(p) x = V
-        I(x11) <+ V(x11) + y11_a1 * V(d11) + y11_a2 * tn * ddt(V(d11)) - V(rf_in, gnd);
+        I(x11) <+ V(x11) + y11_a1 * V(d11) + y11_a2 * tn * ddt(V(d11)) - V(rf_in, vss);
         I(d11) <+ V(d11) - tn * ddt(V(x11));
-        I(x12) <+ V(x12) + y12_a1 * V(d12) + y12_a2 * tn * ddt(V(d12)) - V(com, gnd);
+        I(x12) <+ V(x12) + y12_a1 * V(d12) + y12_a2 * tn * ddt(V(d12)) - V(com, vss);
         I(d12) <+ V(d12) - tn * ddt(V(x12));
-        I(x21) <+ V(x21) + y21_a1 * V(d21) + y21_a2 * tn * ddt(V(d21)) - V(rf_in, gnd);
+        I(x21) <+ V(x21) + y21_a1 * V(d21) + y21_a2 * tn * ddt(V(d21)) - V(rf_in, vss);
         I(d21) <+ V(d21) - tn * ddt(V(x21));
-        I(x22) <+ V(x22) + y22_a1 * V(d22) + y22_a2 * tn * ddt(V(d22)) - V(com, gnd);
+        I(x22) <+ V(x22) + y22_a1 * V(d22) + y22_a2 * tn * ddt(V(d22)) - V(com, vss);
         I(d22) <+ V(d22) - tn * ddt(V(x22));
 
         // port currents N(p) x
-        I(rf_in, gnd) <+ y11_b0 * V(x11) + y11_b1 * V(d11) + y11_b2 * tn * ddt(V(d11))
+        I(rf_in, vss) <+ y11_b0 * V(x11) + y11_b1 * V(d11) + y11_b2 * tn * ddt(V(d11))
                        + y12_b0 * V(x12) + y12_b1 * V(d12) + y12_b2 * tn * ddt(V(d12));
-        I(com, gnd)   <+ y21_b0 * V(x21) + y21_b1 * V(d21) + y21_b2 * tn * ddt(V(d21))
+        I(com, vss)   <+ y21_b0 * V(x21) + y21_b1 * V(d21) + y21_b2 * tn * ddt(V(d21))
                        + y22_b0 * V(x22) + y22_b1 * V(d22) + y22_b2 * tn * ddt(V(d22));
 
         // --------------------------------------------------------------------
@@ -126,12 +126,12 @@ module quadsplit(rf_in, lane1, lane2, lane3, lane4, gnd);
         I(lane2, star) <+ V(lane2, star) / rs2;
         I(lane3, star) <+ V(lane3, star) / rs3;
         I(lane4, star) <+ V(lane4, star) / rs4;
-        I(star, gnd)   <+ c_star * ddt(V(star, gnd));
+        I(star, vss)   <+ c_star * ddt(V(star, vss));
 
-        I(lane1, gnd) <+ g_lane1 * V(lane1, gnd) + c_lane1 * ddt(V(lane1, gnd));
-        I(lane2, gnd) <+ g_lane2 * V(lane2, gnd) + c_lane2 * ddt(V(lane2, gnd));
-        I(lane3, gnd) <+ g_lane3 * V(lane3, gnd) + c_lane3 * ddt(V(lane3, gnd));
-        I(lane4, gnd) <+ g_lane4 * V(lane4, gnd) + c_lane4 * ddt(V(lane4, gnd));
-        I(com, gnd)   <+ g_com * V(com, gnd) + c_com * ddt(V(com, gnd));
+        I(lane1, vss) <+ g_lane1 * V(lane1, vss) + c_lane1 * ddt(V(lane1, vss));
+        I(lane2, vss) <+ g_lane2 * V(lane2, vss) + c_lane2 * ddt(V(lane2, vss));
+        I(lane3, vss) <+ g_lane3 * V(lane3, vss) + c_lane3 * ddt(V(lane3, vss));
+        I(lane4, vss) <+ g_lane4 * V(lane4, vss) + c_lane4 * ddt(V(lane4, vss));
+        I(com, vss)   <+ g_com * V(com, vss) + c_com * ddt(V(com, vss));
     end
 endmodule

@@ -23,7 +23,7 @@ NET    = re.compile(r"[^\s=(){}'\"]+")
 KEY    = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 
 # nets that keep their names whatever the sheet, besides the ports
-GLOBAL_NETS = {"0", "vdd", "gnd"}
+GLOBAL_NETS = {"0", "vdd", "vss"}
 
 
 # ----------------------------------------------------------------------------

@@ -81,8 +81,8 @@ def test_swapped_pins_fail():
 
 def test_drain_and_source_swapped_fail():
     lines = differences(run(case("base"), case("drain_source")))
-    assert any("XMNa pin 1 is on out" in line and "on gnd" in line for line in lines)
-    assert any("XMNa pin 3 is on gnd" in line and "on out" in line for line in lines)
+    assert any("XMNa pin 1 is on out" in line and "on vss" in line for line in lines)
+    assert any("XMNa pin 3 is on vss" in line and "on out" in line for line in lines)
 
 
 def test_changed_width_fails():
@@ -108,15 +108,15 @@ def test_merged_nets_fail_both_orders(first, second):
 
 def test_port_order_fails():
     lines = differences(run(case("base"), case("ports")))
-    assert lines == [f"ota: ports are 'inp inn vbp out vdd gnd' in {case('base')} "
-                     f"and 'inn inp vbp out vdd gnd' in {case('ports')}"]
+    assert lines == [f"ota: ports are 'inp inn vbp out vdd vss' in {case('base')} "
+                     f"and 'inn inp vbp out vdd vss' in {case('ports')}"]
 
 
 @pytest.mark.parametrize("old, new, fault", [
-    ("XCs mid gnd cap_cmim", "XCs mid gnd cap_rfcmim", "XCs is cap_cmim"),
+    ("XCs mid vss cap_cmim", "XCs mid vss cap_rfcmim", "XCs is cap_cmim"),
     ("ng=6 m=1\nXMNa", "ng=6\nXMNa", "XMPb m=1 only in"),
     (".subckt ota", ".subckt ota2", "subckt is ota"),
-    ("XMNb mir mir gnd gnd", "XMNb mir mir vdd gnd", "XMNb pin 3 is on gnd"),
+    ("XMNb mir mir vss vss", "XMNb mir mir vdd vss", "XMNb pin 3 is on vss"),
     ("XMT tail vbp vdd vdd", "XMT tail vbp vdd", "XMT has 4 pins"),
     ("XMT tail", "XMT0 tail", "XMT only in"),
 ])
@@ -133,7 +133,7 @@ def test_internal_net_against_a_port_fails(tmp_path):
     with open(case("base")) as source:
         text = source.read()
     path = tmp_path / "tied.spice"
-    path.write_text(text.replace("XCs mid gnd", "XCs out gnd"))
+    path.write_text(text.replace("XCs mid vss", "XCs out vss"))
     differences(run(case("base"), str(path)))
 
 

@@ -67,7 +67,7 @@ T {28 uA} 1420 -310 0 0 0.2 0.2 {layer=10}
 T {1.037 V} 1600 70 0 0 0.2 0.2 {layer=10}
 T {28 uA} 1420 230 0 0 0.2 0.2 {layer=10}
 N -900 -440 500 -440 {lab=vdd}
-N -900 400 100 400 {lab=gnd}
+N -900 400 100 400 {lab=vss}
 N -900 480 1500 480 {lab=ith}
 N -900 -320 -600 -320 {lab=ibias}
 N -600 -260 -600 -200 {lab=vbq}
@@ -77,13 +77,13 @@ N -600 -200 -720 -200 {lab=vbq}
 N -720 -200 -720 -130 {lab=vbq}
 N -720 -70 -720 0 {}
 N -720 0 -640 0 {}
-N -600 30 -600 400 {lab=gnd}
-N -600 0 -540 0 {lab=gnd}
+N -600 30 -600 400 {lab=vss}
+N -600 0 -540 0 {lab=vss}
 N -600 -150 -480 -150 {lab=vbq}
 N -480 -150 -300 -150 {lab=vbq}
 N -300 -150 -140 -150 {lab=vbq}
 N -300 -150 -300 -180 {lab=vbq}
-N -480 -90 -480 400 {lab=gnd}
+N -480 -90 -480 400 {lab=vss}
 N -100 -360 -100 -440 {lab=vdd}
 N 100 -360 100 -440 {lab=vdd}
 N -100 -330 -110 -330 {lab=vdd}
@@ -100,19 +100,19 @@ N -100 -300 -100 -280 {lab=vbp}
 N -100 -280 -100 -220 {lab=vbp}
 N -100 -220 -100 -180 {lab=vbp}
 N -100 -220 -160 -220 {lab=vbp}
-N -100 -150 -40 -150 {lab=gnd}
+N -100 -150 -40 -150 {lab=vss}
 N -100 -120 -100 170 {}
-N -100 230 -100 400 {lab=gnd}
+N -100 230 -100 400 {lab=vss}
 N 100 -300 100 -100 {lab=vbn}
 N 100 -100 100 0 {lab=vbn}
 N 100 0 100 30 {lab=vbn}
 N 60 60 40 60 {lab=vbn}
 N 40 60 40 0 {lab=vbn}
 N 40 0 100 0 {lab=vbn}
-N 100 90 100 400 {lab=gnd}
-N 100 60 110 60 {lab=gnd}
-N 110 60 110 120 {lab=gnd}
-N 110 120 100 120 {lab=gnd}
+N 100 90 100 400 {lab=vss}
+N 100 60 110 60 {lab=vss}
+N 110 60 110 120 {lab=vss}
+N 110 120 100 120 {lab=vss}
 N 100 -100 300 -100 {lab=vbn}
 N 300 -100 300 140 {lab=vbn}
 N 300 140 990 140 {lab=vbn}
@@ -135,22 +135,22 @@ N 580 30 580 -60 {}
 N 730 30 730 -60 {}
 N 880 30 880 -60 {}
 N 1030 30 1030 -60 {}
-N 580 90 580 110 {lab=gnd}
-N 580 60 590 60 {lab=gnd}
-N 590 60 590 110 {lab=gnd}
-N 590 110 580 110 {lab=gnd}
-N 730 90 730 110 {lab=gnd}
-N 730 60 740 60 {lab=gnd}
-N 740 60 740 110 {lab=gnd}
-N 740 110 730 110 {lab=gnd}
-N 880 90 880 110 {lab=gnd}
-N 880 60 890 60 {lab=gnd}
-N 890 60 890 110 {lab=gnd}
-N 890 110 880 110 {lab=gnd}
-N 1030 90 1030 110 {lab=gnd}
-N 1030 60 1040 60 {lab=gnd}
-N 1040 60 1040 110 {lab=gnd}
-N 1040 110 1030 110 {lab=gnd}
+N 580 90 580 110 {lab=vss}
+N 580 60 590 60 {lab=vss}
+N 590 60 590 110 {lab=vss}
+N 590 110 580 110 {lab=vss}
+N 730 90 730 110 {lab=vss}
+N 730 60 740 60 {lab=vss}
+N 740 60 740 110 {lab=vss}
+N 740 110 730 110 {lab=vss}
+N 880 90 880 110 {lab=vss}
+N 880 60 890 60 {lab=vss}
+N 890 60 890 110 {lab=vss}
+N 890 110 880 110 {lab=vss}
+N 1030 90 1030 110 {lab=vss}
+N 1030 60 1040 60 {lab=vss}
+N 1040 60 1040 110 {lab=vss}
+N 1040 110 1030 110 {lab=vss}
 N 1150 0 1150 50 {lab=vlane}
 N 1150 50 1150 100 {lab=vlane}
 N 1150 50 1210 50 {lab=vlane}
@@ -176,16 +176,16 @@ C {opin.sym} 1800 100 0 0 {name=p11 lab=vdum}
 C {opin.sym} 1800 300 0 0 {name=p7 lab=vbn}
 C {opin.sym} 1800 350 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -900 -440 0 1 {name=p9 lab=vdd}
-C {iopin.sym} -900 400 0 1 {name=p10 lab=gnd}
+C {iopin.sym} -900 400 0 1 {name=p10 lab=vss}
 C {lab_pin.sym} 1740 -200 0 0 {name=l1 lab=vbq}
 C {lab_pin.sym} 1740 -150 0 0 {name=l2 lab=vrep}
 C {lab_pin.sym} 1740 -100 0 0 {name=l3 lab=vlane}
 C {lab_pin.sym} 1740 300 0 0 {name=l4 lab=vbn}
 C {lab_pin.sym} 1740 350 0 0 {name=l5 lab=vbp}
-C {sg13g2_pr/rppd.sym} -600 -290 0 0 {name=Rpin w=4e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} -720 -100 0 0 {name=Rbb w=0.5e-6 l=9.45e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -290 0 0 {name=Rpin w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -720 -100 0 0 {name=Rbb w=0.5e-6 l=9.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} -620 0 0 0 {name=Qref model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} -540 0 2 0 {name=l6 lab=gnd}
+C {lab_pin.sym} -540 0 2 0 {name=l6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -480 -120 0 0 {name=Cbq model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -180 1 0 {name=l7 lab=vbq}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 -330 0 1 {name=MP0 l=1u w=240u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -193,26 +193,26 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 80 -330 0 0 {name=MP1 l=1u w=256u ng=64 m=1 model
 C {lab_pin.sym} -160 -220 0 0 {name=l8 lab=vbp}
 C {sg13g2_pr/npn13G2.sym} -120 -150 0 0 {name=Qt model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
-C {lab_pin.sym} -40 -150 2 0 {name=l9 lab=gnd}
-C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Re w=1e-6 l=2.0e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -40 -150 2 0 {name=l9 lab=vss}
+C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Re w=1e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 60 0 0 {name=MN0 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 160 3 0 {name=l10 lab=vbn}
-C {sg13g2_pr/rppd.sym} 500 -410 0 0 {name=Rrep w=2e-6 l=5.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 -270 0 0 {name=Rtap w=4e-6 l=0.85e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -410 0 0 {name=Rrep w=2e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 500 -270 0 0 {name=Rtap w=4e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -310 3 0 {name=l11 lab=vr0p}
 C {lab_pin.sym} 440 -150 0 0 {name=l12 lab=vr0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=MR1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 110 3 0 {name=l13 lab=gnd}
+C {lab_pin.sym} 580 110 3 0 {name=l13 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 710 60 0 0 {name=MR2 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 730 110 3 0 {name=l14 lab=gnd}
+C {lab_pin.sym} 730 110 3 0 {name=l14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 860 60 0 0 {name=MR3 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 880 110 3 0 {name=l15 lab=gnd}
+C {lab_pin.sym} 880 110 3 0 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1010 60 0 0 {name=MR4 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1030 110 3 0 {name=l16 lab=gnd}
-C {sg13g2_pr/rppd.sym} 1150 -30 0 0 {name=RT w=1e-6 l=3.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1150 130 0 0 {name=Rth w=1e-6 l=86.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1030 110 3 0 {name=l16 lab=vss}
+C {sg13g2_pr/rppd.sym} 1150 -30 0 0 {name=RT w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1150 130 0 0 {name=Rth w=1e-6 l=86.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1210 50 2 0 {name=l17 lab=vlane}
-C {sg13g2_pr/rppd.sym} 1300 -110 2 0 {name=Rm w=1e-6 l=14.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 -110 2 0 {name=Rm w=1e-6 l=14.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -170 1 0 {name=l18 lab=vrep}
-C {sg13g2_pr/rppd.sym} 1500 -310 0 0 {name=RTd w=1e-6 l=3.7e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1500 230 0 0 {name=Rthd w=1e-6 l=86.9e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 -310 0 0 {name=RTd w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 230 0 0 {name=Rthd w=1e-6 l=86.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -73,14 +73,14 @@ N -60 60 0 60 {}
 N 0 60 80 60 {}
 N -60 60 -60 0 {}
 N -60 0 -120 0 {}
-N -120 90 -120 110 {lab=gnd}
-N -120 60 -130 60 {lab=gnd}
-N -130 60 -130 110 {lab=gnd}
-N -130 110 -120 110 {lab=gnd}
-N 120 90 120 110 {lab=gnd}
-N 120 60 130 60 {lab=gnd}
-N 130 60 130 110 {lab=gnd}
-N 130 110 120 110 {lab=gnd}
+N -120 90 -120 110 {lab=vss}
+N -120 60 -130 60 {lab=vss}
+N -130 60 -130 110 {lab=vss}
+N -130 110 -120 110 {lab=vss}
+N 120 90 120 110 {lab=vss}
+N 120 60 130 60 {lab=vss}
+N 130 60 130 110 {lab=vss}
+N 130 110 120 110 {lab=vss}
 N 0 60 0 220 {}
 N 0 220 360 220 {}
 N 360 220 360 60 {}
@@ -104,14 +104,14 @@ N 520 -80 520 -20 {}
 N 520 -20 440 -20 {}
 N 440 -50 440 -20 {}
 N 440 -20 440 30 {}
-N 440 90 440 110 {lab=gnd}
-N 440 60 450 60 {lab=gnd}
-N 450 60 450 110 {lab=gnd}
-N 450 110 440 110 {lab=gnd}
-N 660 90 660 110 {lab=gnd}
-N 660 60 670 60 {lab=gnd}
-N 670 60 670 110 {lab=gnd}
-N 670 110 660 110 {lab=gnd}
+N 440 90 440 110 {lab=vss}
+N 440 60 450 60 {lab=vss}
+N 450 60 450 110 {lab=vss}
+N 450 110 440 110 {lab=vss}
+N 660 90 660 110 {lab=vss}
+N 660 60 670 60 {lab=vss}
+N 670 60 670 110 {lab=vss}
+N 670 110 660 110 {lab=vss}
 N 660 -50 660 0 {}
 N 660 0 660 30 {}
 N 660 0 760 0 {}
@@ -119,10 +119,10 @@ N 800 -110 800 -130 {lab=vdd}
 N 800 -80 810 -80 {lab=vdd}
 N 810 -80 810 -130 {lab=vdd}
 N 810 -130 800 -130 {lab=vdd}
-N 800 90 800 110 {lab=gnd}
-N 800 60 810 60 {lab=gnd}
-N 810 60 810 110 {lab=gnd}
-N 810 110 800 110 {lab=gnd}
+N 800 90 800 110 {lab=vss}
+N 800 60 810 60 {lab=vss}
+N 810 60 810 110 {lab=vss}
+N 810 110 800 110 {lab=vss}
 N 760 -80 760 0 {}
 N 760 0 760 60 {}
 N 800 -50 800 0 {}
@@ -144,14 +144,14 @@ N 1100 0 1100 30 {lab=out}
 N 1100 0 1320 0 {lab=out}
 N 1320 0 1320 30 {lab=out}
 N 1320 0 1500 0 {lab=out}
-N 1100 90 1100 110 {lab=gnd}
-N 1100 60 1110 60 {lab=gnd}
-N 1110 60 1110 110 {lab=gnd}
-N 1110 110 1100 110 {lab=gnd}
-N 1320 90 1320 110 {lab=gnd}
-N 1320 60 1330 60 {lab=gnd}
-N 1330 60 1330 110 {lab=gnd}
-N 1330 110 1320 110 {lab=gnd}
+N 1100 90 1100 110 {lab=vss}
+N 1100 60 1110 60 {lab=vss}
+N 1110 60 1110 110 {lab=vss}
+N 1110 110 1100 110 {lab=vss}
+N 1320 90 1320 110 {lab=vss}
+N 1320 60 1330 60 {lab=vss}
+N 1330 60 1330 110 {lab=vss}
+N 1330 110 1320 110 {lab=vss}
 N 140 440 960 440 {}
 N 960 440 960 200 {}
 N 960 200 960 -200 {}
@@ -165,27 +165,27 @@ N -480 350 -480 330 {lab=vdd}
 N -480 380 -470 380 {lab=vdd}
 N -470 380 -470 330 {lab=vdd}
 N -470 330 -480 330 {lab=vdd}
-N -480 510 -480 530 {lab=gnd}
-N -480 480 -470 480 {lab=gnd}
-N -470 480 -470 530 {lab=gnd}
-N -470 530 -480 530 {lab=gnd}
+N -480 510 -480 530 {lab=vss}
+N -480 480 -470 480 {lab=vss}
+N -470 480 -470 530 {lab=vss}
+N -470 530 -480 530 {lab=vss}
 N -480 410 -480 430 {}
 N -480 430 -480 450 {}
 N -480 430 -370 430 {}
 N -370 430 -370 500 {}
 N -370 500 -320 500 {}
-N -280 530 -280 550 {lab=gnd}
-N -280 500 -270 500 {lab=gnd}
-N -270 500 -270 550 {lab=gnd}
-N -270 550 -280 550 {lab=gnd}
+N -280 530 -280 550 {lab=vss}
+N -280 500 -270 500 {lab=vss}
+N -270 500 -270 550 {lab=vss}
+N -270 550 -280 550 {lab=vss}
 N -160 350 -160 330 {lab=vdd}
 N -160 380 -150 380 {lab=vdd}
 N -150 380 -150 330 {lab=vdd}
 N -150 330 -160 330 {lab=vdd}
-N -40 530 -40 550 {lab=gnd}
-N -40 500 -30 500 {lab=gnd}
-N -30 500 -30 550 {lab=gnd}
-N -30 550 -40 550 {lab=gnd}
+N -40 530 -40 550 {lab=vss}
+N -40 500 -30 500 {lab=vss}
+N -30 500 -30 550 {lab=vss}
+N -30 550 -40 550 {lab=vss}
 N -280 470 -280 440 {}
 N -280 440 -160 440 {}
 N -160 410 -160 440 {}
@@ -199,10 +199,10 @@ N 140 350 140 330 {lab=vdd}
 N 140 380 150 380 {lab=vdd}
 N 150 380 150 330 {lab=vdd}
 N 150 330 140 330 {lab=vdd}
-N 140 530 140 550 {lab=gnd}
-N 140 500 150 500 {lab=gnd}
-N 150 500 150 550 {lab=gnd}
-N 150 550 140 550 {lab=gnd}
+N 140 530 140 550 {lab=vss}
+N 140 500 150 500 {lab=vss}
+N 150 500 150 550 {lab=vss}
+N 150 550 140 550 {lab=vss}
 N 140 410 140 440 {}
 N 140 440 140 470 {}
 C {ipin.sym} -900 -380 0 0 {name=p1 lab=inp}
@@ -211,47 +211,47 @@ C {ipin.sym} -900 -200 0 0 {name=p3 lab=vbp}
 C {ipin.sym} -900 480 0 0 {name=p4 lab=en}
 C {opin.sym} 1500 0 0 0 {name=p5 lab=out}
 C {iopin.sym} -900 -480 0 1 {name=p6 lab=vdd}
-C {iopin.sym} -900 680 0 1 {name=p7 lab=gnd}
+C {iopin.sym} -900 680 0 1 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -20 -200 0 0 {name=MT l=1u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 0 -250 1 0 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 140 -80 0 1 {name=MPa l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -140 -80 0 0 {name=MPb l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MNa l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 110 3 0 {name=l2 lab=gnd}
+C {lab_pin.sym} 120 110 3 0 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 60 0 1 {name=MNb l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -120 110 3 0 {name=l3 lab=gnd}
+C {lab_pin.sym} -120 110 3 0 {name=l3 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -500 380 0 0 {name=MPe l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -480 330 1 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -500 480 0 0 {name=MNe l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -480 530 3 0 {name=l5 lab=gnd}
+C {lab_pin.sym} -480 530 3 0 {name=l5 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -180 380 0 0 {name=MPs l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -160 330 1 0 {name=l6 lab=vdd}
 C {lab_pin.sym} -200 380 0 0 {name=l7 lab=vbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 500 0 0 {name=MNw l=8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -40 550 3 0 {name=l8 lab=gnd}
+C {lab_pin.sym} -40 550 3 0 {name=l8 lab=vss}
 C {lab_pin.sym} -80 500 0 0 {name=l9 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 500 0 0 {name=MNd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -280 550 3 0 {name=l10 lab=gnd}
+C {lab_pin.sym} -280 550 3 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 380 0 0 {name=MPo l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 140 330 1 0 {name=l11 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 500 0 0 {name=MNo l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 140 550 3 0 {name=l12 lab=gnd}
+C {lab_pin.sym} 140 550 3 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -200 0 0 {name=MPn1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 -250 1 0 {name=l13 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 -110 0 0 {name=MPn2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 60 0 0 {name=MNn1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 110 3 0 {name=l14 lab=gnd}
+C {lab_pin.sym} 1100 110 3 0 {name=l14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 60 0 0 {name=MNn2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 110 3 0 {name=l15 lab=gnd}
+C {lab_pin.sym} 1320 110 3 0 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -80 0 1 {name=MPy l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -130 1 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 60 0 0 {name=MNy l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 110 3 0 {name=l17 lab=gnd}
+C {lab_pin.sym} 440 110 3 0 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 -80 0 0 {name=MPx l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -130 1 0 {name=l18 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 60 0 0 {name=MNx l=1u w=0.67u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 110 3 0 {name=l19 lab=gnd}
+C {lab_pin.sym} 660 110 3 0 {name=l19 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -80 0 0 {name=MP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 800 -130 1 0 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 60 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 110 3 0 {name=l21 lab=gnd}
+C {lab_pin.sym} 800 110 3 0 {name=l21 lab=vss}

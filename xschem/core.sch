@@ -58,26 +58,26 @@ C {opin.sym} 560 0 0 0 {name=p13 lab=det4}
 C {opin.sym} 560 200 0 0 {name=p14 lab=detd}
 C {opin.sym} 560 400 0 0 {name=p15 lab=detr}
 C {iopin.sym} -160 -720 2 0 {name=p16 lab=vdd}
-C {iopin.sym} -160 -680 2 0 {name=p17 lab=gnd}
+C {iopin.sym} -160 -680 2 0 {name=p17 lab=vss}
 C {wpd4_rc.sym} 0 -300 0 0 {name=xwpd}
-C {lab_pin.sym} 0 -200 0 0 {name=l1 lab=gnd}
+C {lab_pin.sym} 0 -200 0 0 {name=l1 lab=vss}
 C {peakdet.sym} 400 -600 0 0 {name=xdet1}
 C {lab_pin.sym} 400 -680 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} 400 -520 0 0 {name=l3 lab=gnd}
+C {lab_pin.sym} 400 -520 0 0 {name=l3 lab=vss}
 C {peakdet.sym} 400 -400 0 0 {name=xdet2}
 C {lab_pin.sym} 400 -480 0 0 {name=l4 lab=vdd}
-C {lab_pin.sym} 400 -320 0 0 {name=l5 lab=gnd}
+C {lab_pin.sym} 400 -320 0 0 {name=l5 lab=vss}
 C {peakdet.sym} 400 -200 0 0 {name=xdet3}
 C {lab_pin.sym} 400 -280 0 0 {name=l6 lab=vdd}
-C {lab_pin.sym} 400 -120 0 0 {name=l7 lab=gnd}
+C {lab_pin.sym} 400 -120 0 0 {name=l7 lab=vss}
 C {peakdet.sym} 400 0 0 0 {name=xdet4}
 C {lab_pin.sym} 400 -80 0 0 {name=l8 lab=vdd}
-C {lab_pin.sym} 400 80 0 0 {name=l9 lab=gnd}
+C {lab_pin.sym} 400 80 0 0 {name=l9 lab=vss}
 C {peakdet.sym} 400 200 0 0 {name=xdetd}
 C {lab_pin.sym} 400 120 0 0 {name=l10 lab=vdd}
-C {lab_pin.sym} 400 280 0 0 {name=l11 lab=gnd}
-C {lab_pin.sym} 320 170 0 0 {name=l12 lab=gnd}
+C {lab_pin.sym} 400 280 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 320 170 0 0 {name=l12 lab=vss}
 C {peakdet.sym} 400 400 0 0 {name=xdetr}
 C {lab_pin.sym} 400 320 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 400 480 0 0 {name=l14 lab=gnd}
-C {lab_pin.sym} 320 370 0 0 {name=l15 lab=gnd}
+C {lab_pin.sym} 400 480 0 0 {name=l14 lab=vss}
+C {lab_pin.sym} 320 370 0 0 {name=l15 lab=vss}

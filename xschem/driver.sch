@@ -18,7 +18,7 @@ loading it, against 5 kohm in the
 reference at a tenth of the current} -60 200 0 0 0.2 0.2 {}
 T {Nx 10: ten emitters at 1.4 mA sit near peak fT
 (326 GHz) and mirror the Nx 1 reference 1:10} 80 140 0 0 0.2 0.2 {}
-T {Le 35 pH to gnd, outside} 80 70 0 0 0.2 0.2 {}
+T {Le 35 pH to vss, outside} 80 70 0 0 0.2 0.2 {}
 T {Lck 1 nH, outside} 60 -230 0 0 0.2 0.2 {}
 T {8 ohm plus the choke's 10.8 ohm drop 0.27 V
 at 14 mA, so the collector sits at 1.0 V at 1.26 V} 100 -540 0 0 0.2 0.2 {}
@@ -45,7 +45,7 @@ N 20 -100 300 -100 {lab=col}
 N 300 -100 500 -100 {lab=col}
 N 560 -100 800 -100 {lab=out}
 N 300 -40 300 20 {}
-N 300 80 300 340 {lab=gnd}
+N 300 80 300 340 {lab=vss}
 N -700 0 -500 0 {lab=rf_in}
 N -500 0 -410 0 {lab=rf_in}
 N -350 0 -300 0 {lab=rfb}
@@ -54,9 +54,9 @@ N -100 0 -20 0 {lab=base}
 N -100 0 -100 200 {lab=base}
 N -700 260 -100 260 {lab=vbq}
 N 20 30 20 60 {lab=emit}
-N 20 0 60 0 {lab=gnd}
-N 60 0 60 340 {lab=gnd}
-N -700 340 300 340 {lab=gnd}
+N 20 0 60 0 {lab=vss}
+N 60 0 60 340 {lab=vss}
+N -700 340 300 340 {lab=vss}
 C {ipin.sym} -700 0 0 0 {name=p1 lab=rf_in}
 C {iopin.sym} -300 0 0 0 {name=p2 lab=rfb}
 C {iopin.sym} -160 0 2 0 {name=p3 lab=base}
@@ -66,13 +66,13 @@ C {iopin.sym} 20 -300 1 0 {name=p6 lab=feed}
 C {opin.sym} 800 -100 0 0 {name=p7 lab=out}
 C {ipin.sym} -700 260 0 0 {name=p8 lab=vbq}
 C {iopin.sym} -700 -460 2 0 {name=p9 lab=vdd}
-C {iopin.sym} -700 340 2 0 {name=p10 lab=gnd}
+C {iopin.sym} -700 340 2 0 {name=p10 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -500 30 0 0 {name=Cm model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -500 60 3 0 {name=l1 lab=gnd}
+C {lab_pin.sym} -500 60 3 0 {name=l1 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -380 0 3 0 {name=Cdc1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
-C {sg13g2_pr/rppd.sym} -100 230 2 0 {name=Rb w=1e-6 l=1.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 230 2 0 {name=Rb w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 300 -70 0 0 {name=Cbt model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Rbt w=4e-6 l=0.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Rbt w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 530 -100 3 0 {name=Cdc2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 20 -400 0 0 {name=Rfeed w=30e-6 l=0.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -400 0 0 {name=Rfeed w=30e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

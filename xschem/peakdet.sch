@@ -54,14 +54,14 @@ N 1020 -30 1020 -60 {lab=vdd}
 N 1220 -30 1220 -60 {lab=vdd}
 N 1420 -30 1420 -60 {lab=vdd}
 N 1620 -30 1620 -60 {lab=vdd}
-N 220 0 280 0 {lab=gnd}
-N 420 0 480 0 {lab=gnd}
-N 620 0 680 0 {lab=gnd}
-N 820 0 880 0 {lab=gnd}
-N 1020 0 1080 0 {lab=gnd}
-N 1220 0 1280 0 {lab=gnd}
-N 1420 0 1480 0 {lab=gnd}
-N 1620 0 1680 0 {lab=gnd}
+N 220 0 280 0 {lab=vss}
+N 420 0 480 0 {lab=vss}
+N 620 0 680 0 {lab=vss}
+N 820 0 880 0 {lab=vss}
+N 1020 0 1080 0 {lab=vss}
+N 1220 0 1280 0 {lab=vss}
+N 1420 0 1480 0 {lab=vss}
+N 1620 0 1680 0 {lab=vss}
 N 220 30 220 100 {lab=out}
 N 420 30 420 100 {lab=out}
 N 620 30 620 100 {lab=out}
@@ -75,50 +75,50 @@ N 1960 100 2120 100 {lab=out}
 N 2120 100 2280 100 {lab=out}
 N 1960 100 1960 140 {lab=out}
 N -300 170 1920 170 {lab=vbn}
-N 1960 200 1960 260 {lab=gnd}
-N 1960 170 2000 170 {lab=gnd}
-N 2000 170 2000 260 {lab=gnd}
-N 2120 160 2120 260 {lab=gnd}
-N -300 260 2120 260 {lab=gnd}
+N 1960 200 1960 260 {lab=vss}
+N 1960 170 2000 170 {lab=vss}
+N 2000 170 2000 260 {lab=vss}
+N 2120 160 2120 260 {lab=vss}
+N -300 260 2120 260 {lab=vss}
 C {ipin.sym} -300 -200 0 0 {name=p1 lab=in}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=vb}
 C {ipin.sym} -300 170 0 0 {name=p3 lab=vbn}
 C {opin.sym} 2280 100 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 -340 2 0 {name=p5 lab=vdd}
-C {iopin.sym} -300 260 2 0 {name=p6 lab=gnd}
+C {iopin.sym} -300 260 2 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -120 -170 0 0 {name=Cc model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 0 -230 0 0 {name=Rb w=0.5e-6 l=2.75e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -230 0 0 {name=Rb w=0.5e-6 l=2.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 220 -60 2 0 {name=l1 lab=vdd}
-C {lab_pin.sym} 280 0 2 0 {name=l2 lab=gnd}
+C {lab_pin.sym} 280 0 2 0 {name=l2 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 420 -60 2 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 480 0 2 0 {name=l4 lab=gnd}
+C {lab_pin.sym} 480 0 2 0 {name=l4 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 620 -60 2 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 680 0 2 0 {name=l6 lab=gnd}
+C {lab_pin.sym} 680 0 2 0 {name=l6 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 820 -60 2 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 880 0 2 0 {name=l8 lab=gnd}
+C {lab_pin.sym} 880 0 2 0 {name=l8 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1020 -60 2 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 1080 0 2 0 {name=l10 lab=gnd}
+C {lab_pin.sym} 1080 0 2 0 {name=l10 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1220 -60 2 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 1280 0 2 0 {name=l12 lab=gnd}
+C {lab_pin.sym} 1280 0 2 0 {name=l12 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1400 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1420 -60 2 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 1480 0 2 0 {name=l14 lab=gnd}
+C {lab_pin.sym} 1480 0 2 0 {name=l14 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1620 -60 2 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1680 0 2 0 {name=l16 lab=gnd}
+C {lab_pin.sym} 1680 0 2 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 170 0 0 {name=Msink l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2120 130 0 0 {name=Ch model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}

@@ -54,11 +54,11 @@ N -260 50 -260 30 {lab=vdd}
 N -260 80 -250 80 {lab=vdd}
 N -250 80 -250 30 {lab=vdd}
 N -260 30 -250 30 {lab=vdd}
-N -260 210 -260 230 {lab=gnd}
-N -260 180 -250 180 {lab=gnd}
-N -250 180 -250 230 {lab=gnd}
-N -260 230 -250 230 {lab=gnd}
-N 20 340 120 340 {lab=gnd}
+N -260 210 -260 230 {lab=vss}
+N -260 180 -250 180 {lab=vss}
+N -250 180 -250 230 {lab=vss}
+N -260 230 -250 230 {lab=vss}
+N 20 340 120 340 {lab=vss}
 N 220 340 320 340 {lab=vdd}
 N -700 720 20 720 {lab=in1}
 N 20 720 320 720 {lab=in1}
@@ -81,11 +81,11 @@ N -260 490 -260 470 {lab=vdd}
 N -260 520 -250 520 {lab=vdd}
 N -250 520 -250 470 {lab=vdd}
 N -260 470 -250 470 {lab=vdd}
-N -260 650 -260 670 {lab=gnd}
-N -260 620 -250 620 {lab=gnd}
-N -250 620 -250 670 {lab=gnd}
-N -260 670 -250 670 {lab=gnd}
-N 20 780 120 780 {lab=gnd}
+N -260 650 -260 670 {lab=vss}
+N -260 620 -250 620 {lab=vss}
+N -250 620 -250 670 {lab=vss}
+N -260 670 -250 670 {lab=vss}
+N 20 780 120 780 {lab=vss}
 N 220 780 320 780 {lab=vdd}
 N -700 1160 20 1160 {lab=in2}
 N 20 1160 320 1160 {lab=in2}
@@ -108,11 +108,11 @@ N -260 930 -260 910 {lab=vdd}
 N -260 960 -250 960 {lab=vdd}
 N -250 960 -250 910 {lab=vdd}
 N -260 910 -250 910 {lab=vdd}
-N -260 1090 -260 1110 {lab=gnd}
-N -260 1060 -250 1060 {lab=gnd}
-N -250 1060 -250 1110 {lab=gnd}
-N -260 1110 -250 1110 {lab=gnd}
-N 20 1220 120 1220 {lab=gnd}
+N -260 1090 -260 1110 {lab=vss}
+N -260 1060 -250 1060 {lab=vss}
+N -250 1060 -250 1110 {lab=vss}
+N -260 1110 -250 1110 {lab=vss}
+N 20 1220 120 1220 {lab=vss}
 N 220 1220 320 1220 {lab=vdd}
 N -700 1600 20 1600 {lab=in3}
 N 20 1600 320 1600 {lab=in3}
@@ -135,11 +135,11 @@ N -260 1370 -260 1350 {lab=vdd}
 N -260 1400 -250 1400 {lab=vdd}
 N -250 1400 -250 1350 {lab=vdd}
 N -260 1350 -250 1350 {lab=vdd}
-N -260 1530 -260 1550 {lab=gnd}
-N -260 1500 -250 1500 {lab=gnd}
-N -250 1500 -250 1550 {lab=gnd}
-N -260 1550 -250 1550 {lab=gnd}
-N 20 1660 120 1660 {lab=gnd}
+N -260 1530 -260 1550 {lab=vss}
+N -260 1500 -250 1500 {lab=vss}
+N -250 1500 -250 1550 {lab=vss}
+N -260 1550 -250 1550 {lab=vss}
+N 20 1660 120 1660 {lab=vss}
 N 220 1660 320 1660 {lab=vdd}
 N -700 2040 20 2040 {lab=in4}
 N 20 2040 320 2040 {lab=in4}
@@ -162,11 +162,11 @@ N -260 1810 -260 1790 {lab=vdd}
 N -260 1840 -250 1840 {lab=vdd}
 N -250 1840 -250 1790 {lab=vdd}
 N -260 1790 -250 1790 {lab=vdd}
-N -260 1970 -260 1990 {lab=gnd}
-N -260 1940 -250 1940 {lab=gnd}
-N -250 1940 -250 1990 {lab=gnd}
-N -260 1990 -250 1990 {lab=gnd}
-N 20 2100 120 2100 {lab=gnd}
+N -260 1970 -260 1990 {lab=vss}
+N -260 1940 -250 1940 {lab=vss}
+N -250 1940 -250 1990 {lab=vss}
+N -260 1990 -250 1990 {lab=vss}
+N 20 2100 120 2100 {lab=vss}
 N 220 2100 320 2100 {lab=vdd}
 N 600 400 600 1280 {lab=out}
 N 600 1280 600 2160 {lab=out}
@@ -183,44 +183,44 @@ C {ipin.sym} -700 1500 0 0 {name=p9 lab=sel3}
 C {ipin.sym} -700 1940 0 0 {name=p10 lab=sel4}
 C {opin.sym} 800 1280 0 0 {name=p11 lab=out}
 C {iopin.sym} -700 -100 0 1 {name=p12 lab=vdd}
-C {iopin.sym} -700 2240 0 1 {name=p13 lab=gnd}
+C {iopin.sym} -700 2240 0 1 {name=p13 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 80 0 0 {name=MPi0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 30 1 0 {name=l1 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 180 0 0 {name=MNi0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -260 230 3 0 {name=l2 lab=gnd}
+C {lab_pin.sym} -260 230 3 0 {name=l2 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 340 0 0 {name=MN0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 340 2 0 {name=l3 lab=gnd}
+C {lab_pin.sym} 120 340 2 0 {name=l3 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 340 0 1 {name=MP0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 340 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 520 0 0 {name=MPi1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 470 1 0 {name=l5 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 620 0 0 {name=MNi1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -260 670 3 0 {name=l6 lab=gnd}
+C {lab_pin.sym} -260 670 3 0 {name=l6 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 780 2 0 {name=l7 lab=gnd}
+C {lab_pin.sym} 120 780 2 0 {name=l7 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 780 0 1 {name=MP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 780 0 0 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 960 0 0 {name=MPi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 910 1 0 {name=l9 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 1060 0 0 {name=MNi2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -260 1110 3 0 {name=l10 lab=gnd}
+C {lab_pin.sym} -260 1110 3 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1220 0 0 {name=MN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1220 2 0 {name=l11 lab=gnd}
+C {lab_pin.sym} 120 1220 2 0 {name=l11 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1220 0 1 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1220 0 0 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 1400 0 0 {name=MPi3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 1350 1 0 {name=l13 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 1500 0 0 {name=MNi3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -260 1550 3 0 {name=l14 lab=gnd}
+C {lab_pin.sym} -260 1550 3 0 {name=l14 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1660 0 0 {name=MN3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 1660 2 0 {name=l15 lab=gnd}
+C {lab_pin.sym} 120 1660 2 0 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 1660 0 1 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1660 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -280 1840 0 0 {name=MPi4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -260 1790 1 0 {name=l17 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -280 1940 0 0 {name=MNi4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -260 1990 3 0 {name=l18 lab=gnd}
+C {lab_pin.sym} -260 1990 3 0 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 2100 2 0 {name=l19 lab=gnd}
+C {lab_pin.sym} 120 2100 2 0 {name=l19 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 2100 0 1 {name=MP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 2100 0 0 {name=l20 lab=vdd}

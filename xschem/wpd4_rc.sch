@@ -27,8 +27,8 @@ T {star 0.31 Vpp in phase with
 the lanes, 19 uApp in each
 of R1 to R4} 60 750 0 0 0.2 0.2 {layer=10}
 N -300 200 -60 200 {lab=com}
-N -60 260 -60 400 {lab=gnd}
-N -300 400 -60 400 {lab=gnd}
+N -60 260 -60 400 {lab=vss}
+N -300 400 -60 400 {lab=vss}
 N 300 0 600 0 {lab=lane1}
 N 600 0 900 0 {lab=lane1}
 N 300 200 600 200 {lab=lane2}
@@ -51,17 +51,17 @@ C {iopin.sym} 900 0 0 0 {name=p2 lab=lane1}
 C {iopin.sym} 900 200 0 0 {name=p3 lab=lane2}
 C {iopin.sym} 900 400 0 0 {name=p4 lab=lane3}
 C {iopin.sym} 900 600 0 0 {name=p5 lab=lane4}
-C {iopin.sym} -300 400 2 0 {name=p6 lab=gnd}
+C {iopin.sym} -300 400 2 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -60 230 0 0 {name=Ccom model=cap_cmim w=10.93e-6 l=10.93e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C1 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 60 3 0 {name=l1 lab=gnd}
+C {lab_pin.sym} 300 60 3 0 {name=l1 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 230 0 0 {name=C2 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 260 3 0 {name=l2 lab=gnd}
+C {lab_pin.sym} 300 260 3 0 {name=l2 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 430 0 0 {name=C3 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 460 3 0 {name=l3 lab=gnd}
+C {lab_pin.sym} 300 460 3 0 {name=l3 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 630 0 0 {name=C4 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 660 3 0 {name=l4 lab=gnd}
-C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R1 w=4e-6 l=0.62e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 230 0 0 {name=R2 w=4e-6 l=0.62e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 430 0 0 {name=R3 w=4e-6 l=0.62e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 600 630 0 0 {name=R4 w=4e-6 l=0.62e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 660 3 0 {name=l4 lab=vss}
+C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R1 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 230 0 0 {name=R2 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 430 0 0 {name=R3 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 630 0 0 {name=R4 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

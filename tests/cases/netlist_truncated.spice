@@ -1,7 +1,7 @@
 * netlist_truncated.spice  base cut short inside XMNb
-.subckt ota inp inn vbp out vdd gnd
+.subckt ota inp inn vbp out vdd vss
 XMT tail vbp vdd vdd sg13_lv_pmos w=20u l=1u ng=4 m=1
 XMPa out inp tail tail sg13_lv_pmos w=30u l=0.5u ng=6 m=1
 XMPb mir inn tail tail sg13_lv_pmos w=30u l=0.5u ng=6 m=1
-XMNa out mir gnd gnd sg13_lv_nmos w=4u l=1u ng=1 m=1
-XMNb mir mir gnd gnd sg13_lv_nm
+XMNa out mir vss vss sg13_lv_nmos w=4u l=1u ng=1 m=1
+XMNb mir mir vss vss sg13_lv_nm
