@@ -8,10 +8,10 @@ HELM-QUADSPLIT driver output admittance for the divider's absorption
 * ----------------------------------------------------------------------------
 
 .param ibias=1.4m
-.include $ROOT/spice/inductor.spice
+.include $ROOT/spice/quadsplit.spice
 
 * ----------------------------------------------------------------------------
-* driver alone, as placed in quadsplit
+* driver alone with its wiring and feed, as placed in quadsplit
 * ----------------------------------------------------------------------------
 
 * bench supply through a 1 nH lead, and the chip's ground return
@@ -23,10 +23,8 @@ iibias  vdd     ibias  {ibias}
 iith    vdd     ith    0
 vten    test_en 0  0
 xbias   ibias ith test_en vbq vrep vlane vdum vbn vbp vdd vss  bias
-xdrv    rf_in rfb base emit col feed out vbq vdd vss  driver
-xlin    rfb   base  vss  ind  l=450p
-xle     emit  vss   vss  ind  l=35p
-xlck    col   feed  vss  ind  l=1n
+* The feed's inductance is inside drive, so Y22 is the one Ccom sees
+xdrive  rf_in out vbq vdd vss  drive
 
 vp1  rf_in  0  dc 0 ac 1 portnum 1 z0 50
 vp2  out    0  dc 0 ac 0 portnum 2 z0 50

@@ -19,6 +19,7 @@ def fail(message):
 ROOT = os.getcwd()
 NETLISTS = os.path.join(ROOT, "build", "xschem")
 OUTPUT = os.path.join(ROOT, "build", "layout", "core.gds")
+ROUTES = os.path.join(ROOT, "build", "layout", "routes.txt")
 KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                        "ihp-sg13g2", "libs.ref", "sg13g2_pr", "gds", "sg13g2_pr.gds")
 
@@ -31,7 +32,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "TopVia2": (133, 0), "TopMetal2": (134, 0),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "MIM": (36, 0),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
@@ -50,14 +51,16 @@ GRID = 0.005
 
 # floorplan
 NPN_PITCH   = 7.2     # pSD rings 0.5 apart
-CAP_GAP     = 6.0     # between Cc and Ch, room for the grounded tab
+CAP_GAP     = 10.0    # between Cc and Ch, the lane and com strips pass
 LANE_HALF   = 1.0     # lane and com strips on TopMetal2, at its least width
+STRIP_X     = 2.1     # lane strip left of the quarter's axis, com strip right
 TM2_SPACE   = 2.0
+PLANE_SPACE = 0.6     # wide-line space on Metal4 and Metal5
 STUB        = 1.0     # Metal4 stubs from the detectors
 RING_WIDTH  = 2.0
 RING_PITCH  = 4.0
 TM2_SLIT    = 29.5    # TopMetal2 pads stay narrower than the 30 um slit width
-PAIR_GAP    = 8.0     # dummy to replica, lane 3's strip passes between
+FEED_HALF   = 1.1
 
 # ----------------------------------------------------------------------------
 # device sizes from the xschem netlists
@@ -296,11 +299,10 @@ BASE_Y = (-1.26, -1.02)
 EMITTER_Y = (-0.785, 0.77)
 EMITTER_HALF = 0.925
 
-# ----------------------------------------------------------------------------
-# detector cell
+
 # ----------------------------------------------------------------------------
 
-# x is centred on the lane strip, y runs from the centre outwards
+# x is centred on the quarter's axis, y runs from the centre outwards
 wc, lc = COUPLING_CAP
 wh, lh = HOLD_CAP
 cap_top = max(lc, lh) + 1.2
@@ -317,10 +319,8 @@ sink_x = 6.0
 vdd_x = row_left - 1.0
 vb_x = row_left - 3.5
 out_x = row_right + 2.0
-gnd_x = row_right + 5.0
-det_half = snap(max(-cc_left + 0.6, ch_right + 0.6, gnd_x + 1.6, -vb_x + 1.5))
-# the common arm passes the detectors' inner corners with TopMetal2 space
-DET_OFFSET = snap(det_half + 5.0)
+vss_x = row_right + 5.0
+PAD_CLIP = STRIP_X + LANE_HALF + TM2_SPACE + 0.1
 
 
 def draw_detector(name, tied):
@@ -331,15 +331,16 @@ def draw_detector(name, tied):
     ch_plate = mim(cell, HOLD_CAP, CAP_GAP / 2, 0.6)
     # Ch's bottom plate reaches into the gap as a ground tab, and out to the ground stub
     box(cell, "Metal5", -CAP_GAP / 2 + 1.4, 0.0, ch_right + 0.6, lh + 1.2)
-    box(cell, "Metal5", ch_right, lh + 1.2 - 1.2, gnd_x + 0.6, lh + 1.2)
+    box(cell, "Metal5", ch_right, lh + 1.2 - 1.2, vss_x + 0.6, lh + 1.2)
     # Cc's bottom plate reaches the base stack at the row's left end
     box(cell, "Metal5", min(cc_left - 0.6, vdd_x - 0.6), lc + 1.2 - 1.2, -CAP_GAP / 2 + 0.6, lc + 1.2)
 
-    # top plates up to TopMetal2, Ch's pad kept clear of the lane strip
-    cc_pad = top_pad(cell, cc_plate, right=-LANE_HALF - TM2_SPACE - 0.1)
-    ch_pad = top_pad(cell, ch_plate, left=LANE_HALF + TM2_SPACE + 0.1)
-    link_y = min(lc, lh) / 2 + 0.6
-    box(cell, "TopMetal2", cc_pad.right - 0.5, link_y - 2.0, LANE_HALF, link_y + 2.0)
+    # top plates up to TopMetal2, both pads kept clear of the strips
+    cc_pad = top_pad(cell, cc_plate, right=-PAD_CLIP)
+    ch_pad = top_pad(cell, ch_plate, left=PAD_CLIP)
+    # The tap sits at Cc's inner edge to keep it short from the lane capacitor.
+    link_y = cc_plate.bottom + 2.0
+    box(cell, "TopMetal2", cc_pad.right - 0.5, link_y - 2.0, -STRIP_X + LANE_HALF, link_y + 2.0)
     if tied:
         # the ground tie keeps TopMetal1 space to both top plates
         tie_x = snap((cc_plate.right + ch_plate.left) / 2)
@@ -380,12 +381,12 @@ def draw_detector(name, tied):
     box(cell, "TopMetal2", out_x - 1.1, ch_pad.top - 2.2, out_x + 1.1, row_y)
 
     # substrate ties above the row
-    tie = pcell("ptap1", w="0.78u", l=f"{gnd_x + 0.5 - row_left:.2f}u")
-    place(cell, tie, gnd_x + 0.5, ptap_y, pya.DTrans(pya.DTrans.R90))
-    box(cell, "Metal1", row_left + 0.5, ptap_y + 0.14, gnd_x + 0.5, ptap_y + 0.64)
-    stack(cell, gnd_x, ptap_y + 0.39, "Metal1", "Metal4")
-    via_array(cell, "Via4", gnd_x - 0.5, lh + 1.2 - 1.0, gnd_x + 0.5, lh + 1.2 - 0.1)
-    box(cell, "Metal4", gnd_x - 0.5, lh + 1.2 - 1.0, gnd_x + 0.5, ptap_y + 0.39)
+    tie = pcell("ptap1", w="0.78u", l=f"{vss_x + 0.5 - row_left:.2f}u")
+    place(cell, tie, vss_x + 0.5, ptap_y, pya.DTrans(pya.DTrans.R90))
+    box(cell, "Metal1", row_left + 0.5, ptap_y + 0.14, vss_x + 0.5, ptap_y + 0.64)
+    stack(cell, vss_x, ptap_y + 0.39, "Metal1", "Metal4")
+    via_array(cell, "Via4", vss_x - 0.5, lh + 1.2 - 1.0, vss_x + 0.5, lh + 1.2 - 0.1)
+    box(cell, "Metal4", vss_x - 0.5, lh + 1.2 - 1.0, vss_x + 0.5, ptap_y + 0.39)
 
     # sink: sources down to the ties, drains over the top to the emitter bar
     device = pcell("nmos", w=f"{sink_w:.3f}u", l=f"{sink_l:.3f}u", ng=str(sink_ng))
@@ -418,158 +419,258 @@ def draw_detector(name, tied):
 
     height = snap(top + 3.0)
     stubs = {"vb": (vb_x, vb_y), "vdd": (vdd_x, vdd_y), "out": (out_x, row_y),
-             "vss": (gnd_x, ptap_y + 0.39), "vbn": (gate_x, vbn_y)}
+             "vss": (vss_x, ptap_y + 0.39), "vbn": (gate_x, vbn_y)}
     for x, y in stubs.values():
         box(cell, "Metal4", x - STUB / 2, y, x + STUB / 2, height)
-    return cell, height, {net: x for net, (x, _) in stubs.items()}
+    return cell, height, {net: x for net, (x, _) in stubs.items()}, link_y
 
 
-lane_detector, det_height, stub_x = draw_detector("peakdet_lane", tied=False)
-tied_detector, _, _ = draw_detector("peakdet_tied", tied=True)
+lane_detector, det_height, stub_x, tap_y = draw_detector("peakdet_lane", tied=False)
+tied_detector, _, _, _ = draw_detector("peakdet_tied", tied=True)
+det_box = lane_detector.dbbox()
 
 # ----------------------------------------------------------------------------
-# rings
+# floorplan
 # ----------------------------------------------------------------------------
+
+# Every quarter is the north one turned about the common node, lane 1
+# north and the others clockwise.
+QUARTERS = {1: pya.DTrans.R0, 2: pya.DTrans.R270, 3: pya.DTrans.R180, 4: pya.DTrans.R90}
+
+com_w, com_l = COM_CAP
+com_plate = plate_of(COM_CAP).moved(-com_w / 2, -com_l / 2)
+# the star resistors start just outside the star node under Ccom
+res_inner = max(w for w, _ in STAR_RES) / 2 + 1.3
+star = res_inner - 0.13
+
+# The lane stack keeps TopMetal1 space from Ccom's plate, the lane
+# capacitor the same from the stack, and the star wire and detector tap
+# both stay under 20 um.
+STACK_Y = 20.0
+if STACK_Y - PAD["TopMetal1"] / 2 - 1.74 < com_plate.top:
+    fail("core.py: the lane stack is too close to Ccom")
+
+# detectors just clear of each other and of the feed's TopMetal2
+det_clear = snap(max(det_box.right, -det_box.left) + 1.0)
+det_y = snap(max(det_clear + 2.0,
+                 det_box.right + (FEED_HALF + TM2_SPACE + 0.2) * math.sqrt(2)))
+plane_half = det_y - 1.0
+feed_end = snap(det_y + 3.0)
 
 RING_NETS = ["vss", "vdd", "vbn", "vlane"]
-ring_inner = snap(DET_OFFSET + det_height + 2.0)
+corner_x = -det_clear - det_box.right
+corner_y = det_clear
+ring_inner = snap(max(det_y + det_height + 2.0, -corner_x - det_box.left + 1.0))
 ring_radius = {net: ring_inner + k * RING_PITCH for k, net in enumerate(RING_NETS)}
 edge = snap(ring_radius["vlane"] + RING_WIDTH + 3.0)
 
+# ----------------------------------------------------------------------------
+# quarter cell: star resistor, lane capacitor, strips and detector
+# ----------------------------------------------------------------------------
+
+# A lane's quarter is drawn from its own capacitor and star resistor, so a
+# netlist whose lanes differ is drawn as it stands; equal lanes share one
+# quarter cell.
+quarters = {}
+
+
+def draw_quarter(lane_cap, star_res):
+    key = (lane_cap, star_res)
+    if key in quarters:
+        return quarters[key]
+    quarter = layout.create_cell(f"quarter{len(quarters) + 1}")
+    res_w, res_l = star_res
+    outer_pad = res_inner + res_l + 0.13
+    lane_plate = plate_of(lane_cap)
+    lane_cap_x = snap(STRIP_X - LANE_HALF - TM2_SPACE - 0.1 - lane_plate.right)
+    lane_cap_y = snap(STACK_Y + PAD["TopMetal1"] / 2 + 1.74 - lane_plate.bottom)
+
+    # star resistor from the star node, out on Metal2 to the lane stack
+    place(quarter, pcell("rppd", w=f"{res_w:.3f}u", l=f"{res_l:.3f}u", b="0"), -res_w / 2, res_inner)
+    via_array(quarter, "Via1", -res_w / 2 + 0.02, outer_pad, res_w / 2 - 0.02, outer_pad + 0.3)
+    box(quarter, "Metal2", -res_w / 2 + 0.02, outer_pad, res_w / 2 - 0.02, outer_pad + 0.3)
+    box(quarter, "Metal2", -STRIP_X - 0.5, outer_pad, -STRIP_X + 0.5, STACK_Y)
+    stack(quarter, -STRIP_X, STACK_Y, "Metal2", "TopMetal2")
+
+    # lane capacitor, its bottom plate on the ground plane
+    plate = mim(quarter, lane_cap, lane_cap_x, lane_cap_y)
+    pad = top_pad(quarter, plate)
+    box(quarter, "TopMetal2", pad.left, STACK_Y - PAD["TopMetal2"] / 2, pad.right, pad.top)
+
+    # lane and com strips out through the detector's channel to the edge
+    box(quarter, "TopMetal2", -STRIP_X - LANE_HALF, STACK_Y, -STRIP_X + LANE_HALF, edge)
+    box(quarter, "TopMetal2", STRIP_X - LANE_HALF, com_plate.top - 0.5, STRIP_X + LANE_HALF, edge)
+
+    # detector, its hold capacitor's plate joined to the ground plane
+    place(quarter, lane_detector, 0.0, det_y)
+    box(quarter, "Metal5", -CAP_GAP / 2 + 1.4, plane_half - 0.5, ch_right, det_y + 0.5)
+
+    # stubs out to the rings, and the detector output to the edge
+    top = det_y + det_height
+    for net, x in stub_x.items():
+        ring = ring_radius["vlane" if net == "vb" else net] if net != "out" else None
+        end = edge if ring is None else ring + RING_WIDTH
+        box(quarter, "Metal4", x - STUB / 2, top - 0.1, x + STUB / 2, end)
+        if ring is not None:
+            via_array(quarter, "Via3", x - STUB / 2, ring, x + STUB / 2, ring + RING_WIDTH)
+
+    quarters[key] = (quarter, lane_cap_y + lane_plate.top, outer_pad)
+    return quarters[key]
+
+
+def to_core(k, x, y):
+    point = pya.DTrans(QUARTERS[k]) * pya.DPoint(x, y)
+    return point.x, point.y
+
+
 core = layout.create_cell("core")
+for k in range(1, 5):
+    quarter, _, _ = draw_quarter(LANE_CAPS[k - 1], STAR_RES[k - 1])
+    place(core, quarter, 0.0, 0.0, pya.DTrans(QUARTERS[k]))
+    for name, x, layer, depth in ((f"lane{k}", -STRIP_X, "TopMetal2", 2.0),
+                                  ("com", STRIP_X, "TopMetal2", 2.0),
+                                  (f"det{k}", stub_x["out"], "Metal4", 1.0)):
+        half = LANE_HALF if layer == "TopMetal2" else STUB / 2
+        x1, y1 = to_core(k, x - half, edge - depth)
+        x2, y2 = to_core(k, x + half, edge)
+        label(core, layer, name, x1, y1, x2, y2)
+
+# ----------------------------------------------------------------------------
+# centre: common capacitor over the star node
+# ----------------------------------------------------------------------------
+
+com_pad = top_pad(core, mim(core, COM_CAP, -com_w / 2, -com_l / 2))
+box(core, "Metal1", -star, -star, star, star)
+
+# ----------------------------------------------------------------------------
+# ground plane under the capacitors
+# ----------------------------------------------------------------------------
+
+# Metal5 and Metal4 under the whole centre, with holes for the lane stacks,
+# and a tongue under the feed that carries vss out to the driver.
+plane = pya.Region(pya.DBox(-plane_half, -plane_half, plane_half, plane_half).to_itype(layout.dbu))
+metal5_box = pya.Region(lane_detector.begin_shapes_rec(index["Metal5"])).bbox().to_dtype(layout.dbu)
+tongue = pya.DBox(snap(metal5_box.right + 0.7), snap(-metal5_box.left + 0.7), feed_end + 4.0, feed_end + 4.0)
+plane += pya.Region(tongue.to_itype(layout.dbu))
+for k in range(1, 5):
+    x, y = to_core(k, -STRIP_X, STACK_Y)
+    hole = PAD["Metal5"] / 2 + PLANE_SPACE
+    plane -= pya.Region(pya.DBox(x - hole, y - hole, x + hole, y + hole).to_itype(layout.dbu))
+for sx, sy in ((1, 1), (-1, 1), (-1, -1), (1, -1)):
+    x1, y1 = sx * (com_plate.right + 2.0), sy * (com_plate.right + 2.0)
+    via_array(core, "Via4", x1, y1, x1 + sx * 12.0, y1 + sy * 12.0)
+via_array(core, "Via4", tongue.left, tongue.top - 6.0, tongue.right, tongue.top)
+# Slits: a plane wider than 30 um needs them (Slt.c), so each layer gets
+# 3 um holes on a 10 um grid about the centre, each kept 1.5 um from the
+# vias and MIM on that layer and 1 um inside the plane, which leaves no
+# metal more than 15 um from an edge.
+KEEP_OUT = {"Metal4": ("Via3", "Via4"), "Metal5": ("MIM", "Via4", "TopVia1")}
+SLIT, SLIT_PITCH = 3.0, 10.0
+inside = plane.sized(-int(1.0 / layout.dbu))
+count = int(plane_half // SLIT_PITCH) + 1
+for layer, obstacles in KEEP_OUT.items():
+    keep_out = pya.Region()
+    for obstacle in obstacles:
+        keep_out += pya.Region(core.begin_shapes_rec(index[obstacle]))
+    keep_out = keep_out.sized(int(1.5 / layout.dbu))
+    slotted = plane.dup()
+    for i in range(-count, count + 1):
+        for j in range(-count, count + 1):
+            x, y = i * SLIT_PITCH, j * SLIT_PITCH
+            hole = pya.Region(pya.DBox(x - SLIT / 2, y - SLIT / 2,
+                                       x + SLIT / 2, y + SLIT / 2).to_itype(layout.dbu))
+            if (hole - inside).is_empty() and (hole & keep_out).is_empty():
+                slotted -= hole
+    core.shapes(index[layer]).insert(slotted)
+label(core, "Metal5", "vss", tongue.right - 3.0, tongue.top - 3.0, tongue.right, tongue.top)
+
+# ----------------------------------------------------------------------------
+# feed from the driver's corner
+# ----------------------------------------------------------------------------
+
+# The com strip and the feed leave the pad 45 degrees apart, so the wedge
+# between them is filled to keep the TopMetal2 space rule.
+start = com_plate.right - 1.5
+diagonal(core, "TopMetal2", (start, start), (feed_end, feed_end), FEED_HALF)
+wedge_top = snap(STRIP_X + LANE_HALF + FEED_HALF * math.sqrt(2) + TM2_SPACE * math.sqrt(2) + 0.5)
+polygon(core, "TopMetal2", [(STRIP_X + LANE_HALF, com_plate.top - 0.5),
+                            (STRIP_X + LANE_HALF, wedge_top),
+                            (wedge_top - FEED_HALF * math.sqrt(2), wedge_top),
+                            (com_plate.top + 0.5, com_plate.top - 0.5)])
+label(core, "TopMetal2", "com", feed_end - FEED_HALF, feed_end - FEED_HALF,
+      feed_end + FEED_HALF, feed_end + FEED_HALF)
+
+# ----------------------------------------------------------------------------
+# rings, open at the driver's corner
+# ----------------------------------------------------------------------------
+
+notch = pya.DBox(det_clear, -det_box.left + 1.0, edge + 1.0, edge + 1.0)
 for net, radius in ring_radius.items():
     outer = radius + RING_WIDTH
     ring = pya.Region(pya.DBox(-outer, -outer, outer, outer).to_itype(layout.dbu))
     ring -= pya.Region(pya.DBox(-radius, -radius, radius, radius).to_itype(layout.dbu))
+    ring -= pya.Region(notch.to_itype(layout.dbu))
     core.shapes(index["Metal3"]).insert(ring)
     label(core, "Metal3", net, -outer, -RING_WIDTH / 2, -radius, RING_WIDTH / 2)
 
 # ----------------------------------------------------------------------------
-# branch cell: star resistor, lane capacitor, lane strip and detector
+# dummy and replica, mirrored about the feed diagonal
 # ----------------------------------------------------------------------------
 
-com_w, com_l = COM_CAP
-com_half = max(com_w, com_l) / 2
-res_w = max(w for w, _ in STAR_RES)
-res_inner = res_w / 2 + 1.3
-lane_w = max(w for w, _ in LANE_CAPS)
-lane_l = max(l for _, l in LANE_CAPS)
-arm_half = LANE_HALF + 0.1    # a 45 degree edge on the grid comes out slightly narrow
-# The lane pads keep TopMetal2 space from the common pad and arm: a pad
-# corner at (half, y) clears the arm's edge once y - half exceeds
-# sqrt(2) times the arm's half width plus the space.
-lane_plates = [plate_of(size) for size in LANE_CAPS]
-com_pad_top = plate_of(COM_CAP).top - com_l / 2
-lane_half = max([LANE_HALF, PAD["TopMetal2"] / 2] +
-                [max(-plate.left, plate.right) - w / 2 for plate, (w, _) in zip(lane_plates, LANE_CAPS)])
-clearance = max(com_pad_top + TM2_SPACE,
-                lane_half + math.sqrt(2) * (arm_half + TM2_SPACE)) + 0.2
-lane_cap_y = snap(max(com_half + 1.0, clearance - min(plate.bottom for plate in lane_plates)))
-lane_start = lane_cap_y + min(plate.bottom for plate in lane_plates)
-lane_plate_top = max(plate.top for plate in lane_plates)
-lane_stack_y = lane_cap_y + max(lane_l + 2.5, lane_plate_top + 1.64 + PAD["TopMetal1"] / 2 + 0.1)
+pair = layout.create_cell("pair")
+place(pair, tied_detector, 0.0, 0.0)
+for net, x in stub_x.items():
+    if net in ("vb", "out"):
+        end = edge - corner_y
+    else:
+        ring = ring_radius[net] - corner_y
+        end = ring + RING_WIDTH
+        via_array(pair, "Via3", x - STUB / 2, ring, x + STUB / 2, ring + RING_WIDTH)
+    box(pair, "Metal4", x - STUB / 2, det_height - 0.1, x + STUB / 2, end)
+
+north_west = pya.DTrans(pya.DTrans.R0, pya.DVector(corner_x, corner_y))
+south_east = pya.DTrans(pya.DTrans.M45, pya.DVector(corner_y, corner_x))
+for trans, vb_name, out_name in ((north_west, "vdum", "detd"), (south_east, "vrep", "detr")):
+    core.insert(pya.DCellInstArray(pair.cell_index(), trans))
+    for net, name in (("vb", vb_name), ("out", out_name)):
+        x = stub_x[net]
+        corner1 = trans * pya.DPoint(x - STUB / 2, edge - corner_y - 1.0)
+        corner2 = trans * pya.DPoint(x + STUB / 2, edge - corner_y)
+        label(core, "Metal4", name, corner1.x, corner1.y, corner2.x, corner2.y)
+
+# ----------------------------------------------------------------------------
+# RF routes
+# ----------------------------------------------------------------------------
+
+THICKNESS = {"TopMetal2": 3.0, "TopMetal1": 2.0, "Metal5": 0.49, "Metal2": 0.49}
 
 
-def draw_branch(k):
-    cell = layout.create_cell(f"branch{k}")
-    res_wk, res_lk = STAR_RES[k - 1]
-    place(cell, pcell("rppd", w=f"{res_wk:.3f}u", l=f"{res_lk:.3f}u", b="0"), -res_wk / 2, res_inner)
-    outer_pad = res_inner + res_lk + 0.13
-    via_array(cell, "Via1", -res_wk / 2 + 0.02, outer_pad, res_wk / 2 - 0.02, outer_pad + 0.3)
-    box(cell, "Metal2", -res_wk / 2 + 0.02, outer_pad, res_wk / 2 - 0.02, outer_pad + 0.3)
-    box(cell, "Metal2", -0.5, outer_pad, 0.5, lane_stack_y)
-
-    cap_w, cap_l = LANE_CAPS[k - 1]
-    plate = mim(cell, LANE_CAPS[k - 1], -cap_w / 2, lane_cap_y)
-    # bottom plate joins the common capacitor's, which is ground
-    box(cell, "Metal5", -cap_w / 2 - 0.6, com_half, cap_w / 2 + 0.6, lane_cap_y)
-    pad = top_pad(cell, plate)
-    stack(cell, 0.0, lane_stack_y, "Metal2", "TopMetal2")
-    # one TopMetal2 block from the capacitor to the stack leaves no notch
-    half = max(pad.width() / 2, PAD["TopMetal2"] / 2)
-    box(cell, "TopMetal2", -half, pad.bottom, half, lane_stack_y + PAD["TopMetal2"] / 2)
-    box(cell, "TopMetal2", -LANE_HALF, lane_start, LANE_HALF, edge)
-
-    place(cell, lane_detector, 0.0, DET_OFFSET)
-
-    # stubs out to the rings, and the detector output to the edge
-    top = DET_OFFSET + det_height
-    for net, x in stub_x.items():
-        ring = ring_radius["vlane" if net == "vb" else net] if net != "out" else None
-        end = edge if ring is None else ring + RING_WIDTH
-        box(cell, "Metal4", x - STUB / 2, top - 0.1, x + STUB / 2, end)
-        if ring is not None:
-            via_array(cell, "Via3", x - STUB / 2, ring, x + STUB / 2, ring + RING_WIDTH)
-    return cell
+def grover_ph(layer, length, width):
+    """Straight bar inductance (Grover), lengths in um."""
+    t = THICKNESS[layer]
+    l_cm = length * 1e-4
+    return 2000.0 * l_cm * (math.log(2 * length / (width + t)) + 0.5 + 0.2235 * (width + t) / length)
 
 
-# north, east, south and west; east and west mirror each other, as do north and south
-ORIENT = {1: pya.DTrans(pya.DTrans.R0), 2: pya.DTrans(pya.DTrans.M45),
-          3: pya.DTrans(pya.DTrans.M0), 4: pya.DTrans(pya.DTrans.R90)}
-
-
-def local_to_core(k, x, y):
-    point = ORIENT[k] * pya.DPoint(x, y)
-    return point.x, point.y
-
-
+routes = []
 for k in range(1, 5):
-    place(core, draw_branch(k), 0.0, 0.0, ORIENT[k])
-    x1, y1 = local_to_core(k, -LANE_HALF, edge - 2.0)
-    x2, y2 = local_to_core(k, LANE_HALF, edge)
-    label(core, "TopMetal2", f"lane{k}", x1, y1, x2, y2)
-    x1, y1 = local_to_core(k, stub_x["out"] - STUB / 2, edge - 1.0)
-    x2, y2 = local_to_core(k, stub_x["out"] + STUB / 2, edge)
-    label(core, "Metal4", f"det{k}", x1, y1, x2, y2)
+    routes.append((f"com{k}", "TopMetal2", edge - com_pad.top, 2 * LANE_HALF))
+    _, lane_pad_top, _ = draw_quarter(LANE_CAPS[k - 1], STAR_RES[k - 1])
+    routes.append((f"lane{k}", "TopMetal2", edge - lane_pad_top, 2 * LANE_HALF))
+routes.append(("feed", "TopMetal2", (feed_end - com_pad.right) * math.sqrt(2), 2 * FEED_HALF))
+short = []
+for k in range(1, 5):
+    _, lane_pad_top, outer_pad = draw_quarter(LANE_CAPS[k - 1], STAR_RES[k - 1])
+    short += [(f"star{k}", "Metal2", STACK_Y - outer_pad, 1.0),
+              (f"tap{k}", "TopMetal2", det_y + tap_y - 2.0 - lane_pad_top, 2 * LANE_HALF)]
+for name, layer, length, width in short:
+    if length >= 20.0:
+        fail(f"core.py: the {name} route is {length:.2f} um, it must stay under 20 um")
 
-# ----------------------------------------------------------------------------
-# centre: common capacitor over the star
-# ----------------------------------------------------------------------------
-
-com_pad = top_pad(core, mim(core, COM_CAP, -com_w / 2, -com_l / 2))
-star = res_inner - 0.13
-box(core, "Metal1", -star, -star, star, star)
-
-# The common node leaves by one arm: it is a single node, so one arm loads
-# every lane alike and costs a quarter of the wiring of four.
-diagonal(core, "TopMetal2", (0.0, 0.0), (edge - 1.0, edge - 1.0), arm_half)
-label(core, "TopMetal2", "com", edge - 2.0, edge - 2.0, edge, edge)
-
-# ground in from the four ring corners
-gnd_corner = ring_radius["vss"] + RING_WIDTH / 2
-stack(core, 0.0, 0.0, "Metal3", "Metal5")
-for sx, sy in ((1, 1), (-1, 1), (-1, -1), (1, -1)):
-    # The block at the ring corner keeps the arm from meeting the ring at 45 degrees
-    diagonal(core, "Metal3", (0.0, 0.0), (sx * gnd_corner, sy * gnd_corner), 1.0)
-    inner = ring_radius["vss"]
-    box(core, "Metal3", sx * (inner - 3.0), sy * (inner - 3.0), sx * inner, sy * inner)
-
-# ----------------------------------------------------------------------------
-# dummy and replica, side by side below the rings
-# ----------------------------------------------------------------------------
-
-track_vb = -(ring_radius["vlane"] + RING_WIDTH + 2.5)
-track_out = track_vb - 3.0
-pair_top = track_out - 2.5
-pair_y = pair_top - det_height
-pair_x = PAIR_GAP / 2 + det_half
-for side, orient, vb_name, out_name in ((-1, pya.DTrans(pya.DTrans.M90), "vdum", "detd"),
-                                        (1, pya.DTrans(pya.DTrans.R0), "vrep", "detr")):
-    place(core, tied_detector, side * pair_x, pair_y, orient)
-    for net, x_local in stub_x.items():
-        x = side * pair_x + (x_local if side > 0 else -x_local)
-        if net == "vb" or net == "out":
-            track = track_vb if net == "vb" else track_out
-            box(core, "Metal4", x - STUB / 2, pair_top - 0.1, x + STUB / 2, track + 1.0)
-            via_array(core, "Via3", x - STUB / 2, track - 1.0, x + STUB / 2, track + 1.0)
-            end = side * edge
-            box(core, "Metal3", x - side * STUB / 2, track - 1.0, end, track + 1.0)
-            label(core, "Metal3", vb_name if net == "vb" else out_name,
-                  end - side * 2.0, track - 1.0, end, track + 1.0)
-        else:
-            ring = ring_radius[net]
-            box(core, "Metal4", x - STUB / 2, pair_top - 0.1, x + STUB / 2, -ring)
-            via_array(core, "Via3", x - STUB / 2, -ring - RING_WIDTH, x + STUB / 2, -ring)
+lines = []
+for name, layer, length, width in routes:
+    if length >= 20.0:
+        lines.append(f"{name} {layer} {length:.2f} {width:.2f} {grover_ph(layer, length, width):.1f}")
 
 # ----------------------------------------------------------------------------
 # output
@@ -578,5 +679,10 @@ for side, orient, vb_name, out_name in ((-1, pya.DTrans(pya.DTrans.M90), "vdum",
 os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
 core_box = core.dbbox()
 layout.write(OUTPUT)
+with open(ROUTES, "w") as handle:
+    handle.write("\n".join(lines) + "\n")
+for line in lines:
+    print(f"core.py: route {line}")
+print(f"core.py: detectors at {det_y:.2f}, box {det_box}, rings from {ring_inner:.2f}, edge {edge:.2f}")
 print(f"core.py: wrote {OUTPUT}, {core_box.width():.2f} x {core_box.height():.2f} um, "
       f"{core_box.width() * core_box.height():.0f} um2")

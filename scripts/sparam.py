@@ -142,10 +142,37 @@ def figures(path, freq, s):
     }
 
 
+def lane_phase_deg(freq, s, lane):
+    """Unwrapped phase of S(lane, input) in degrees over the sweep."""
+    return np.degrees(np.unwrap(np.angle(s[:, lane, 0])))
+
+
+def group_delay_ps(path, freq, phase_deg):
+    """-d(phase)/d(omega) at 24 GHz, from the two points either side of it."""
+    below = np.nonzero(freq < CENTRE_HZ)[0]
+    above = np.nonzero(freq > CENTRE_HZ)[0]
+    if len(below) == 0 or len(above) == 0:
+        raise SweepError(f"{path}: group delay needs points on both sides of 24 GHz")
+    i, j = below[-1], above[0]
+    slope = (phase_deg[j] - phase_deg[i]) / (freq[j] - freq[i])
+    return -slope / 360.0 * 1e12
+
+
 def imbalance(path, freq, s, max_db):
+    """Lane-to-lane amplitude and phase spread at 24 GHz, and each lane's group delay."""
     gains = [at_centre(path, freq, db(s[:, k, 0])) for k in LANES]
     spread = max(gains) - min(gains)
-    return {"imbalance_db": spread, "within": 1 if spread <= max_db else 0}
+    phases = [lane_phase_deg(freq, s, k) for k in LANES]
+    # each lane's phase is referred to lane 1 before it is unwrapped again, so a
+    # wrap at +-180 degrees between two lanes reads as their true small difference
+    relative = [at_centre(path, freq, np.degrees(np.unwrap(np.radians(p - phases[0]))))
+                for p in phases]
+    relative = [(r + 180.0) % 360.0 - 180.0 for r in relative]
+    result = {"imbalance_db": spread, "within": 1 if spread <= max_db else 0,
+              "phase_max_deg": max(relative) - min(relative)}
+    for k, p in zip(LANES, phases):
+        result[f"delay{k}_ps"] = group_delay_ps(path, freq, p)
+    return result
 
 
 # ----------------------------------------------------------------------------

@@ -11,7 +11,9 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 
-from sizing import size_divider
+import math
+
+from sizing import size_divider, source_at_common_node
 
 
 @pytest.mark.parametrize("ways, l_ph, c_ff, c_com_ff", [
@@ -75,3 +77,31 @@ def test_command_line_takes_source_resistance():
     result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "sizing.py"), "--rs", "36"],
                             capture_output=True, text=True, check=True)
     assert "l_ph = 562.7" in result.stdout
+
+
+def test_feed_inductance_moves_the_source_at_the_common_node():
+    # 36 ohm with 105 fF behind 85 pH is 27.17 - j2.66 ohm at 24 GHz, so
+    # 27.43 ohm with 23.8 fF in parallel
+    rs_com, cs_com = source_at_common_node(36.0, 105e-15, 85e-12, 24e9)
+    z = 1 / complex(1 / rs_com, 2 * math.pi * 24e9 * cs_com)
+    assert z.real == pytest.approx(27.17, abs=0.02)
+    assert z.imag == pytest.approx(-2.66, abs=0.02)
+    values = size_divider(ways=4, rs=36.0, cs=105e-15, lfeed=85e-12)
+    assert values["rs_com_ohm"] == pytest.approx(27.43, abs=0.02)
+    assert values["cs_com_ff"] == pytest.approx(23.76, abs=0.05)
+    assert values["l_ph"] == pytest.approx(491.2, abs=0.1)
+    assert values["c_com_net_ff"] == pytest.approx(358.1 - 23.76, abs=0.1)
+
+
+def test_no_feed_keeps_the_source():
+    values = size_divider(ways=4, rs=36.0, cs=105e-15)
+    assert values["rs_com_ohm"] == pytest.approx(36.0, abs=1e-9)
+    assert values["cs_com_ff"] == pytest.approx(105.0, abs=1e-9)
+    assert values["l_ph"] == size_divider(ways=4, rs=36.0)["l_ph"]
+
+
+def test_negative_feed_or_capacitance_is_refused():
+    with pytest.raises(ValueError):
+        size_divider(ways=4, rs=36.0, lfeed=-1e-12)
+    with pytest.raises(ValueError):
+        size_divider(ways=4, rs=36.0, cs=-1e-15)

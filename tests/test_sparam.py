@@ -103,6 +103,45 @@ def test_imbalance_within_flag():
     assert sparam.imbalance(STAR, freq, s, spread - 0.01)["within"] == 0
 
 
+def delayed_lanes(delays_s, freq=None, turns=0.0):
+    """Five-port S with the input reaching lane k through a pure delay."""
+    if freq is None:
+        freq = np.linspace(23.8e9, 24.2e9, 5)
+    s = np.zeros((len(freq), 5, 5), dtype=complex)
+    for k, delay in enumerate(delays_s, start=1):
+        s[:, k, 0] = 0.5 * np.exp(-2j * np.pi * (freq * delay + turns))
+    return freq, s
+
+
+def test_phase_and_group_delay_known_answer():
+    delays = [30e-12, 30.05e-12, 29.9e-12, 30.1e-12]
+    freq, s = delayed_lanes(delays)
+    result = sparam.imbalance("delays", freq, s, 0.5)
+    assert result["phase_max_deg"] == pytest.approx(360 * 24e9 * 0.2e-12, rel=1e-6)
+    for k, delay in enumerate(delays, start=1):
+        assert result[f"delay{k}_ps"] == pytest.approx(delay * 1e12, rel=1e-6)
+    assert result["imbalance_db"] == pytest.approx(0, abs=1e-9)
+
+
+def test_phase_spread_same_in_both_orders_and_across_the_wrap():
+    delays = [30e-12, 30.05e-12, 29.9e-12, 30.1e-12]
+    freq, s = delayed_lanes(delays)
+    order = [0, 4, 3, 2, 1]
+    swapped = s[:, order][:, :, order]
+    first = sparam.imbalance("delays", freq, s, 0.5)["phase_max_deg"]
+    assert sparam.imbalance("delays", freq, swapped, 0.5)["phase_max_deg"] == pytest.approx(first)
+    # the lanes sit either side of +-180 degrees at 24 GHz: still 1.73 degrees apart
+    turned = delays[:]
+    freq, s = delayed_lanes(turned, turns=0.5 - 24e9 * 30e-12)
+    assert sparam.imbalance("delays", freq, s, 0.5)["phase_max_deg"] == pytest.approx(first)
+
+
+def test_group_delay_needs_points_either_side():
+    freq, s = delayed_lanes([30e-12] * 4, freq=np.linspace(24e9, 24.4e9, 5))
+    with pytest.raises(sparam.SweepError, match="both sides of 24 GHz"):
+        sparam.imbalance("delays", freq, s, 0.5)
+
+
 def test_command_line_figures():
     result = run_script("figures", STAR)
     assert result.returncode == 0, result.stderr

@@ -8,6 +8,10 @@ T {driver.sch  common-emitter npn13G2 clock driver} -700 -740 0 0 0.4 0.4 {}
 T {operating points at tt (1.20 V, 27 C) in mission mode, with RF off or -10 dBm in where marked} -700 -680 0 0 0.2 0.2 {layer=10}
 T {input L-match} -700 -600 0 0 0.3 0.3 {}
 T {gain stage} -200 -600 0 0 0.3 0.3 {}
+T {supply decoupling} -700 -420 0 0 0.3 0.3 {}
+T {10 pF holds vdd within 0.2 dB of an ideal
+supply behind a 1 nH lead, 4.5 ohm damps
+the 1.6 GHz tank they form to a Q of 2.2} -560 -390 0 0 0.2 0.2 {}
 T {back termination and output} 300 -600 0 0 0.3 0.3 {}
 T {100 fF shunt: with the 450 pH Lin it
 lifts the base's 34 ohm to 50 ohm} -700 90 0 0 0.2 0.2 {}
@@ -20,10 +24,11 @@ T {Nx 10: ten emitters at 1.4 mA sit near peak fT
 (326 GHz) and mirror the Nx 1 reference 1:10} 80 140 0 0 0.2 0.2 {}
 T {Le 35 pH to vss, outside} 80 70 0 0 0.2 0.2 {}
 T {Lck 1 nH, outside} 60 -230 0 0 0.2 0.2 {}
-T {8 ohm plus the choke's 10.8 ohm drop 0.27 V
+T {17 ohm with the choke's 1.5 ohm drops 0.26 V
 at 14 mA, so the collector sits at 1.0 V at 1.26 V} 100 -540 0 0 0.2 0.2 {}
 T {50 ohm back termination, AC-coupled
-by 2 pF (3.3 ohm at 24 GHz)} 330 120 0 0 0.2 0.2 {}
+by 2 pF (3.3 ohm at 24 GHz), Cbt's
+bottom plate on vss} 330 120 0 0 0.2 0.2 {}
 T {2 pF output coupling to the
 divider's common node} 480 -210 0 0 0.2 0.2 {}
 T {0.20 Vpp at -10 dBm} -680 -30 0 0 0.2 0.2 {layer=10}
@@ -37,6 +42,8 @@ T {1.09 V} -70 -330 0 0 0.2 0.2 {layer=10}
 T {13.4 mA} -90 -410 0 0 0.2 0.2 {layer=10}
 T {0.58 Vpp at -10 dBm} 600 -130 0 0 0.2 0.2 {layer=10}
 N -700 -460 20 -460 {lab=vdd}
+N -600 -460 -600 -430 {lab=vdd}
+N -600 -370 -600 -340 {}
 N 20 -460 20 -430 {lab=vdd}
 N 20 -370 20 -300 {lab=feed}
 N 20 -140 20 -100 {lab=col}
@@ -72,7 +79,10 @@ C {lab_pin.sym} -500 60 3 0 {name=l1 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -380 0 3 0 {name=Cdc1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=10}
 C {sg13g2_pr/rppd.sym} -100 230 2 0 {name=Rb w=1e-6 l=1.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 300 -70 0 0 {name=Cbt model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Rbt w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 300 50 0 0 {name=Cbt model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 300 -70 0 0 {name=Rbt w=4e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 530 -100 3 0 {name=Cdc2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/rppd.sym} 20 -400 0 0 {name=Rfeed w=30e-6 l=0.65e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -400 0 0 {name=Rfeed w=30e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=Rdec w=40e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} -600 -310 0 0 {name=Cdec model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -600 -280 3 0 {name=l2 lab=vss}

@@ -52,14 +52,14 @@ C {iopin.sym} 900 200 0 0 {name=p3 lab=lane2}
 C {iopin.sym} 900 400 0 0 {name=p4 lab=lane3}
 C {iopin.sym} 900 600 0 0 {name=p5 lab=lane4}
 C {iopin.sym} -300 400 2 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -60 230 0 0 {name=Ccom model=cap_cmim w=10.93e-6 l=10.93e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C1 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -60 230 0 0 {name=Ccom model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C1 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 60 3 0 {name=l1 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 230 0 0 {name=C2 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 230 0 0 {name=C2 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 260 3 0 {name=l2 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 430 0 0 {name=C3 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 430 0 0 {name=C3 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 460 3 0 {name=l3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 630 0 0 {name=C4 model=cap_cmim w=4.13e-6 l=4.13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 630 0 0 {name=C4 model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 660 3 0 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R1 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 600 230 0 0 {name=R2 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
