@@ -123,7 +123,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 .PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings \
-        model-band star-faults touchstone gain-plot margins-plot flow sheets-check
+        model-band star-faults ground-return choke-dc touchstone gain-plot margins-plot flow sheets-check
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -242,6 +242,25 @@ star-faults: all venv
 	@mkdir -p $(BUILD)/runs
 	set -o pipefail; signoff sim benches/design_runs.toml star_faults --corner tt,ss_hot,ff_cold \
 	    --out $(BUILD)/runs/star_faults | tee $(BUILD)/runs/star_faults.txt
+
+# S11, gain, isolation and mu with the ground return from 0 to 25 pH
+ground-return: all venv
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; signoff sim benches/design_runs.toml ground_return --corner tt,ff_cold \
+	    --out $(BUILD)/runs/ground_return | tee $(BUILD)/runs/ground_return.txt
+	for corner in tt ff_cold; do \
+	    grep -E '^[a-z0-9_]+ = ' $(BUILD)/runs/ground_return/spec/ground_return/$$corner/command.log \
+	        | sed "s/^/$$corner /" || exit 1; \
+	done | tee -a $(BUILD)/runs/ground_return.txt
+
+# the -6 dBm collector peak at ff_cold against the choke's DC resistance,
+# and the S-parameters with the branch spirals 5 percent off
+choke-dc: all venv
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; signoff sim benches/design_runs.toml choke_dc --corner ff_cold --at pin_dbm=-6 \
+	    --out $(BUILD)/runs/choke_dc | tee $(BUILD)/runs/choke_dc.txt
+	set -o pipefail; signoff sim benches/design_runs.toml branch_spread --corner tt,ff_cold \
+	    --out $(BUILD)/runs/branch_spread | tee $(BUILD)/runs/branch_spread.txt
 
 # leaf netlists against the references taken before the sheets were redrawn
 SHEET_CELLS := driver bias wpd4_rc peakdet tgmux comp

@@ -42,6 +42,16 @@ rl2     lane2   0  50
 rl3     lane3   0  50
 rl4     lane4   0  50
 
+* vdd across the macro (vdd - vss) as a 3 GHz probe sees it: two buffered
+* 3 GHz poles pass the 1 to 3 GHz tank of the supply lead and the
+* decoupling and take the 24 GHz ripple 36 dB down
+bprb1   vprb1   0      v=v(vdd)-v(vss)
+rlp1    vprb1   vlp1   1k
+clp1    vlp1    0      53f
+bprb2   vprb2   0      v=v(vlp1)
+rlp2    vprb2   vlp     1k
+clp2    vlp     0      53f
+
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
@@ -49,7 +59,12 @@ rl4     lane4   0  50
 * The peak is read after 25 ns, past the HBT's 5 ns thermal time constant
 .options method=gear reltol=1e-4
 .tran 1p 30n 0 1p
-.meas tran coll_peak_v max v(xdut.col) from=25n to=30n
-.meas tran coll_min_v min v(xdut.col) from=25n to=30n
+.meas tran coll_peak_v max v(xdut.xdrive.col) from=25n to=30n
+.meas tran coll_min_v min v(xdut.xdrive.col) from=25n to=30n
 .meas tran lane1_pp_v pp v(lane1) from=25n to=30n
+* vdd: the 24 GHz ripple, the tank's ringing late in the run and the dip
+* when the RF switches on at 0 ns
+.meas tran vdd_ripple_v pp v(vprb1) from=25n to=30n
+.meas tran vdd_ring_v pp v(vlp) from=25n to=30n
+.meas tran vdd_lp_min_v min v(vlp) from=0 to=25n
 .end

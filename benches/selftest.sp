@@ -82,7 +82,7 @@ cdone   done    0      50f
 * at about half its CPU.
 .options method=trap reltol=2e-4 vntol=10u abstol=1n
 * Two of 40 mismatch samples found no operating point without these
-.nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.base)=0.9
+.nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.xdrive.base)=0.9
 
 * The XSPICE bridges lower trtol to 1; 3 keeps the margins as above, while 7
 * repeats time points at a select edge.

@@ -62,6 +62,16 @@ cp2     pass2   0      50f
 cp3     pass3   0      50f
 cdone   done    0      50f
 
+* vdd across the macro (vdd - vss) as a 3 GHz probe sees it: two buffered
+* 3 GHz poles pass the 1 to 3 GHz tank of the supply lead and the
+* decoupling and take the 24 GHz ripple 36 dB down
+bprb1   vprb1   0      v=v(vdd)-v(vss)
+rlp1    vprb1   vlp1   1k
+clp1    vlp1    0      53f
+bprb2   vprb2   0      v=v(vlp1)
+rlp2    vprb2   vlp     1k
+clp2    vlp     0      53f
+
 * ----------------------------------------------------------------------------
 * analysis
 * ----------------------------------------------------------------------------
@@ -77,10 +87,15 @@ cdone   done    0      50f
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-save lane1 lane2 lane3 lane4 pass0 pass1 pass2 pass3 done comp sel1
+save lane1 lane2 lane3 lane4 pass0 pass1 pass2 pass3 done comp sel1 vprb1 vlp
 tran 1p 44n 0 2p
 meas tran dummy_comp_v find v(comp) when v(sel1)=0.55 rise=1
 print dummy_comp_v
+* vdd: the 24 GHz ripple and the tank's ringing over the lanes' window, and
+* the dip when the RF switches on at 0 ns
+meas tran vdd_ripple_v pp v(vprb1) from=38n to=44n
+meas tran vdd_ring_v pp v(vlp) from=38n to=44n
+meas tran vdd_lp_min_v min v(vlp) from=0 to=38n
 let lane1 = v(lane1)
 let lane2 = v(lane2)
 let lane3 = v(lane3)

@@ -9,9 +9,10 @@ T {operating points at tt (1.20 V, 27 C) in mission mode, with RF off or -10 dBm
 T {input L-match} -700 -600 0 0 0.3 0.3 {}
 T {gain stage} -200 -600 0 0 0.3 0.3 {}
 T {supply decoupling} -700 -420 0 0 0.3 0.3 {}
-T {10 pF holds vdd within 0.2 dB of an ideal
-supply behind a 1 nH lead, 4.5 ohm damps
-the 1.6 GHz tank they form to a Q of 2.2} -560 -390 0 0 0.2 0.2 {}
+T {Cdec2 4 pF holds vdd at 24 GHz: with a 1 nH
+supply lead no RF row moves 0.2 dB from an
+ideal supply. Cdec 10 pF behind Rdec 4.5 ohm
+damps the 1 to 3 GHz tank of the lead} -700 -250 0 0 0.2 0.2 {}
 T {back termination and output} 300 -600 0 0 0.3 0.3 {}
 T {100 fF shunt: with the 450 pH Lin it
 lifts the base's 34 ohm to 50 ohm} -700 90 0 0 0.2 0.2 {}
@@ -43,6 +44,7 @@ T {13.4 mA} -90 -410 0 0 0.2 0.2 {layer=10}
 T {0.58 Vpp at -10 dBm} 600 -130 0 0 0.2 0.2 {layer=10}
 N -700 -460 20 -460 {lab=vdd}
 N -600 -460 -600 -430 {lab=vdd}
+N -450 -460 -450 -340 {lab=vdd}
 N -600 -370 -600 -340 {}
 N 20 -460 20 -430 {lab=vdd}
 N 20 -370 20 -300 {lab=feed}
@@ -85,4 +87,6 @@ C {sg13g2_pr/cap_cmim.sym} 530 -100 3 0 {name=Cdc2 model=cap_cmim w=36.5e-6 l=36
 C {sg13g2_pr/rppd.sym} 20 -400 0 0 {name=Rfeed w=30e-6 l=1.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} -600 -400 0 0 {name=Rdec w=40e-6 l=0.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} -600 -310 0 0 {name=Cdec model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -450 -310 0 0 {name=Cdec2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -450 -280 3 0 {name=l3 lab=vss}
 C {lab_pin.sym} -600 -280 3 0 {name=l2 lab=vss}

@@ -10,18 +10,19 @@ comparator that holds each one against a replica, so a production tester
 screens all four ports with DC signals while the clock runs.
 
 ```
-                 vdd                      lumped Wilkinson (wpd4_rc + 4 x 580 pH)
-                  |                       C at com, C and 58 ohm at each lane
-                 Lck + Rfeed              +--L1--lane1--+--[peakdet 1]--+
-                  |                       |             |               |
- rf_in--Cdc1--Lin-+-B  Q1  C--+--Cdc2--com+--L2--lane2--+--[peakdet 2]--+
+                 vdd--Rdec--Cdec--vss     lumped Wilkinson (wpd4_rc + 4 branches of
+                  |                       351 pH spiral + 182 pH of drawn leads)
+                 Lck + Rfeed              C at com, C and 58 ohm at each lane
+                  |                       +--L1--lane1--+--[peakdet 1]--+
+ rf_in--Cdc1--Lin-+-B  Q1  C--+Cdc2-Lf-com+--L2--lane2--+--[peakdet 2]--+
       |           |    E      |           |             |               |   [tgmux 5:1]--+
      Cm          Rb    |     Rbt          +--L3--lane3--+--[peakdet 3]--+        |       |
       |           |    Le    Cbt          |             |               |     sel[4:0] [comp]--comp
-     gnd   [bias: npn mirror, ith divider]+--L4--lane4--+--[peakdet 4]--+   [dummy]--+   |
+     vss   [bias: npn mirror, ith divider]+--L4--lane4--+--[peakdet 4]--+   [dummy]--+   |
             ^ibias   ^ith                 lanes 1-4 to a star node via R    [replica]----+
 
  tclk, test_rst_n, test_start --> [selftest_seq] --> test_en, sel[4:0]; comp --> test_pass[3:0], test_done
+ Lf is the drawn feed (37.6 pH). vss returns to the chip's ground through 10 pH and 20 mohm in every bench; vdd comes through a 1 nH lead.
 ```
 
 ## Results

@@ -22,18 +22,26 @@ A common-emitter npn13G2 stage with ten emitters at 14 mA drives the
 divider's common node. Its input is an L-match (a 100 fF shunt capacitor at
 rf_in and a 450 pH series inductor to the base) with 35 pH of emitter
 degeneration, which sets the gain and the base's real part. The collector is
-fed through a 1 nH choke and an 8 ohm resistor and carries a 50 ohm back
-termination through 2 pF.
+fed through a 1 nH choke (1.5 ohm at DC) and a 17 ohm resistor, which alone
+sets its DC, and carries a 50 ohm back termination through 2 pF. The supply is
+decoupled on the macro by 10 pF (cap_cmim) in series with 4.5 ohm (rppd),
+which damps the tank that a 1 nH supply lead forms with it; the driver's
+wiring and its capacitors' plates carry estimated loads in the netlist.
 
-The driver's output is about 36 ohm in parallel with 105 fF at 24 GHz
-(`make y22`, driver schematic, tt), so each divider branch is the lumped pi
-of a quarter-wave line of Zb = sqrt(N Z0 Rs) = 85 ohm: 580 pH between the
-common node and each lane, with 26 fF at each lane and 179 fF at the common
-node once the driver's output capacitance, the inductors' ends and each
-detector's 34 fF are taken out. Each lane reaches a floating star node
-through 58 ohm, raised from 50 ohm for the inductors' loss and the
-detectors' loading. The inductors are lumped models with a Q of 14 outside
-the drawn core.
+The driver's output, seen at the common node through the drawn feed
+(53 um of TopMetal2, 37.6 pH), is about 32 ohm in parallel with 98 fF at
+24 GHz (`make y22`, driver schematic, tt), so each divider branch is the
+lumped pi of a quarter-wave line of Zb = sqrt(N Z0 Rs) = 80 ohm: 533 pH
+between the common node and each lane (scripts/sizing.py --rs 32.25 --cs
+98.4). Of it, 182 pH are the drawn leads from Ccom and from the lane
+capacitor out to the inductor at the core's edge, and 351 pH the spiral.
+Ccom (11.49 um square, about 198 fF) and the lane capacitors (4.1 um, about
+25 fF) are what is left once the driver's output capacitance, the
+inductors' ends, the routes and each detector's load are taken out. Each
+lane reaches a floating star node through 58 ohm, raised from 50 ohm for the
+inductors' loss and the detectors' loading. The inductors are lumped models
+outside the drawn core, with 1.5 ohm per nH at DC and a skin-effect rung that
+meets a Q of 14 at 24 GHz.
 
 Every lane carries an emitter-follower peak detector: eight separate npn13G2
 devices with a 0.3 pF coupling capacitor to their common base, a 1.35 pF
@@ -65,7 +73,7 @@ The macro has one supply. Its pins are listed below.
 | rf_in | input | 50 ohm, AC-coupled inside | 24 GHz clock, -15 to -6 dBm, nominal -10 dBm |
 | lane1 to lane4 | output | 50 ohm, DC at the lane load | lane clocks |
 | vdd | supply | 1.14 to 1.26 V | driver and test path |
-| gnd | ground | | |
+| vss | ground | returned to the chip's ground grid; every bench through 10 pH and 20 mohm | |
 | ibias | input | current into a diode-connected npn, about 0.9 V | bias reference, 1.4 mA nominal, 2 mA at most |
 | ith | input | voltage across an on-chip 23.6 kohm divider, about 0.41 V | self-test threshold: 4.4 percent of (vr0 - v(ith)); 0.41 V sets 25 mV at 1.14 V; about 48 uA flows out of the pin |
 | tclk | input | CMOS | test clock, 500 MHz |
@@ -173,7 +181,7 @@ centring error of section 9.
 ## 7 RF model
 
 models/quadsplit.va is a small-signal model of the macro's five RF ports
-(rf_in, lane1 to lane4, against gnd) for system simulation. It is compiled
+(rf_in, lane1 to lane4, against vss) for system simulation. It is compiled
 by OpenVAF (`make model`, build/models/quadsplit.osdi) and loaded in ngspice
 with `osdi` or `pre_osdi`. It is linear and holds no DC operating point,
 no compression and no self-test path.
@@ -304,13 +312,26 @@ screened by a two-port measurement of isolation or S22.
 
 The core (the divider's capacitors and star resistors and the six
 detectors) is drawn by layout/core.py, a KLayout script run by `make layout`,
-with the kit's own npn13G2, rppd and cap_cmim cells. It is 227.88 x
-287.67 um (65,554 um2), mirror-symmetric about the common node: the four lane
-branches on the four sides, each with its capacitor, star resistor and
-detector; the star resistors under the common node; the replica and dummy
-detectors side by side on the axis; each detector's eight npn13G2 in a row.
-The inductors attach at the core's edge and stay lumped models. The driver,
-bias, mux and comparator are not drawn yet.
+with the kit's own npn13G2, rppd and cap_cmim cells. It is 245.50 x
+245.50 um (60,270 um2) and four-fold symmetric about the common node: Ccom
+sits at the centre over the star node, and each lane's quarter (its
+capacitor, star resistor, detector and the two TopMetal2 leads from Ccom and
+from the lane capacitor out to the inductor's attach points at the core's
+edge) is one cell turned four times, lane 1 north and the others clockwise.
+The shunt capacitors sit on a slotted Metal4 and Metal5 ground plane; the
+detectors lie beyond their lane capacitors, fed by taps under 20 um, with
+the replica and dummy in the north-west and south-east corners away from
+every lane route. The driver's feed reaches Ccom along the north-east
+diagonal, 53 um from the corner where the driver sits, so the core is
+mirror-symmetric about that diagonal and four-fold symmetric apart from the
+feed. Each lead longer than 20 um is a series inductance in the macro's
+netlist, by Grover's straight-bar formula from the length and width that
+layout/core.py prints: 102.0 pH from Ccom (117.08 x 2 um) and 80.1 pH from
+the lane capacitor (96.23 x 2 um) on every lane, and 37.6 pH of feed
+(53.17 x 2.2 um). The plot shows the four inductors' footprints (1.5 turns,
+about 86 um across, an estimate) and the driver's place as outlines, with a
+50 um scale bar. The inductors stay lumped models; the driver, bias, mux and
+comparator are not drawn yet. The core is above its 0.05 mm2 goal.
 
 ![drawn core](core.png)
 

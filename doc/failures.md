@@ -249,3 +249,76 @@ flow's metal fill cleared only the top metals; these rules judge a whole
 chip. Fix: none in the block. The flow bench prints them as
 chip_density_rules and leaves them out of violations, which count the
 router's DRC, antennas and every other KLayout rule (all 0).
+
+## 21 RF rows met only on an ideal ground
+
+Seen: every RF row was met while the macro's ground was called gnd, and 2 nH
+between that pin and node 0 changed no figure. Cause: ngspice makes any node
+called gnd node 0, inside a subcircuit too, so the driver's 35 pH of
+degeneration was the only inductance to ground and the return was never
+simulated. Fix: the ground is vss in every sheet, symbol, netlist, deck and
+layout label; the macro benches return it to node 0 through 10 pH and
+20 mohm and feed vdd through 1 nH; the driver got its own decoupling (10 pF
+cap_cmim in series with a 4.5 ohm rppd). Shown by: `make ground-return`
+(build/runs/ground_return.txt, extracted core): with the 10 pH return the
+sparam figures at tt are 3.53 dB gain, 27.6 dB isolation and -11.2 dB S11;
+0 pH gives 2.78 dB, 24.7 dB and -14.6 dB, and S11 misses -8 dB from 20 pH at
+ff_cold (-7.36 dB) and at 25 pH at tt (-6.96 dB).
+
+## 22 Collector DC set by the choke's RF resistance
+
+Seen: the inductor model carried its 24 GHz resistance (10.8 ohm for 1 nH) at
+DC, and driver.sch counted it in the collector's DC. With a realistic 1.5 ohm
+the -6 dBm collector peak at ff_cold rose to 1.567 V against 1.5 V. Cause: a
+plain series R that meets the Q at 24 GHz is ten times the trace's DC
+resistance. Fix: spice/inductor.spice is an R-L ladder (1.5 ohm per nH at
+DC, a skin-effect rung that meets Q = 14 at 24 GHz, shunt capacitance to
+vss) and Rfeed rose from 8 to 17 ohm (rppd 30/1.7 um), so the collector's DC
+is set by Rfeed alone. Shown by: overdrive at ff_cold and -6 dBm, 1.386 V
+(schematic driver, extracted core); `make choke-dc`, 1.406 V at 0.5 ohm to
+1.356 V at 3 ohm (build/runs/choke_dc.txt).
+
+## 23 Core routes outside the netlist and a core symmetric about one diagonal
+
+Seen: the first core left Ccom by one 155 um diagonal arm and reached lanes 3
+and 4 over 253 um, lanes 1 and 2 over 113 um, and none of these lines was
+in a deck: put in by hand they moved the isolation null from 24 to 20.8 GHz
+and gave 0.88 dB of imbalance. Cause: extraction gives capacitance only, and
+the floorplan put the common node at a corner. Fix: the core is redrawn
+four-fold symmetric (layout/core.py): Ccom at the centre over the star, each
+lane's capacitor, star resistor, detector and its two TopMetal2 leads in one
+quarter cell turned four times, the feed on the north-east diagonal.
+layout/core.py prints each route's length, width and Grover inductance; the
+macro carries each lane's leads (102.0 and 80.1 pH) and the feed (37.6 pH) as
+series elements, tests/test_routes.py holds the netlist to the printed
+routes, and the divider was resized for the driver seen through the feed
+(make y22: 31.0 mS and 98.4 fF at tt; Ccom 11.49 um, lane capacitors
+4.1 um, spirals 351 pH). Shown by: sparam at the four corners, imbalance and
+phase_imbalance over 40 samples (CI run, extracted core).
+
+## 24 Ground plane without slits
+
+Seen: the redrawn core's Metal4 and Metal5 ground plane failed the kit's
+Slt.c.M4 and Slt.c.M5 (metal wider than 30 um needs slits) at nine places.
+Cause: the plane is 78 um across. Fix: 3 um holes on a 10 um grid, each kept
+1.5 um from the vias and MIM on its layer; DRC 0 (core configuration).
+
+## 25 Drawn quarters refusing a netlist whose lanes differ
+
+Seen: the planted lane capacitor slip could no longer be drawn: the first cut
+of the four-fold script stopped when the four lane capacitors differed.
+Cause: one quarter cell was drawn from lane 1's sizes and turned four times.
+Fix: a quarter is drawn from its own lane's capacitor and star resistor, and
+equal lanes share one cell. Shown by: the slip patch built by `make netlists
+layout` and the fault run of row gain (CI run).
+
+## 26 A decoupling study referenced to the wrong node
+
+Seen: a first check of the decoupling against an ideal supply showed a
+spurious anti-resonance near 11 GHz (mu 0.24). Cause: the ideal supply was
+tied to node 0 while the macro's ground sits on the 10 pH return, so the
+decoupling capacitor and the return formed a tank that a real supply does
+not have. Fix: the reference case feeds vdd from a source referred to vss.
+Shown by: the decoupling study at tt and ff_cold, where the 1 nH lead with
+10 pF and 4.5 ohm moves gain by -0.02 dB, isolation by -0.05 dB, S11 by 0.04 dB
+and S22 by 0.06 dB against that reference (sparam).
