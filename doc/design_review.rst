@@ -9,8 +9,11 @@ Every figure below names the run that made it. "CI run" is the sign-off
 run of a clean-clone CI (`signoff run signoff/quadsplit.toml`, report in
 build/signoff/quadsplit), in which the divider's capacitors and resistors and
 the six detectors are the extracted drawn core (capacitance only) and the
-other blocks are schematics. Design runs are the make targets named, on the
-same netlists unless marked schematic.
+other blocks are schematics. Since the third round (section 7) every macro
+bench returns the macro's vss to node 0 through 10 pH and 20 mohm, feeds vdd
+through a 1 nH lead and carries the drawn core's route inductances. Design
+runs are the make targets named, on the same netlists unless marked
+schematic.
 
 1 Findings
 ----------
@@ -505,9 +508,11 @@ cover them.
        (within 1 dB at 24 GHz).
      - model bench at the four corners (CI run); ``make model-band`` from 20
        to 28 GHz.
-     - largest lane gain difference at 24 GHz 0.016 dB (ff_cold) to
-       0.039 dB (ss_hot); over 22 to 26 GHz at most 0.15 dB, at 20 and
-       28 GHz at most 0.49 dB (make model-band)
+     - largest lane gain difference at 24 GHz 0.46 dB (ss_hot) to 0.52 dB
+       (ss_cold, ff_cold), with the macro on its ground return and supply
+       lead while the model's blocks are fitted with their ground on node 0;
+       over 22 to 26 GHz at most 0.70 dB, at 20 and 28 GHz at most 0.81 dB
+       (make model-band)
    * - Model fit
      - Known divider elements and a known biquad are fitted back; unstable
        poles are refused; the worst lane is taken in either order; cut or
@@ -533,5 +538,147 @@ cover them.
    * - What the self-test cannot see
      - Lane 1's star resistor shorted or open in the extracted core.
      - ``make star-faults`` at tt, ss_hot and ff_cold.
-     - isolation 14.55 to 14.73 dB shorted and 13.02 to 13.17 dB open,
-       band minimum gain within 0.02 dB of the intact core
+     - isolation 14.47 to 14.57 dB shorted and 12.43 to 12.68 dB open,
+       band minimum gain within 0.01 dB of the intact core (make
+       star-faults, with the ground return, supply lead and drawn routes)
+
+7 Findings of the third round: the RF path on a real ground
+-----------------------------------------------------------
+
+The third review found that the RF rows were met on an ideal view. The
+rows of sections 1 to 6 keep the figures of the runs that closed them,
+before this round; the figures on the real view are the ones below and in
+the README and datasheet. Each finding below has its run; figures marked "CI run" come from the sign-off
+run of the same commit (extracted core, schematic driver, bias, mux and
+comparator, lumped inductors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 20 18 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - E1
+     - The ground was called gnd, which ngspice makes node 0, so no return
+       was simulated; 25 pH of return took S11 to -7.45 dB and isolation
+       to 22.6 dB; the macro had no decoupling.
+     - high
+     - Ground renamed vss in every sheet, symbol, netlist, deck and layout
+       label; every macro bench returns vss through 10 pH and 20 mohm and
+       feeds vdd through 1 nH; decoupling on the driver sheet: 4 pF
+       cap_cmim, and 10 pF cap_cmim behind a 4.5 ohm rppd that damps the
+       lead's tank.
+     - ``make ground-return`` (0 to 25 pH, and an ideal supply referred to
+       vss, at tt and ff_cold; build/runs/ground_return.txt, every line
+       kept); overdrive and whole at the four corners (CI run).
+     - tt at 0, 5, 10, 15, 20, 25 pH: gain 2.82, 3.18, 3.56, 3.96, 4.37,
+       4.81 dB; isolation 24.5, 25.8, 27.5, 26.3, 25.0, 23.9 dB; S11 -14.6,
+       -12.8, -11.2, -9.7, -8.3, -7.0 dB; mu 1.192 to 1.204; S22 -18.2 to
+       -20.9 dB. ff_cold: gain 3.80, 4.18, 4.57, 4.99, 5.43, 5.90 dB;
+       isolation 24.3, 25.6, 26.4, 25.1, 24.0, 22.9 dB; S11 -13.6, -11.8,
+       -10.2, -8.7, -7.4, -6.1 dB; mu 1.213 to 1.227; S22 -20.9 to -22.9 dB.
+       S11 misses -8 dB from 20 pH at ff_cold and at 25 pH at tt. The 1 nH
+       lead against an ideal supply referred to vss moves gain by -0.02 dB,
+       isolation by +0.13 dB (tt) and -0.08 dB (ff_cold), S11 by -0.03 dB
+       and S22 by -0.02 and -0.01 dB. Across the macro, vdd ripples 7.1 to
+       8.9 mV peak to peak at -6 dBm (overdrive) and 6.1 to 7.6 mV at
+       -10 dBm (whole); through a 3 GHz probe the tank's ringing late in the
+       run is 0.11 to 0.14 mV (overdrive) and 0.59 to 0.85 mV (whole), and
+       vdd dips 24 to 48 mV (overdrive) and 12 to 26 mV (whole) when the RF
+       switches on at 0 ns (CI run).
+     - met at the 10 pH return; the macro needs a return of 15 pH or less
+   * - E2
+     - The core's long lines were in no deck: 139 pH on the common node's
+       arm and 89 pH on each lane strip moved the isolation null from 24 to
+       20.8 GHz.
+     - high
+     - Every RF route of the core over 20 um is a series inductance in
+       spice/quadsplit.spice and benches/core_iso.sp, by Grover's
+       straight-bar formula from the length and width that layout/core.py
+       prints; the spirals are cut to absorb them.
+     - pytest test_routes (the netlists against build/layout/routes.txt);
+       sparam at the four corners (CI run); core_iso (core.toml, CI run).
+     - 102.0 pH from Ccom (117.08 x 2 um) and 80.1 pH from the lane
+       capacitor (96.23 x 2 um) on every lane, 37.6 pH of feed; spirals
+       351 pH. Gain 2.09 (ss_hot) to 4.57 dB (ff_cold), isolation 26.4
+       (ff_cold) to 27.5 dB (tt), S11 -10.2 to -12.4 dB, S22 -16.7 to
+       -21.9 dB, mu 1.186 to 1.225 (CI run)
+     - met
+   * - E3
+     - The core was symmetric about one diagonal only; lanes 3 and 4 had
+       130 pH more than lanes 1 and 2 (0.88 dB of imbalance).
+     - high
+     - Core redrawn four-fold symmetric: Ccom at the centre over the star,
+       one quarter cell per lane turned four times, the feed on the
+       north-east diagonal, the detectors beyond the lane capacitors with
+       taps under 20 um, the replica and dummy in the free corners.
+       The macro netlist gives each lane its own route elements, so the
+       imbalance bench sees each lane's drawn leads.
+     - core.toml (DRC, LVS, kit rules, core_iso, the star-via fault); imbalance
+       over 40 samples at the four corners (CI run).
+     - DRC 0, LVS match, own rule counts 0; core 245.50 x 245.50 um
+       (60,270 um2, above the 0.05 mm2 goal); largest imbalance 0.013 dB
+       (ff_cold), every sample within 0.5 dB (CI run)
+     - met; area goal missed
+   * - E4
+     - The inductor model carried its 24 GHz resistance at DC (10.8 ohm on
+       the choke); with 1.5 ohm the -6 dBm collector peak at ff_cold was
+       1.567 V.
+     - high
+     - spice/inductor.spice: 1.5 ohm per nH at DC, a skin-effect R-L rung
+       meeting Q 14 at 24 GHz, end capacitance to vss; Rfeed 17 ohm sets the
+       collector's DC alone.
+     - overdrive at the four corners (CI run); ``make choke-dc`` (choke at
+       0.5 to 3 ohm at ff_cold and -6 dBm; spirals 5 percent under and over
+       at tt and ff_cold; build/runs/choke_dc.txt and branch_spread.txt).
+     - collector peak 1.386 V at ff_cold, 1.188 to 1.288 V elsewhere (CI
+       run); 1.406, 1.396, 1.386, 1.376, 1.357 V at 0.5, 1, 1.5, 2, 3 ohm;
+       spirals -5 and +5 percent: tt gain 3.69 and 3.41 dB, isolation 25.9
+       and 25.8 dB, S22 -20.3 and -18.0 dB; ff_cold gain 4.68 and 4.44 dB,
+       isolation 25.1 and 25.6 dB, S22 -23.4 and -20.6 dB
+     - met
+   * - E5
+     - The driver's col, base, emit and com had no wire loads, and its
+       cap_cmim devices no plate-to-substrate capacitance.
+     - medium
+     - Wire loads at 0.1 fF/um with their lengths in a comment, and the kit's
+       cap_rfcmim plate capacitance on Cdc1 and Cdc2, in spice/quadsplit.spice;
+       ``make y22`` through the feed, sizing.py with the new source, Ccom
+       and the lane capacitors resized (11.49 um and 4.1 um square).
+     - ``make y22`` (tt); scripts/sizing.py --rs 32.25 --cs 98.4; pytest
+       test_sizing.
+     - Y22 at 24 GHz through the feed 31.0 mS and 98.4 fF at tt when the
+       divider was sized (97.6 fF, and 94.0 to 105.8 fF over the corners,
+       with the 4 pF decoupling added after); Zb 80.3 ohm, 533 pH a branch,
+       Ccom net 232 fF, lane 82.6 fF before the lane capacitors were trimmed
+       to centre S22 over the corners
+     - met
+   * - E11
+     - Nothing judged the lanes' phase.
+     - medium
+     - Own row phase_imbalance on the imbalance bench: worst lane-to-lane
+       phase at 24 GHz over 40 samples, at most 2 degrees (230 fs); the
+       bench prints each lane's group delay.
+     - imbalance at the four corners, 40 samples each (CI run); pytest
+       known-answer, order and wrap cases in test_sparam.
+     - worst 1.38 degrees (ss_cold), 1.37 (ss_hot), 1.18 (tt), 0.99
+       (ff_cold); group delay 33.0 to 34.2 ps at tt, 35.5 to 36.6 ps at
+       ss_hot and ss_cold, 30.5 to 31.7 ps at ff_cold (CI run)
+     - met
+   * - E14
+     - A 75 to 100 um feed before the split (60 to 85 pH) shifts the source
+       that the divider is sized for.
+     - high
+     - The feed is drawn on the north-east diagonal, 53.17 x 2.2 um
+       (37.6 pH), in the netlist; Y22 is measured through it and
+       sizing.py takes --cs and --lfeed beside --rs.
+     - pytest test_sizing (36 ohm and 105 fF behind 85 pH give 27.17 -
+       j2.66 ohm); ``make y22``.
+     - the driver seen at Ccom through the feed is 32.3 ohm with 97.6 fF at
+       tt (make y22)
+     - met

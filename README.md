@@ -27,32 +27,35 @@ screens all four ports with DC signals while the clock runs.
 
 ## Results
 
-The table below lists the main figures from the sign-off run of a
-clean-clone CI (`signoff run signoff/quadsplit.toml`, report in
-build/signoff/quadsplit), at the corners of the locked limits. In that run
-the divider's capacitors and star resistors and the six detectors are the
-drawn core, extracted with its capacitance (build/layout/core.gds from
-`make layout`); the driver, bias, mux, comparator and the lumped inductors
-are schematics or models. The Source column says which.
+The table below lists the main figures from the sign-off run
+(`signoff run signoff/quadsplit.toml`, report in build/signoff/quadsplit),
+at the corners of the locked limits. In that run the divider's capacitors
+and star resistors and the six detectors are the drawn core, extracted with
+its capacitance (build/layout/core.gds from `make layout`); the driver,
+bias, mux, comparator and the lumped inductors are schematics or models.
+Every bench returns the macro's vss to node 0 through 10 pH and 20 mohm,
+feeds vdd through a 1 nH lead and carries the drawn core's route
+inductances. The Source column says which view made each figure.
 
 | Row | Limit | Worst figure | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| gain, 22 to 26 GHz | at least 0 dB | 1.73 dB | ss_hot | sparam | extracted core | met |
-| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 26.5 dB | ff_cold | sparam | extracted core | met |
-| input S11 at 24 GHz | at most -8 dB | -14.0 dB | ff_cold | sparam | extracted core | met |
-| stability mu, 0.1 to 100 GHz | at least 1 | 1.177 | ss_cold | sparam | extracted core | met |
-| output S22 (stretch) | at most -15 dB | -16.2 dB | ss_cold | sparam | extracted core | met |
-| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.019 dB, all within | ss_hot, ss_cold | imbalance | extracted core | met |
-| collector peak at -6 dBm | at most 1.5 V | 1.380 V | ff_cold | overdrive | extracted core | met |
-| mission power at -10 dBm | at most 24 mW | 20.7 mW | tt | power | extracted core | met |
-| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.32 dB) | all four | whole | extracted core | met |
-| self-test decision, 40 samples at 1.14 V | 95 % | 70 % (97.5 % at ss_cold, 100 % at ff_cold) | ss_hot | selftest | extracted core | missed, pending |
-| open branch caught at -14 dBm | lane 4 fails | fails, -3.68 dB | ff_cold | open_branch | extracted core | met |
+| gain, 22 to 26 GHz | at least 0 dB | 2.09 dB | ss_hot | sparam | extracted core | met |
+| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 26.4 dB | ff_cold | sparam | extracted core | met |
+| input S11 at 24 GHz | at most -8 dB | -10.2 dB | ff_cold | sparam | extracted core | met |
+| stability mu, 0.1 to 100 GHz | at least 1 | 1.186 | ss_cold | sparam | extracted core | met |
+| output S22 (stretch) | at most -15 dB | -16.7 dB | ss_cold | sparam | extracted core | met |
+| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.013 dB, all within | ff_cold | imbalance | extracted core | met |
+| lane-to-lane phase at 24 GHz, 40 samples (own row) | at most 2 degrees | 1.38 degrees | ss_cold | imbalance | extracted core | met |
+| collector peak at -6 dBm | at most 1.5 V | 1.386 V | ff_cold | overdrive | extracted core | met |
+| mission power at -10 dBm | at most 24 mW | 21.5 mW | tt | power | extracted core | met |
+| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.83 dB) | all four | whole | extracted core | met |
+| self-test decision, 40 samples at 1.14 V | 95 % | 77.5 % (95 % at ss_cold, 100 % at ff_cold) | ss_hot | selftest | extracted core | missed, pending |
+| open branch caught at -14 dBm | lane 4 fails | fails, -3.60 dB | ff_cold | open_branch | extracted core | met |
 | good part passes at -14 dBm | 4 lanes | 4 lanes | ss_hot | whole | extracted core | met |
 | sequencer bench and reset test | 0 | 0 and 0 | | logic | RTL | met |
-| core isolation, kit inductors outside | at least 20 dB | 26.8 dB | ff_cold | core_iso (core.toml) | extracted core | met |
+| core isolation, kit inductors and routes outside | at least 20 dB | 23.9 dB | ss_hot | core_iso (core.toml) | extracted core | met |
 | core DRC, LVS, LU.b and wide-line spacing | clean | 0, match, 0 | | core.toml | drawn core | met |
-| model gain at 24 GHz against transistors | within 1 dB | 0.039 dB | ss_hot | model | Verilog-A model and extracted core | met |
+| model gain at 24 GHz against transistors | within 1 dB | 0.52 dB | ff_cold | model | Verilog-A model and extracted core | met |
 | sequencer worst setup or hold slack, 500 MHz | at least 0 ns | 0.125 ns (hold) | fast Liberty corner | flow | routed sequencer | met |
 | sequencer routing and DRC violations | 0 | 0 | | flow | routed sequencer | met |
 
@@ -73,11 +76,14 @@ while the items in signoff/pending stand, each with its reason, and no
 release is cut while one does.
 
 The drawn core (`make layout`, KLayout script layout/core.py) is
-227.88 x 287.67 um, 65,554 um2: the lane branches on the four sides, the star
-resistors under the common node, the replica and dummy on the axis, and each
-detector's eight npn13G2 in a row. Its own configuration,
-signoff/core.toml, runs the kit's DRC and LVS, the extraction and the core's
-isolation bench, and ends SIGNOFF PASS in CI (DRC 0, LVS match, core isolation 26.8 to 28.4 dB, all own rule counts 0).
+245.50 x 245.50 um, 60,270 um2, four-fold symmetric about the common node:
+Ccom at the centre over the star, one quarter cell per lane (its capacitor,
+star resistor, detector and the TopMetal2 leads out to its inductor) turned
+four times, the driver's feed on the north-east diagonal, the replica and
+dummy in the free corners. The plot outlines the four inductors and the
+driver's place. Its own configuration, signoff/core.toml, runs the kit's DRC
+and LVS, the extraction and the core's isolation bench, and ends SIGNOFF PASS
+(DRC 0, LVS match, core isolation 23.9 to 24.9 dB, all own rule counts 0).
 
 ![drawn core](doc/core.png)
 
@@ -120,7 +126,7 @@ part at ss_hot and an open branch at ff_cold at the tester's level, over
 mismatch samples), `make crossings` (each block's shortest bench at the
 crossings of the ranges, every line kept, misses too), `make model-band`
 (the model against the transistors from 20 to 28 GHz at every corner),
-`make star-faults` (lane 1's star resistor shorted and open), `make flow`
+`make star-faults` (lane 1's star resistor shorted and open), `make ground-return` (S11, gain, isolation, mu and S22 with the ground return from 0 to 25 pH, and against an ideal supply, at tt and ff_cold), `make choke-dc` (the -6 dBm collector peak at ff_cold with the choke's DC resistance from 0.5 to 3 ohm, and the S-parameters with the branch spirals 5 percent off at tt and ff_cold), `make flow`
 (the sequencer through the OpenROAD flow by hand), `make sheets-check`
 (each leaf sheet's netlist against the one before the redraw), `make testpath`,
 `make plots`, `make gain-plot`, `make margins-plot` and `make core-plot`.

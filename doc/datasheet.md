@@ -113,25 +113,31 @@ corners (tt 1.20 V 27 C, ss_hot 1.14 V 85 C, ss_cold 1.14 V -5 C, ff_cold
 process) at ibias 1.4 mA. Unless the source says otherwise, each figure comes
 from the CI sign-off run (`signoff run signoff/quadsplit.toml`), whose
 netlist holds the drawn core extracted with its capacitance and the
-schematics of the driver, bias, mux and comparator. Model rows come from the
+schematics of the driver, bias, mux and comparator, with vss returned through
+10 pH and 20 mohm, vdd fed through 1 nH and the core's routes as series
+inductances. Model rows come from the
 Verilog-A model of section 7, fitted in the same run.
 
 | Parameter | Conditions | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Lane gain S21 | 22 to 26 GHz, band minimum | 3.07 | 1.73 | 2.54 | 4.02 | dB | sparam |
-| Lane gain S21 | 24 GHz, worst lane | 3.96 | 2.72 | 3.52 | 4.84 | dB | model bench, transistors |
-| Lane gain S21, model | 24 GHz, worst lane | 3.98 | 2.76 | 3.55 | 4.85 | dB | model bench, Verilog-A |
-| Model gain error | 24 GHz, worst lane | 0.024 | 0.039 | 0.028 | 0.016 | dB | model bench |
-| Lane gain, large signal | -10 dBm, 24 GHz, self-test running, lowest lane | 3.60 | 2.32 | 3.17 | 4.50 | dB | whole |
-| Lane gain at -6 dBm | lane 1, 24 GHz | 2.46 | 1.26 | 1.80 | 3.39 | dB | make compression |
-| Port-to-port isolation | 22 to 26 GHz, worst pair | 27.5 | 27.3 | 26.9 | 26.5 | dB | sparam |
-| Input S11 | 24 GHz | -15.3 | -16.6 | -15.4 | -14.0 | dB | sparam |
-| Lane S22 | 22 to 26 GHz, worst lane | -18.3 | -16.2 | -16.2 | -20.8 | dB | sparam |
-| Stability mu | 0.1 to 100 GHz, each lane | 1.192 | 1.181 | 1.177 | 1.213 | | sparam |
-| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.012 | 0.019 | 0.018 | 0.008 | dB | imbalance |
-| Collector peak | -6 dBm | 1.303 | 1.222 | 1.236 | 1.380 | V | overdrive |
-| Mission supply power | -10 dBm, bias currents counted at vdd | 20.7 | | | | mW | power |
-| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 70 | 97.5 | 100 | % | selftest |
+| Lane gain S21 | 22 to 26 GHz, band minimum | 3.56 | 2.09 | 2.96 | 4.57 | dB | sparam |
+| Lane gain S21 | 24 GHz, worst lane | 4.60 | 3.31 | 4.16 | 5.48 | dB | model bench, transistors |
+| Lane gain S21, model | 24 GHz, worst lane | 4.09 | 2.85 | 3.64 | 4.96 | dB | model bench, Verilog-A |
+| Model gain error | 24 GHz, worst lane | 0.51 | 0.46 | 0.52 | 0.52 | dB | model bench |
+| Lane gain, large signal | -10 dBm, 24 GHz, self-test running, lowest lane | 4.20 | 2.83 | 3.74 | 5.13 | dB | whole |
+| Lane gain at -6 dBm | lane 1, 24 GHz | 2.68 | 1.48 | 1.91 | 3.67 | dB | make compression |
+| Port-to-port isolation | 22 to 26 GHz, worst pair | 27.5 | 26.8 | 26.5 | 26.4 | dB | sparam |
+| Input S11 | 24 GHz | -11.2 | -12.4 | -11.3 | -10.2 | dB | sparam |
+| Lane S22 | 22 to 26 GHz, worst lane | -19.1 | -16.9 | -16.7 | -21.9 | dB | sparam |
+| Stability mu | 0.1 to 100 GHz, each lane | 1.202 | 1.190 | 1.186 | 1.225 | | sparam |
+| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.010 | 0.007 | 0.007 | 0.013 | dB | imbalance |
+| Lane phase spread | 24 GHz, largest of 40 mismatch samples | 1.18 | 1.37 | 1.38 | 0.99 | degrees | imbalance |
+| Lane group delay | 24 GHz, all lanes over 40 mismatch samples | 33.0 to 34.2 | 35.6 to 36.6 | 35.5 to 36.6 | 30.5 to 31.7 | ps | imbalance |
+| Collector peak | -6 dBm | 1.288 | 1.189 | 1.205 | 1.386 | V | overdrive |
+| Supply ripple across the macro | -6 dBm, peak to peak | 8.1 | 7.1 | 7.5 | 8.9 | mV | overdrive |
+| Supply dip at RF turn-on | -6 dBm, through a 3 GHz probe | 36 | 24 | 29 | 48 | mV | overdrive |
+| Mission supply power | -10 dBm, bias currents counted at vdd | 21.5 | | | | mW | power |
+| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 77.5 | 95 | 100 | % | selftest |
 | Self-test, good part | -10 dBm, lanes passed | 4 | 4 | 4 | 4 | | whole |
 
 The specification asks for 95 percent of right decisions. The ss_hot figure
@@ -140,13 +146,13 @@ runs outside CI, each at the corners it names.
 
 | Parameter | Conditions | Value | Unit | Source |
 |---|---|---|---|---|
-| Driver output capacitance | 24 GHz, absorbed at com, four corners | 103.7 to 108.6 | fF | make y22 (driver schematic) |
+| Driver output capacitance | 24 GHz, seen at com through the feed, four corners | 94.0 to 105.8 | fF | make y22 (driver schematic) |
 | Self-test threshold | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.9 to 25.5 | mV | make offset |
 | Self-test threshold | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 30.9 to 32.4 | mV | make offset |
 | Decision-path offset, sigma | RF off, 40 seeds | 3.0 (ss_hot), 2.63 (ff_cold) | mV | make offset |
 | ith pin current | v(ith) = 0.41 V, 1.14 V | 48 | uA | calculated from the dividers |
-| Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.55 to 14.73 | dB | make star-faults |
-| Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 13.02 to 13.17 | dB | make star-faults |
+| Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.47 to 14.57 | dB | make star-faults |
+| Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 12.43 to 12.68 | dB | make star-faults |
 
 ## 6 Curves
 
@@ -160,8 +166,8 @@ Touchstone files by `make touchstone` (section 7).
 
 Lane 1 gain against input level is shown below (`make compression`, power
 bench at -15, -12, -9 and -6 dBm, gain from the lane's peak-to-peak swing,
-extracted core). The gain falls by about 1.2 dB from -15 to -6 dBm at every
-corner, most of it above -9 dBm. The run prints the mission_power row as
+extracted core). The gain falls by 1.6 to 2.0 dB from -15 to -6 dBm,
+most of it above -9 dBm. The run prints the mission_power row as
 missed away from tt and -10 dBm, where that row does not apply.
 
 ![Lane gain against input level](gain_vs_level.png)
@@ -173,7 +179,7 @@ margin is the -12 dBm lane's rise above the threshold and the fail margin the
 threshold's height above the -18 dBm lane, both at the comparator's input
 and before its own offset, so a sample with a small positive margin can
 still decide wrong (crosses). At ss_hot the pass margins have a median of
-5.0 mV against 13.9 mV for the fail margins, which is the threshold's
+4.3 mV against 14.3 mV for the fail margins, which is the threshold's
 centring error of section 9.
 
 ![Decision margins](decision_margins.png)
@@ -202,11 +208,11 @@ element. The parameters are listed below, with the values fitted at tt
 
 | Parameter | Meaning | tt value |
 |---|---|---|
-| l1 to l4, r1 to r4 | branch inductance and series loss, common node to lane | 583.5 pH, 6.33 ohm |
+| l1 to l4, r1 to r4 | branch inductance and series loss, common node to lane | 566.9 pH, 4.37 ohm |
 | rs1 to rs4 | star resistor of each lane | 57.6 ohm |
-| c_star | star node capacitance | 7.4 fF |
-| g_lane1 to g_lane4, c_lane1 to c_lane4 | lane shunt: lane capacitor, detector loading, inductor end and wiring | 0.59 mS, 91.6 fF |
-| g_com, c_com | common node shunt | 0.04 mS, 218 fF |
+| c_star | star node capacitance | 7.1 fF |
+| g_lane1 to g_lane4, c_lane1 to c_lane4 | lane shunt: lane capacitor, detector loading, inductor end and wiring | 0.59 mS, 88.7 fF |
+| g_com, c_com | common node shunt | 0.03 mS, 252 fF |
 | y11_b0 ... y22_a2 | driver Y-parameter biquads | per corner |
 
 The model bench (`model` in signoff/quadsplit.toml, scripts/model.py) fits
@@ -227,11 +233,17 @@ lane gain difference at each frequency.
 
 | Frequency | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 20 GHz | 0.27 dB | 0.21 dB | 0.31 dB | 0.19 dB |
-| 22 GHz | 0.05 dB | 0.02 dB | 0.06 dB | 0.04 dB |
-| 24 GHz | 0.02 dB | 0.04 dB | 0.03 dB | 0.02 dB |
-| 26 GHz | 0.04 dB | 0.15 dB | 0.04 dB | 0.02 dB |
-| 28 GHz | 0.20 dB | 0.49 dB | 0.23 dB | 0.11 dB |
+| 20 GHz | 0.55 dB | 0.81 dB | 0.68 dB | 0.34 dB |
+| 22 GHz | 0.49 dB | 0.54 dB | 0.55 dB | 0.41 dB |
+| 24 GHz | 0.51 dB | 0.46 dB | 0.52 dB | 0.52 dB |
+| 26 GHz | 0.69 dB | 0.63 dB | 0.67 dB | 0.70 dB |
+| 28 GHz | 0.73 dB | 0.70 dB | 0.69 dB | 0.75 dB |
+
+The model's blocks are fitted with their ground on node 0, while the macro
+returns its vss through 10 pH that the driver and the divider share, so the
+model reads about 0.5 dB under the transistors in the band; a driver fit
+with the return in it alone moved the error to 0.75 to 0.82 dB (model bench
+at tt and ff_cold), since the coupling lies in the shared path.
 
 Outside 22 to 26 GHz the biquads are extrapolated, so the model is to be
 used in the band. `make touchstone` writes the sign-off run's transistor
@@ -298,12 +310,12 @@ names its run.
 | ith open or at vdd, ibias absent | unchanged | 0000, test_done 1 | make pin-faults |
 | ith reversed (-0.41 V) | unchanged | lanes pass or fail on a 61 mV threshold; the ith current (118 uA against 48 uA) shows it | make pin-faults |
 | Star resistor of lane 1 shorted | band minimum within 0.01 dB | not run; the detectors see the same amplitude | make star-faults |
-| Star resistor of lane 1 open | band minimum within 0.02 dB | not run; the detectors see the same amplitude | make star-faults |
+| Star resistor of lane 1 open | band minimum within 0.01 dB | not run; the detectors see the same amplitude | make star-faults |
 
 A shorted or open star resistor leaves every lane's gain where it was, but
-the isolation between lanes falls to 14.6 to 14.7 dB (shorted) or 13.0 to
-13.2 dB (open) and the lane match S22 to -7 dB or -3 dB (extracted core, tt,
-ss_hot and ff_cold). The self-test cannot see either, and nor can any
+the isolation between lanes falls to 14.5 to 14.6 dB (shorted) or 12.4 to
+12.7 dB (open) and the lane match S22 to -7 dB or -3 dB (`make star-faults`,
+extracted core, tt, ss_hot and ff_cold). The self-test cannot see either, and nor can any
 amplitude test. The star resistors are drawn as single rppd devices with
 their vias checked by LVS, and a part whose lanes pull each other must be
 screened by a two-port measurement of isolation or S22.
@@ -336,9 +348,9 @@ comparator are not drawn yet. The core is above its 0.05 mm2 goal.
 ![drawn core](core.png)
 
 The core's own sign-off (`signoff run signoff/core.toml`) runs the kit's DRC
-and LVS, extracts its capacitance and judges its isolation with the kit's
-inductor model outside it. In the CI run it ends SIGNOFF PASS: DRC clean,
-LVS matched, the core's isolation 26.8 dB at ff_cold to 28.4 dB at tt, and
+and LVS, extracts its capacitance and judges its isolation with the
+project's inductor model and the drawn routes' inductance outside it. In the CI run it ends SIGNOFF PASS: DRC clean,
+LVS matched, the core's isolation with its routes 23.9 dB at ss_hot to 24.9 dB at ff_cold, and
 the project's own LU.b and wide-line spacing counts (scripts/kit_rules.py)
 all 0.
 
