@@ -139,8 +139,14 @@ or run that covers it, the figure that run gave and its status.
        model, flow and lane capacitor fault added, CI on a clean clone with
        HOME unset took 30 min 41 s and 227 CPU minutes (selftest 200 min,
        whole 11.0 min, overdrive 8.2 min, open_branch 2.0 min, imbalance
-       1.7 min, flow 1.0 min, model 0.1 min)
-     - met against the 45-minute bound, 41 s over the 30-minute aim
+       1.7 min, flow 1.0 min, model 0.1 min); on the real view of
+       section 7 (ground return, supply lead, routes, decoupling), CI on a
+       clean clone with HOME unset took 39 min 56 s and 294 CPU minutes
+       (selftest 261 min, 130 s a run with eight at once; whole 15.0 min;
+       overdrive 9.0 min; open_branch 2.1 min; imbalance 2.2 min; flow
+       1.1 min)
+     - met against the 45-minute bound, 9 min 56 s over the 30-minute aim;
+       294 CPU minutes against the earlier 228, listed in signoff/pending
 
 2 Cases from the second review
 ------------------------------
@@ -364,14 +370,20 @@ has its run.
        model, flow and lane capacitor fault added, CI on a clean clone with
        HOME unset took 30 min 41 s and 227 CPU minutes (selftest 200 min,
        whole 11.0 min, overdrive 8.2 min, open_branch 2.0 min, imbalance
-       1.7 min, flow 1.0 min, model 0.1 min)
-     - met against the 45-minute bound, 41 s over the 30-minute aim
+       1.7 min, flow 1.0 min, model 0.1 min); on the real view of
+       section 7 (ground return, supply lead, routes, decoupling), CI on a
+       clean clone with HOME unset took 39 min 56 s and 294 CPU minutes
+       (selftest 261 min, 130 s a run with eight at once; whole 15.0 min;
+       overdrive 9.0 min; open_branch 2.1 min; imbalance 2.2 min; flow
+       1.1 min)
+     - met against the 45-minute bound, 9 min 56 s over the 30-minute aim;
+       294 CPU minutes against the earlier 228, listed in signoff/pending
    * - D8
      - The first README command fails in a fresh clone.
      - medium
      - The Makefile builds the venv for every target that runs Python.
      - ``make whole`` in a fresh clone with HOME unset.
-     - function_tt met: lanes_ok 4, lowest lane gain 3.62 dB at tt and -10 dBm; exit 0 (whole, fresh clone, HOME unset)
+     - function_tt met: lanes_ok 4, lowest lane gain 3.62 dB at tt and -10 dBm; exit 0 (whole, fresh clone, HOME unset); on the real view of section 7, lanes_ok 4, lowest lane gain 4.20 dB, exit 0 (whole, fresh clone, HOME unset)
      - met
    * - D9
      - Bad input prints a wrong figure as valid.
@@ -586,7 +598,7 @@ comparator, lumped inductors).
        lead against an ideal supply referred to vss moves gain by -0.02 dB,
        isolation by +0.13 dB (tt) and -0.08 dB (ff_cold), S11 by -0.03 dB
        and S22 by -0.02 and -0.01 dB. Across the macro, vdd ripples 7.1 to
-       8.9 mV peak to peak at -6 dBm (overdrive) and 6.1 to 7.6 mV at
+       9.0 mV peak to peak at -6 dBm (overdrive) and 6.1 to 7.6 mV at
        -10 dBm (whole); through a 3 GHz probe the tank's ringing late in the
        run is 0.11 to 0.14 mV (overdrive) and 0.59 to 0.85 mV (whole), and
        vdd dips 24 to 48 mV (overdrive) and 12 to 26 mV (whole) when the RF
@@ -636,8 +648,9 @@ comparator, lumped inductors).
      - overdrive at the four corners (CI run); ``make choke-dc`` (choke at
        0.5 to 3 ohm at ff_cold and -6 dBm; spirals 5 percent under and over
        at tt and ff_cold; build/runs/choke_dc.txt and branch_spread.txt).
-     - collector peak 1.386 V at ff_cold, 1.188 to 1.288 V elsewhere (CI
-       run); 1.406, 1.396, 1.386, 1.376, 1.357 V at 0.5, 1, 1.5, 2, 3 ohm;
+     - collector peak 1.387 V at ff_cold, 1.190 to 1.287 V elsewhere (CI
+       run); 1.406, 1.396, 1.386, 1.376, 1.357 V at 0.5, 1, 1.5, 2, 3 ohm
+       (make choke-dc, run while the bench integrated by gear at a 1 ps cap);
        spirals -5 and +5 percent: tt gain 3.69 and 3.41 dB, isolation 25.9
        and 25.8 dB, S22 -20.3 and -18.0 dB; ff_cold gain 4.68 and 4.44 dB,
        isolation 25.1 and 25.6 dB, S22 -23.4 and -20.6 dB

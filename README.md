@@ -46,7 +46,7 @@ inductances. The Source column says which view made each figure.
 | output S22 (stretch) | at most -15 dB | -16.7 dB | ss_cold | sparam | extracted core | met |
 | imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.013 dB, all within | ff_cold | imbalance | extracted core | met |
 | lane-to-lane phase at 24 GHz, 40 samples (own row) | at most 2 degrees | 1.38 degrees | ss_cold | imbalance | extracted core | met |
-| collector peak at -6 dBm | at most 1.5 V | 1.386 V | ff_cold | overdrive | extracted core | met |
+| collector peak at -6 dBm | at most 1.5 V | 1.387 V | ff_cold | overdrive | extracted core | met |
 | mission power at -10 dBm | at most 24 mW | 21.5 mW | tt | power | extracted core | met |
 | whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.83 dB) | all four | whole | extracted core | met |
 | self-test decision, 40 samples at 1.14 V | 95 % | 77.5 % (95 % at ss_cold, 100 % at ff_cold) | ss_hot | selftest | extracted core | missed, pending |

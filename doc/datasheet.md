@@ -133,8 +133,8 @@ Verilog-A model of section 7, fitted in the same run.
 | Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.010 | 0.007 | 0.007 | 0.013 | dB | imbalance |
 | Lane phase spread | 24 GHz, largest of 40 mismatch samples | 1.18 | 1.37 | 1.38 | 0.99 | degrees | imbalance |
 | Lane group delay | 24 GHz, all lanes over 40 mismatch samples | 33.0 to 34.2 | 35.6 to 36.6 | 35.5 to 36.6 | 30.5 to 31.7 | ps | imbalance |
-| Collector peak | -6 dBm | 1.288 | 1.189 | 1.205 | 1.386 | V | overdrive |
-| Supply ripple across the macro | -6 dBm, peak to peak | 8.1 | 7.1 | 7.5 | 8.9 | mV | overdrive |
+| Collector peak | -6 dBm | 1.287 | 1.190 | 1.205 | 1.387 | V | overdrive |
+| Supply ripple across the macro | -6 dBm, peak to peak | 8.1 | 7.1 | 7.5 | 9.0 | mV | overdrive |
 | Supply dip at RF turn-on | -6 dBm, through a 3 GHz probe | 36 | 24 | 29 | 48 | mV | overdrive |
 | Mission supply power | -10 dBm, bias currents counted at vdd | 21.5 | | | | mW | power |
 | Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 77.5 | 95 | 100 | % | selftest |

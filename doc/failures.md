@@ -258,12 +258,12 @@ called gnd node 0, inside a subcircuit too, so the driver's 35 pH of
 degeneration was the only inductance to ground and the return was never
 simulated. Fix: the ground is vss in every sheet, symbol, netlist, deck and
 layout label; the macro benches return it to node 0 through 10 pH and
-20 mohm and feed vdd through 1 nH; the driver got its own decoupling (10 pF
-cap_cmim in series with a 4.5 ohm rppd). Shown by: `make ground-return`
-(build/runs/ground_return.txt, extracted core): with the 10 pH return the
-sparam figures at tt are 3.53 dB gain, 27.6 dB isolation and -11.2 dB S11;
-0 pH gives 2.78 dB, 24.7 dB and -14.6 dB, and S11 misses -8 dB from 20 pH at
-ff_cold (-7.36 dB) and at 25 pH at tt (-6.96 dB).
+20 mohm and feed vdd through 1 nH; the driver got its own decoupling (4 pF
+cap_cmim beside 10 pF in series with a 4.5 ohm rppd). Shown by: `make
+ground-return` (build/runs/ground_return.txt, extracted core): with the 10 pH
+return the sparam figures at tt are 3.56 dB gain, 27.5 dB isolation and
+-11.2 dB S11; 0 pH gives 2.82 dB, 24.5 dB and -14.6 dB, and S11 misses -8 dB
+from 20 pH at ff_cold (-7.35 dB) and at 25 pH at tt (-6.96 dB).
 
 ## 22 Collector DC set by the choke's RF resistance
 
@@ -274,9 +274,9 @@ plain series R that meets the Q at 24 GHz is ten times the trace's DC
 resistance. Fix: spice/inductor.spice is an R-L ladder (1.5 ohm per nH at
 DC, a skin-effect rung that meets Q = 14 at 24 GHz, shunt capacitance to
 vss) and Rfeed rose from 8 to 17 ohm (rppd 30/1.7 um), so the collector's DC
-is set by Rfeed alone. Shown by: overdrive at ff_cold and -6 dBm, 1.386 V
-(schematic driver, extracted core); `make choke-dc`, 1.406 V at 0.5 ohm to
-1.356 V at 3 ohm (build/runs/choke_dc.txt).
+is set by Rfeed alone. Shown by: overdrive at ff_cold and -6 dBm, 1.387 V
+(CI run, schematic driver, extracted core); `make choke-dc`, 1.406 V at
+0.5 ohm to 1.357 V at 3 ohm (build/runs/choke_dc.txt, gear at a 1 ps cap).
 
 ## 23 Core routes outside the netlist and a core symmetric about one diagonal
 
@@ -319,6 +319,7 @@ spurious anti-resonance near 11 GHz (mu 0.24). Cause: the ideal supply was
 tied to node 0 while the macro's ground sits on the 10 pH return, so the
 decoupling capacitor and the return formed a tank that a real supply does
 not have. Fix: the reference case feeds vdd from a source referred to vss.
-Shown by: the decoupling study at tt and ff_cold, where the 1 nH lead with
-10 pF and 4.5 ohm moves gain by -0.02 dB, isolation by -0.05 dB, S11 by 0.04 dB
-and S22 by 0.06 dB against that reference (sparam).
+Shown by: the ideal-supply case of `make ground-return` at tt and ff_cold,
+against which the 1 nH lead with the final decoupling (4 pF beside 10 pF and
+4.5 ohm) moves gain by -0.02 dB, isolation by +0.13 and -0.08 dB, S11 by
+-0.03 dB and S22 by -0.02 and -0.01 dB (build/runs/ground_return.txt).
