@@ -21,6 +21,31 @@ work="${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 pattern='^lret    vss     vret   10p$'
 count="$(grep -cE "$pattern" "$root/benches/sparam.sp" || true)"
 [ "$count" = 1 ] || { echo "ground_return.sh: $count return lines in benches/sparam.sp" >&2; exit 1; }
+lead='^(vdd     vdds    0      \{vdd\}|lvdd    vdds    vdd    1n)$'
+[ "$(grep -cE "$lead" "$root/benches/sparam.sp")" = 2 ] \
+    || { echo "ground_return.sh: the supply lead is not in benches/sparam.sp" >&2; exit 1; }
+
+# run NAME TITLE SED-ARGS...: the S-parameter bench edited by SED-ARGS in
+# the folder NAME; its deck is left in NAME/sparam.sp for the checks
+run() {
+    local name="$1" title="$2"
+    shift 2
+    mkdir -p "$work/$name"
+    {
+        echo "HELM-QUADSPLIT S-parameters $title"
+        echo ".include $SIGNOFF_HEADER"
+        echo ".include $SIGNOFF_NETLIST"
+        sed -e '1d' -e "s#\$ROOT#$root#g" -E "$@" "$root/benches/sparam.sp"
+    } > "$work/$name/sparam.sp"
+}
+
+# figures NAME: the bench in NAME, its figures printed under NAME_
+figures() {
+    (cd "$work/$1" && ngspice -b sparam.sp > sparam.log 2>&1) \
+        || { tail -20 "$work/$1/sparam.log" >&2; exit 1; }
+    "$root/build/venv/bin/python" "$root/scripts/sparam.py" figures "$work/$1/sparam.dat" \
+        | sed "s/^/${1}_/"
+}
 
 for return_ph in 0 5 10 15 20 25; do
     if [ "$return_ph" = 0 ]; then
@@ -28,37 +53,16 @@ for return_ph in 0 5 10 15 20 25; do
     else
         replace="lret    vss     vret   ${return_ph}p"
     fi
-    mkdir -p "$work/lret_$return_ph"
-    {
-        echo "HELM-QUADSPLIT S-parameters with a $return_ph pH ground return"
-        echo ".include $SIGNOFF_HEADER"
-        echo ".include $SIGNOFF_NETLIST"
-        sed -e '1d' -e "s#\$ROOT#$root#g" -E -e "s/$pattern/$replace/" "$root/benches/sparam.sp"
-    } > "$work/lret_$return_ph/sparam.sp"
-    grep -qF "$replace" "$work/lret_$return_ph/sparam.sp" \
+    run "lret_${return_ph}ph" "with a $return_ph pH ground return" -e "s/$pattern/$replace/"
+    grep -qF "$replace" "$work/lret_${return_ph}ph/sparam.sp" \
         || { echo "ground_return.sh: the $return_ph pH return is not in its deck" >&2; exit 1; }
-    (cd "$work/lret_$return_ph" && ngspice -b sparam.sp > sparam.log 2>&1) \
-        || { tail -20 "$work/lret_$return_ph/sparam.log" >&2; exit 1; }
-    "$root/build/venv/bin/python" "$root/scripts/sparam.py" figures "$work/lret_$return_ph/sparam.dat" \
-        | sed "s/^/lret_${return_ph}ph_/"
+    figures "lret_${return_ph}ph"
 done
 
 # ideal supply referred to vss, 10 pH return
-lead='^(vdd     vdds    0      \{vdd\}|lvdd    vdds    vdd    1n)$'
-[ "$(grep -cE "$lead" "$root/benches/sparam.sp")" = 2 ] \
-    || { echo "ground_return.sh: the supply lead is not in benches/sparam.sp" >&2; exit 1; }
-mkdir -p "$work/ideal_supply"
-{
-    echo "HELM-QUADSPLIT S-parameters with an ideal supply referred to vss"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e "s#\$ROOT#$root#g" -E \
-        -e 's/^vdd     vdds    0      \{vdd\}$/vddideal vdd     vss    {vdd}/' \
-        -e '/^lvdd    vdds    vdd    1n$/d' "$root/benches/sparam.sp"
-} > "$work/ideal_supply/sparam.sp"
+run ideal_supply "with an ideal supply referred to vss" \
+    -e 's/^vdd     vdds    0      \{vdd\}$/vddideal vdd     vss    {vdd}/' \
+    -e '/^lvdd    vdds    vdd    1n$/d'
 grep -q '^vddideal vdd     vss' "$work/ideal_supply/sparam.sp" && ! grep -q '^lvdd ' "$work/ideal_supply/sparam.sp" \
     || { echo "ground_return.sh: the ideal supply is not in its deck" >&2; exit 1; }
-(cd "$work/ideal_supply" && ngspice -b sparam.sp > sparam.log 2>&1) \
-    || { tail -20 "$work/ideal_supply/sparam.log" >&2; exit 1; }
-"$root/build/venv/bin/python" "$root/scripts/sparam.py" figures "$work/ideal_supply/sparam.dat" \
-    | sed "s/^/ideal_supply_/"
+figures ideal_supply

@@ -652,17 +652,14 @@ def grover_ph(layer, length, width):
     return 2000.0 * l_cm * (math.log(2 * length / (width + t)) + 0.5 + 0.2235 * (width + t) / length)
 
 
-routes = []
-for k in range(1, 5):
-    routes.append((f"com{k}", "TopMetal2", edge - com_pad.top, 2 * LANE_HALF))
-    _, lane_pad_top, _ = draw_quarter(LANE_CAPS[k - 1], STAR_RES[k - 1])
-    routes.append((f"lane{k}", "TopMetal2", edge - lane_pad_top, 2 * LANE_HALF))
-routes.append(("feed", "TopMetal2", (feed_end - com_pad.right) * math.sqrt(2), 2 * FEED_HALF))
-short = []
+routes, short = [], []
 for k in range(1, 5):
     _, lane_pad_top, outer_pad = draw_quarter(LANE_CAPS[k - 1], STAR_RES[k - 1])
+    routes += [(f"com{k}", "TopMetal2", edge - com_pad.top, 2 * LANE_HALF),
+               (f"lane{k}", "TopMetal2", edge - lane_pad_top, 2 * LANE_HALF)]
     short += [(f"star{k}", "Metal2", STACK_Y - outer_pad, 1.0),
               (f"tap{k}", "TopMetal2", det_y + tap_y - 2.0 - lane_pad_top, 2 * LANE_HALF)]
+routes.append(("feed", "TopMetal2", (feed_end - com_pad.right) * math.sqrt(2), 2 * FEED_HALF))
 for name, layer, length, width in short:
     if length >= 20.0:
         fail(f"core.py: the {name} route is {length:.2f} um, it must stay under 20 um")

@@ -142,7 +142,7 @@ def figures(path, freq, s):
     }
 
 
-def lane_phase_deg(freq, s, lane):
+def lane_phase_deg(s, lane):
     """Unwrapped phase of S(lane, input) in degrees over the sweep."""
     return np.degrees(np.unwrap(np.angle(s[:, lane, 0])))
 
@@ -162,7 +162,7 @@ def imbalance(path, freq, s, max_db):
     """Lane-to-lane amplitude and phase spread at 24 GHz, and each lane's group delay."""
     gains = [at_centre(path, freq, db(s[:, k, 0])) for k in LANES]
     spread = max(gains) - min(gains)
-    phases = [lane_phase_deg(freq, s, k) for k in LANES]
+    phases = [lane_phase_deg(s, k) for k in LANES]
     # each lane's phase is referred to lane 1 before it is unwrapped again, so a
     # wrap at +-180 degrees between two lanes reads as their true small difference
     relative = [at_centre(path, freq, np.degrees(np.unwrap(np.radians(p - phases[0]))))
