@@ -25,7 +25,7 @@ export HOME := $(CURDIR)/$(BUILD)/home
 $(shell mkdir -p $(HOME))
 endif
 
-.PHONY: all netlists rtl model venv layout whole test signoff clean
+.PHONY: all netlists rtl model venv layout routes whole test signoff clean
 
 all: netlists rtl layout model
 
@@ -79,6 +79,11 @@ $(CORE_GDS): layout/core.py $(BUILD)/xschem/wpd4_rc.spice $(BUILD)/xschem/peakde
 	rm -f $@
 	$(KLAYOUT) -zz -r layout/core.py
 
+# The coupled route subcircuit is committed; this remakes it from the drawn
+# routes, and pytest holds the committed one to the drawing.
+routes: $(CORE_GDS) venv
+	$(PYTHON) scripts/routes.py $(BUILD)/layout/routes.txt spice/routes.spice
+
 # ----------------------------------------------------------------------------
 # RF model
 # ----------------------------------------------------------------------------
@@ -123,7 +128,7 @@ clean:
 # ----------------------------------------------------------------------------
 
 .PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings \
-        model-band star-faults ground-return choke-dc touchstone gain-plot margins-plot flow sheets-check
+        model-band star-faults ground-return choke-dc floorplan touchstone gain-plot margins-plot flow sheets-check
 
 # lane gain from -15 to -6 dBm at every corner
 # The power bench is reused, so its mission_power row reads as missed away
@@ -261,6 +266,20 @@ choke-dc: all venv
 	    --out $(BUILD)/runs/choke_dc | tee $(BUILD)/runs/choke_dc.txt
 	set -o pipefail; signoff sim benches/design_runs.toml branch_spread --corner tt,ff_cold \
 	    --out $(BUILD)/runs/branch_spread | tee $(BUILD)/runs/branch_spread.txt
+
+# the lane capacitor behind the lane strip (arrangement 0, as drawn) against
+# capacitor and detector at the pin with the strip as the star resistor's
+# lead (1), each with its spirals centring the isolation null at tt, on the
+# divider's schematic devices
+FLOORPLANS := 0:556p 1:569p
+
+floorplan: all venv
+	@mkdir -p $(BUILD)/runs
+	set -o pipefail; for plan in $(FLOORPLANS); do \
+	    signoff sim benches/design_runs.toml floorplan --corner tt,ff_cold \
+	        --at arrangement=$${plan%%:*} --at lspiral=$${plan#*:} --at wlane=4.5u \
+	        --out $(BUILD)/runs/floorplan_$${plan%%:*} || exit 1; \
+	done | tee $(BUILD)/runs/floorplan.txt
 
 # leaf netlists against the references taken before the sheets were redrawn
 SHEET_CELLS := driver bias wpd4_rc peakdet tgmux comp

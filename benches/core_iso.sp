@@ -4,18 +4,17 @@ HELM-QUADSPLIT drawn core: lane-to-lane isolation of the divider with its detect
 * conditions
 * ----------------------------------------------------------------------------
 
-* lbranch is the spiral alone, as in spice/quadsplit.spice. Each branch
-* also carries its two TopMetal2 routes from the drawn core, their
-* inductance by Grover's straight bar from the length and width that
-* layout/core.py prints. rcom and cdrv are the driver's output as Ccom sees
-* it through the feed (make y22 at tt: 31.0 mS and 98.4 fF at 24 GHz).
-.param lcom=102.0p
-.param llane=80.1p
-.param lbranch=351p
-.param rcom=32.25
-.param cdrv=98.4f
+* The spirals are those of spice/quadsplit.spice, and the core's feed,
+* common-node strips and lane strips are its coupled routes
+* (spice/routes.spice). rdrv and cdrv are the driver's own output, where
+* the feed starts (make y22 at tt: 25.7 mS and 117.7 fF at 24 GHz).
+.param lbranch12=460p
+.param lbranch34=510p
+.param rdrv=38.9
+.param cdrv=117.7f
 .param base_drop=0.2
 .include $ROOT/spice/inductor.spice
+.include $ROOT/spice/routes.spice
 
 * ----------------------------------------------------------------------------
 * supply and detector bias as in mission mode
@@ -33,27 +32,17 @@ xmref   vbn    vbn  0  0  sg13_lv_nmos  w=10u l=1u ng=1
 * core, branch inductors and the driver's output
 * ----------------------------------------------------------------------------
 
-xcore com lane1 lane2 lane3 lane4 vlane vlane vlane vbn
+xcore   com cap1 cap2 cap3 cap4 vlane vlane vlane vbn
 + det1 det2 det3 det4 detd detr vdd vss core
+xroutes out com a1 a2 a3 a4 lane1 lane2 lane3 lane4 cap1 cap2 cap3 cap4  routes
+xl1     a1     lane1  vss  ind  l={lbranch12}
+xl2     a2     lane2  vss  ind  l={lbranch12}
+xl3     a3     lane3  vss  ind  l={lbranch34}
+xl4     a4     lane4  vss  ind  l={lbranch34}
 
-* com1 to com4, 117.08 um x 2 um each, Ccom to the spiral
-lc1     com    com1   {lcom}
-lc2     com    com2   {lcom}
-lc3     com    com3   {lcom}
-lc4     com    com4   {lcom}
-xl1     com1   end1   vss  ind  l={lbranch}
-xl2     com2   end2   vss  ind  l={lbranch}
-xl3     com3   end3   vss  ind  l={lbranch}
-xl4     com4   end4   vss  ind  l={lbranch}
-* lane1 to lane4, 96.23 um x 2 um each, spiral to the lane capacitor
-ll1     end1   lane1  {llane}
-ll2     end2   lane2  {llane}
-ll3     end3   lane3  {llane}
-ll4     end4   lane4  {llane}
-
-* the driver through its feed
-rdrv    com    vss    {rcom}
-cdrv    com    vss    {cdrv}
+* the driver at the feed's start
+rdrv    out    vss    {rdrv}
+cdrv    out    vss    {cdrv}
 
 * ----------------------------------------------------------------------------
 * lane ports

@@ -5,7 +5,11 @@ HELM-QUADSPLIT Verilog-A model, five-port S-parameters
 
 .include model_card.spice
 
-nmodel  rf_in lane1 lane2 lane3 lane4 0  quadsplit_fit
+* the chip's ground return, as in the macro's benches
+lret    vss     vret   10p
+rret    vret    0      20m
+
+nmodel  rf_in lane1 lane2 lane3 lane4 vss  quadsplit_fit
 
 vp1  rf_in  0  dc 0 ac 1 portnum 1 z0 50
 vp2  lane1  0  dc 0 ac 0 portnum 2 z0 50

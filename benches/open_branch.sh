@@ -16,7 +16,7 @@ work="${SIGNOFF_DIR:?SIGNOFF_DIR is not set}"
 : "${SIGNOFF_PIN_DBM:?SIGNOFF_PIN_DBM is not set}"
 
 # top level with branch 4 open
-cp "$root/spice/inductor.spice" "$work/inductor.spice"
+cp "$root/spice/inductor.spice" "$root/spice/routes.spice" "$work/"
 sed 's/^xl4 .*$/* lane 4 branch left open/' "$root/spice/quadsplit.spice" > "$work/quadsplit.spice"
 grep -q '^\* lane 4 branch left open' "$work/quadsplit.spice" || { echo "open_branch.sh: lane 4 inductor not found" >&2; exit 1; }
 

@@ -81,8 +81,20 @@ cdone   done    0      50f
 * decision point stay within 0.2 mV of a gear run at trtol 1 and a 1 ps cap,
 * at about half its CPU.
 .options method=trap reltol=2e-4 vntol=10u abstol=1n
-* Two of 40 mismatch samples found no operating point without these
+
+* operating point
+* Bias, driver base, and the self-heating rise in kelvin of the driver and
+* the reference. Newton then converges directly in most cold samples, where
+* without them every sample needs gmin stepping.
 .nodeset v(ibias)=0.9 v(xdut.vbq)=0.9 v(xdut.xdrive.base)=0.9
+.nodeset v(xdut.xdrive.xdrv.xq1.t)=17 v(xdut.xbias.xqref.t)=14
+* The co-simulated sequencer holds its outputs low until the first clock
+* edge applies its reset, so the operating point has every select off and
+* the mux output held only by leakage, which Newton cannot settle in some
+* cold samples; ngspice then falls back to a transient operating point. The
+* mux output starts at the dummy detector's level, where the reset select
+* puts it, and is free from time zero.
+.ic v(xdut.muxout)=0.25
 
 * The XSPICE bridges lower trtol to 1; 3 keeps the margins as above, while 7
 * repeats time points at a select edge.

@@ -83,6 +83,15 @@ clp2    vlp     0      53f
 * pass bits at every corner, in under half the time.
 .options method=trap reltol=1e-4
 
+* operating point
+* The co-simulated sequencer holds its outputs low until the first clock
+* edge applies its reset, so the operating point has every select off and
+* the mux output held only by leakage, which Newton cannot settle in some
+* cold mismatch samples; ngspice then falls back to a transient operating
+* point. The mux output starts at the dummy detector's level, where the
+* reset select puts it, and is free from time zero.
+.ic v(xdut.muxout)=0.25
+
 .control
 set xtrtol=3
 set wr_singlescale

@@ -429,7 +429,10 @@ crossings are ss devices at -5 C and 1.26 V (ss_cold_1v26), ff devices at
 85 C and 1.14 V (ff_hot_1v14), ss devices with bcs passives at 85 C and
 1.14 V (ss_hot_rc_bcs) and ff devices with wcs passives at -5 C and 1.26 V
 (ff_cold_rc_wcs). The core is the extracted drawing; comp_cm, offset and
-testpath use the detector schematic beside the drawn core.
+testpath use the detector schematic beside the drawn core. The figures are
+from the run on the coupled routes with the port at the drawn pin (section
+8), with the ground return and supply lead; S11 at ff_cold_rc_wcs keeps
+0.28 dB to its limit there.
 
 .. list-table::
    :header-rows: 1
@@ -441,30 +444,40 @@ testpath use the detector schematic beside the drawn core.
      - ss_hot_rc_bcs
      - ff_cold_rc_wcs
    * - lowest lane gain (sparam)
-     - 2.61 dB
-     - 3.31 dB
-     - 1.52 dB
-     - 4.17 dB
+     - 2.55 dB
+     - 3.41 dB
+     - 1.46 dB
+     - 4.31 dB
    * - isolation (sparam)
-     - 27.1 dB
-     - 26.4 dB
-     - 26.4 dB
-     - 27.0 dB
+     - 23.2 dB
+     - 22.4 dB
+     - 22.6 dB
+     - 22.3 dB
    * - input S11 at 24 GHz (sparam)
-     - -15.1 dB
-     - -15.5 dB
-     - -20.7 dB
-     - -12.0 dB
+     - -10.9 dB
+     - -11.2 dB
+     - -15.0 dB
+     - -8.28 dB
    * - mu, 0.1 to 100 GHz (sparam)
-     - 1.18
-     - 1.22
-     - 1.22
-     - 1.17
+     - 1.13
+     - 1.16
+     - 1.16
+     - 1.13
    * - worst lane S22 (sparam)
-     - -16.2 dB
-     - -21.0 dB
-     - -18.8 dB
-     - -17.6 dB
+     - -21.1 dB
+     - -22.9 dB
+     - -22.7 dB
+     - -24.2 dB
+   * - load pull at VSWR 2 (sparam)
+     - 0.20 dB, 1.33 degrees
+     - 0.22 dB, 1.48 degrees
+     - 0.21 dB, 1.42 degrees
+     - 0.22 dB, 1.47 degrees
+   * - isolation null (sparam)
+     - 24.2 GHz
+     - 23.8 GHz
+     - 23.4 GHz
+     - 24.5 GHz
    * - comparator ceiling (comp_cm)
      - 0.464 V
      - 0.493 V
@@ -475,11 +488,11 @@ testpath use the detector schematic beside the drawn core.
      - 25.8 mV
      - 25.1 mV
      - 30.7 mV
-   * - driver Cout at 24 GHz (driver_y22)
-     - 106.6 fF
-     - 104.0 fF
-     - 108.8 fF
-     - 99.7 fF
+   * - driver Cout at 24 GHz through the feed (driver_y22)
+     - 101.6 fF
+     - 89.3 fF
+     - 92.0 fF
+     - 95.9 fF
    * - testpath pass margin, -12 dBm lanes
      - 3.3 mV, both read fail
      - 2.9 mV, lane 3 reads fail

@@ -642,32 +642,33 @@ for trans, vb_name, out_name in ((north_west, "vdum", "detd"), (south_east, "vre
 # RF routes
 # ----------------------------------------------------------------------------
 
-THICKNESS = {"TopMetal2": 3.0, "TopMetal1": 2.0, "Metal5": 0.49, "Metal2": 0.49}
-
-
-def grover_ph(layer, length, width):
-    """Straight bar inductance (Grover), lengths in um."""
-    t = THICKNESS[layer]
-    l_cm = length * 1e-4
-    return 2000.0 * l_cm * (math.log(2 * length / (width + t)) + 0.5 + 0.2235 * (width + t) / length)
-
+# Each RF route is printed with its end points in the netlist's node order,
+# so scripts/routes.py takes the sign of every coupling from the drawing.
+# The lane pin is the lane strip's outer end, where the spiral and the
+# outgoing line attach, and the strip runs from it to the lane capacitor.
+THICKNESS = {"TopMetal2": 3.0, "Metal2": 0.49}
 
 routes, short = [], []
 for k in range(1, 5):
     _, lane_pad_top, outer_pad = draw_quarter(LANE_CAPS[k - 1], STAR_RES[k - 1])
-    routes += [(f"com{k}", "TopMetal2", edge - com_pad.top, 2 * LANE_HALF),
-               (f"lane{k}", "TopMetal2", edge - lane_pad_top, 2 * LANE_HALF)]
-    short += [(f"star{k}", "Metal2", STACK_Y - outer_pad, 1.0),
-              (f"tap{k}", "TopMetal2", det_y + tap_y - 2.0 - lane_pad_top, 2 * LANE_HALF)]
-routes.append(("feed", "TopMetal2", (feed_end - com_pad.right) * math.sqrt(2), 2 * FEED_HALF))
-for name, layer, length, width in short:
+    routes += [(f"com{k}", "TopMetal2", "com", f"a{k}",
+                to_core(k, STRIP_X, com_pad.top), to_core(k, STRIP_X, edge), 2 * LANE_HALF),
+               (f"lane{k}", "TopMetal2", f"lane{k}", f"cap{k}",
+                to_core(k, -STRIP_X, edge), to_core(k, -STRIP_X, lane_pad_top), 2 * LANE_HALF)]
+    short += [(f"star{k}", STACK_Y - outer_pad),
+              (f"tap{k}", det_y + tap_y - 2.0 - lane_pad_top)]
+routes.insert(0, ("feed", "TopMetal2", "out", "com", (feed_end, feed_end),
+                  (com_pad.right, com_pad.right), 2 * FEED_HALF))
+for name, length in short:
     if length >= 20.0:
         fail(f"core.py: the {name} route is {length:.2f} um, it must stay under 20 um")
 
 lines = []
-for name, layer, length, width in routes:
-    if length >= 20.0:
-        lines.append(f"{name} {layer} {length:.2f} {width:.2f} {grover_ph(layer, length, width):.1f}")
+for name, layer, node_from, node_to, (x1, y1), (x2, y2), width in routes:
+    if math.hypot(x2 - x1, y2 - y1) < 20.0:
+        fail(f"core.py: the {name} route is under 20 um, list it with the short ones")
+    lines.append(f"{name} {layer} {node_from} {node_to} {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f} "
+                 f"{width:.2f} {THICKNESS[layer]:.2f}")
 
 # ----------------------------------------------------------------------------
 # output

@@ -23,6 +23,10 @@ Z0 = 50.0
 MU_SPAN_HZ = (0.1e9, 100e9)
 SPAN_TOLERANCE = 1e-3
 
+# the isolation null is looked for well outside the band, so a detuned one shows
+NULL_WINDOW_HZ = (15e9, 35e9)
+LOAD_PULL_PHASES = 16
+
 
 class SweepError(Exception):
     pass
@@ -91,7 +95,9 @@ def network(freq, s):
 # ----------------------------------------------------------------------------
 
 def db(values):
-    return 20 * np.log10(np.abs(values))
+    # an exact zero reads as -inf dB, which the limits judge like any other value
+    with np.errstate(divide="ignore"):
+        return 20 * np.log10(np.abs(values))
 
 
 def band_mask(path, freq):
@@ -127,6 +133,12 @@ def figures(path, freq, s):
     check_mu_span(path, freq)
     sb = ntwk.s[mask]
 
+    # the load pull runs first so that a lane carrying nothing is refused on one
+    # line, before the gain and mu below read it as -inf dB with numpy warnings
+    pulled = {}
+    for name, gammas in LOAD_PULLS.items():
+        pulled[f"{name}_db"], pulled[f"{name}_deg"] = load_pull(path, freq, s, gammas)
+
     gain = min(db(sb[:, k, 0]).min() for k in LANES)
     isolation = min(-db(sb[:, k, l]).max() for k in LANES for l in LANES if k != l)
     s11 = at_centre(path, freq, db(ntwk.s[:, 0, 0]))
@@ -139,7 +151,101 @@ def figures(path, freq, s):
         "s11_24g_db": s11,
         "mu_min": mu,
         "s22_max_db": s22,
+        **pulled,
+        "null_ghz": isolation_null_ghz(path, freq, s),
+        "phase_spread_deg": phase_spread_deg(path, freq, s),
     }
+
+
+# ----------------------------------------------------------------------------
+# load pull
+# ----------------------------------------------------------------------------
+
+def vswr_circle(vswr, phases=LOAD_PULL_PHASES):
+    """Reflections of one VSWR at equally spaced phases, the first at 0 degrees."""
+    magnitude = (vswr - 1) / (vswr + 1)
+    return magnitude * np.exp(2j * np.pi * np.arange(phases) / phases)
+
+
+# VSWR 2 and 3 on a lane, then the lane open and the lane shorted
+LOAD_PULLS = {
+    "load_pull":       vswr_circle(2),
+    "load_pull_vswr3": vswr_circle(3),
+    "load_pull_open":  np.array([1.0 + 0j]),
+    "load_pull_short": np.array([-1.0 + 0j]),
+}
+
+
+def pulled_transmission(s, gammas):
+    """S'_k1 / S_k1 with lane j terminated in each gamma, shape (n, k, j, gamma).
+
+    Index 0 of the k and j axes is lane 1. A lane's own entry (k = j) is 1.
+    """
+    lanes = list(LANES)
+    gammas = np.asarray(gammas, dtype=complex)
+    through = s[:, lanes, 0]
+    coupling = s[:, lanes][:, :, lanes]
+    reflection = s[:, lanes, lanes]
+
+    with np.errstate(divide="ignore", invalid="ignore"):
+        returned = through[:, :, None] * gammas / (1 - reflection[:, :, None] * gammas)
+        ratio = 1 + coupling[..., None] * returned[:, None] / through[:, :, None, None]
+    own = np.eye(len(lanes), dtype=bool)[None, :, :, None]
+    return np.where(own, 1, ratio)
+
+
+def load_pull(path, freq, s, gammas):
+    """Largest change of a lane's transmission, in dB and degrees, 22 to 26 GHz."""
+    mask = band_mask(path, freq)
+    band_hz = freq[mask]
+    dead = np.argwhere(s[mask][:, list(LANES), 0] == 0)
+    if len(dead):
+        point, lane = dead[0]
+        raise SweepError(f"{path}: lane {lane + 1} carries nothing from rf_in at "
+                         f"{band_hz[point] / 1e9:.4g} GHz, so its load pull is undefined")
+
+    ratio = pulled_transmission(s[mask], gammas)
+    change_db = np.abs(db(ratio))
+
+    broken = np.argwhere(~np.isfinite(change_db))
+    if len(broken):
+        point, k, j, phase = broken[0]
+        gamma = np.asarray(gammas, dtype=complex)[phase]
+        raise SweepError(f"{path}: lane {k + 1} has no finite transmission with lane {j + 1} "
+                         f"in Gamma {gamma.real:.3g}{gamma.imag:+.3g}j at "
+                         f"{band_hz[point] / 1e9:.4g} GHz")
+    change_deg = np.abs(np.degrees(np.angle(ratio)))
+    return change_db.max(), change_deg.max()
+
+
+# ----------------------------------------------------------------------------
+# isolation null and phase spread
+# ----------------------------------------------------------------------------
+
+def isolation_null_ghz(path, freq, s):
+    """Frequency in 15 to 35 GHz where the leakiest lane pair leaks least."""
+    low, high = NULL_WINDOW_HZ
+    if freq[0] > low + 1 or freq[-1] < high - 1:
+        raise SweepError(f"{path}: sweep runs {freq[0] / 1e9:.4g} to {freq[-1] / 1e9:.4g} GHz, "
+                         f"the isolation null needs {low / 1e9:g} to {high / 1e9:g} GHz")
+    window = (freq >= low - 1) & (freq <= high + 1)
+
+    lanes = list(LANES)
+    others = ~np.eye(len(lanes), dtype=bool)
+    leak = np.abs(s[window][:, lanes][:, :, lanes])[:, others]
+    # a null at the window's edge means the isolation only rises or only falls across it
+    return freq[window][np.argmin(leak.max(axis=1))] / 1e9
+
+
+def phase_spread_deg(path, freq, s):
+    """Largest minus smallest lane phase at 24 GHz, in degrees."""
+    phases = [lane_phase_deg(s, k) for k in LANES]
+    # each lane's phase is referred to lane 1 before it is unwrapped again, so a
+    # wrap at +-180 degrees between two lanes reads as their true small difference
+    relative = [at_centre(path, freq, np.degrees(np.unwrap(np.radians(p - phases[0]))))
+                for p in phases]
+    relative = [(r + 180.0) % 360.0 - 180.0 for r in relative]
+    return max(relative) - min(relative)
 
 
 def lane_phase_deg(s, lane):
@@ -162,16 +268,10 @@ def imbalance(path, freq, s, max_db):
     """Lane-to-lane amplitude and phase spread at 24 GHz, and each lane's group delay."""
     gains = [at_centre(path, freq, db(s[:, k, 0])) for k in LANES]
     spread = max(gains) - min(gains)
-    phases = [lane_phase_deg(s, k) for k in LANES]
-    # each lane's phase is referred to lane 1 before it is unwrapped again, so a
-    # wrap at +-180 degrees between two lanes reads as their true small difference
-    relative = [at_centre(path, freq, np.degrees(np.unwrap(np.radians(p - phases[0]))))
-                for p in phases]
-    relative = [(r + 180.0) % 360.0 - 180.0 for r in relative]
     result = {"imbalance_db": spread, "within": 1 if spread <= max_db else 0,
-              "phase_max_deg": max(relative) - min(relative)}
-    for k, p in zip(LANES, phases):
-        result[f"delay{k}_ps"] = group_delay_ps(path, freq, p)
+              "phase_max_deg": phase_spread_deg(path, freq, s)}
+    for k in LANES:
+        result[f"delay{k}_ps"] = group_delay_ps(path, freq, lane_phase_deg(s, k))
     return result
 
 

@@ -3,20 +3,16 @@
 * ----------------------------------------------------------------------------
 
 .include inductor.spice
-
-* Drawn route inductance: Grover's straight bar,
-* L = 0.2 nH/mm * l * (ln(2 l/(w + t)) + 0.5 + 0.2235 (w + t)/l),
-* with t = 3 um on TopMetal2. Lengths and widths are the ones that
-* layout/core.py prints for the drawn core.
+.include routes.spice
 
 * ----------------------------------------------------------------------------
-* driver with its inductors, wiring and feed
+* driver with its inductors and wiring
 * ----------------------------------------------------------------------------
 
 * The driver is not drawn yet, so its nets carry estimated wire loads of
 * 0.1 fF per um, and the bottom plates of Cdc1 and Cdc2 (Metal5) carry the
 * kit's cap_rfcmim oxide and substrate capacitance in series.
-.subckt drive rf_in com vbq vdd vss
+.subckt drive rf_in out vbq vdd vss
 xdrv   rf_in rfb base emit col feed out vbq vdd vss  driver
 * 450 pH with the 100 fF shunt matches the base at 24 GHz
 xlin   rfb   base  vss  ind  l=450p
@@ -38,22 +34,7 @@ cwout   out   vss  2f
 cpdc1   rfb   vss  8.4f
 cpdc2   out   vss  12.8f
 
-* feed on the core's north-east diagonal from its corner to Ccom,
-* 53.17 um x 2.2 um on TopMetal2 (route feed)
-lfeed   out   com  37.6p
 .ends drive
-
-* ----------------------------------------------------------------------------
-* branch: common-node lead, inductor and lane lead
-* ----------------------------------------------------------------------------
-
-* TopMetal2 leads from Ccom and from the lane capacitor out to the
-* inductor's attach points at the core's edge
-.subckt branch com lane vss l=351p lcom=102.0p llane=80.1p
-lrcom   com   a     {lcom}
-xl      a     b     vss  ind  l={l}
-lrlane  b     lane  {llane}
-.ends branch
 
 * ----------------------------------------------------------------------------
 * macro
@@ -65,19 +46,28 @@ lrlane  b     lane  {llane}
 .subckt quadsplit rf_in lane1 lane2 lane3 lane4 ibias ith test_en
 + sel0 sel1 sel2 sel3 sel4 comp vdd vss
 
-xdrive rf_in com vbq vdd vss  drive
+xdrive  rf_in out vbq vdd vss  drive
+
+* The feed, the common-node strips and the lane strips are the core's drawn
+* TopMetal2 routes, each pair coupled (spice/routes.spice). A lane port is
+* the outer end of its lane strip, where the spiral and the outgoing line
+* attach; the strip runs from there to the lane capacitor (cap1 to cap4).
+xroutes out com a1 a2 a3 a4 lane1 lane2 lane3 lane4 cap1 cap2 cap3 cap4  routes
 
 * divider capacitors and star resistors with the six detectors
-xcore  com lane1 lane2 lane3 lane4 vlane vdum vrep vbn
+xcore   com cap1 cap2 cap3 cap4 vlane vdum vrep vbn
 + det1 det2 det3 det4 detd detr vdd vss  core
-* 533 pH in all is the 80 ohm branch for the driver's 32 ohm and 98 fF
-* seen through the feed (make y22, scripts/sizing.py); the leads take 182 pH
-* of it. Each lane's leads are its own drawn routes: com1 to com4 are
-* 117.08 um x 2 um and lane1 to lane4 96.23 um x 2 um on TopMetal2.
-xl1    com   lane1 vss  branch  l=351p lcom=102.0p llane=80.1p
-xl2    com   lane2 vss  branch  l=351p lcom=102.0p llane=80.1p
-xl3    com   lane3 vss  branch  l=351p lcom=102.0p llane=80.1p
-xl4    com   lane4 vss  branch  l=351p lcom=102.0p llane=80.1p
+
+* branch spirals between the strips' outer ends
+* The centred null needs about 485 pH with the strips as drawn. The feed
+* couples -11 pH into com1 and com2 and +6 pH into com3 and com4, which
+* left lanes 1 and 2 leading by 1 degree; it also couples +7 and -4 pH into
+* the lane strips, which left lanes 3 and 4 0.4 dB higher. Lanes 1 and 2
+* take 50 pH less spiral and a larger lane capacitor, which evens both.
+xl1     a1   lane1  vss  ind  l=460p
+xl2     a2   lane2  vss  ind  l=460p
+xl3     a3   lane3  vss  ind  l=510p
+xl4     a4   lane4  vss  ind  l=510p
 
 * ----------------------------------------------------------------------------
 * test path

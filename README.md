@@ -10,19 +10,20 @@ comparator that holds each one against a replica, so a production tester
 screens all four ports with DC signals while the clock runs.
 
 ```
-                 vdd--Rdec--Cdec--vss     lumped Wilkinson (wpd4_rc + 4 branches of
-                  |                       351 pH spiral + 182 pH of drawn leads)
-                 Lck + Rfeed              C at com, C and 58 ohm at each lane
-                  |                       +--L1--lane1--+--[peakdet 1]--+
- rf_in--Cdc1--Lin-+-B  Q1  C--+Cdc2-Lf-com+--L2--lane2--+--[peakdet 2]--+
-      |           |    E      |           |             |               |   [tgmux 5:1]--+
-     Cm          Rb    |     Rbt          +--L3--lane3--+--[peakdet 3]--+        |       |
-      |           |    Le    Cbt          |             |               |     sel[4:0] [comp]--comp
-     vss   [bias: npn mirror, ith divider]+--L4--lane4--+--[peakdet 4]--+   [dummy]--+   |
-            ^ibias   ^ith                 lanes 1-4 to a star node via R    [replica]----+
+                 vdd--Rdec--Cdec--vss     lumped Wilkinson (wpd4_rc + 4 branches: a 117 um
+                  |                       strip from com, a 460 or 510 pH spiral)
+                 Lck + Rfeed              C at com; C and 58 ohm behind each 95 um lane strip
+                  |                       +-Lc1-L1-lane1-Ls1-+--[peakdet 1]--+
+ rf_in--Cdc1--Lin-+-B  Q1  C--+Cdc2-Lf-com+-Lc2-L2-lane2-Ls2-+--[peakdet 2]--+
+      |           |    E      |           |                  |               |   [tgmux 5:1]--+
+     Cm          Rb    |     Rbt          +-Lc3-L3-lane3-Ls3-+--[peakdet 3]--+        |       |
+      |           |    Le    Cbt          |                  |               |     sel[4:0] [comp]--comp
+     vss   [bias: npn mirror, ith divider]+-Lc4-L4-lane4-Ls4-+--[peakdet 4]--+   [dummy]--+   |
+            ^ibias   ^ith                 lane capacitors 1-4 to a star node via R  [replica]----+
 
  tclk, test_rst_n, test_start --> [selftest_seq] --> test_en, sel[4:0]; comp --> test_pass[3:0], test_done
- Lf is the drawn feed (37.6 pH). vss returns to the chip's ground through 10 pH and 20 mohm in every bench; vdd comes through a 1 nH lead.
+ Lf, Lc and Ls are the core's drawn feed, common-node and lane strips, every pair coupled (spice/routes.spice).
+ vss returns to the chip's ground through 10 pH and 20 mohm in every bench; vdd comes through a 1 nH lead.
 ```
 
 ## Results
@@ -126,12 +127,15 @@ part at ss_hot and an open branch at ff_cold at the tester's level, over
 mismatch samples), `make crossings` (each block's shortest bench at the
 crossings of the ranges, every line kept, misses too), `make model-band`
 (the model against the transistors from 20 to 28 GHz at every corner),
-`make star-faults` (lane 1's star resistor shorted and open), `make ground-return` (S11, gain, isolation, mu and S22 with the ground return from 0 to 25 pH, and against an ideal supply, at tt and ff_cold), `make choke-dc` (the -6 dBm collector peak at ff_cold with the choke's DC resistance from 0.5 to 3 ohm, and the S-parameters with the branch spirals 5 percent off at tt and ff_cold), `make flow`
+`make star-faults` (lane 1's star resistor shorted and open), `make ground-return` (S11, gain, isolation, mu and S22 with the ground return from 0 to 25 pH, and against an ideal supply, at tt and ff_cold), `make choke-dc` (the -6 dBm collector peak at ff_cold with the choke's DC resistance from 0.5 to 3 ohm, and the S-parameters with the branch spirals 5 percent off at tt and ff_cold), `make floorplan` (the lane capacitor behind the lane strip, as drawn, against the capacitor at the pin, at tt and ff_cold), `make flow`
 (the sequencer through the OpenROAD flow by hand), `make sheets-check`
 (each leaf sheet's netlist against the one before the redraw), `make testpath`,
 `make plots`, `make gain-plot`, `make margins-plot` and `make core-plot`.
 `make touchstone` writes the last sign-off run's five-port sweeps as
-Touchstone files under build/touchstone.
+Touchstone files under build/touchstone. `make routes` rewrites
+spice/routes.spice, the core's nine coupled RF routes, from the route list
+that `make layout` prints; pytest fails while the committed file differs
+from the drawing.
 
 ## Documents
 

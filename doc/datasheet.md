@@ -29,15 +29,25 @@ which damps the tank that a 1 nH supply lead forms with it; the driver's
 wiring and its capacitors' plates carry estimated loads in the netlist.
 
 The driver's output, seen at the common node through the drawn feed
-(53 um of TopMetal2, 37.6 pH), is about 32 ohm in parallel with 98 fF at
-24 GHz (`make y22`, driver schematic, tt), so each divider branch is the
-lumped pi of a quarter-wave line of Zb = sqrt(N Z0 Rs) = 80 ohm: 533 pH
-between the common node and each lane (scripts/sizing.py --rs 32.25 --cs
-98.4). Of it, 182 pH are the drawn leads from Ccom and from the lane
-capacitor out to the inductor at the core's edge, and 351 pH the spiral.
-Ccom (11.49 um square, about 198 fF) and the lane capacitors (4.1 um, about
-25 fF) are what is left once the driver's output capacitance, the
-inductors' ends, the routes and each detector's load are taken out. Each
+(53 um of TopMetal2, 37.7 pH and 0.37 ohm), is about 33 ohm in parallel with
+95 fF at 24 GHz (`make y22`, driver schematic, tt), so each divider branch
+is the lumped pi of a quarter-wave line of Zb = sqrt(N Z0 Rs) = 80 ohm
+(scripts/sizing.py). A branch runs from Ccom along a 117 um common-node
+strip to its spiral outside the core, and the spiral's other end is the lane
+pin. The lane strip (95 to 96 um) runs from the pin back beside the
+common-node strip to the lane capacitor, the star resistor and the detector
+tap, so it is a stub behind the port rather than part of the branch. The two
+strips are 4.2 um apart with opposite currents (coupling -0.66), and every
+other pair of the nine routes couples too (section 11). The spirals are cut
+to centre the isolation null at 24 GHz, about 485 pH. The feed reaches Ccom
+on the north-east diagonal and couples -11 pH into the common-node strips of
+lanes 1 and 2 against +6 pH into those of lanes 3 and 4, and +7 against
+-4 pH into their lane strips, which alone would leave lanes 3 and 4 0.4 dB
+higher and lanes 1 and 2 one degree ahead. Lanes 1 and 2 therefore take
+460 pH and a 5.3 um lane capacitor (about 42 fF), lanes 3 and 4 510 pH and
+4.5 um (about 30 fF). Ccom (11.49 um square, about 198 fF) is what is left of
+4C once the driver's output capacitance, the inductors' ends and the routes
+are taken out. Each
 lane reaches a floating star node through 58 ohm, raised from 50 ohm for the
 inductors' loss and the detectors' loading. The inductors are lumped models
 outside the drawn core, with 1.5 ohm per nH at DC and a skin-effect rung that
@@ -71,7 +81,7 @@ The macro has one supply. Its pins are listed below.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | rf_in | input | 50 ohm, AC-coupled inside | 24 GHz clock, -15 to -6 dBm, nominal -10 dBm |
-| lane1 to lane4 | output | 50 ohm, DC at the lane load | lane clocks |
+| lane1 to lane4 | output | 50 ohm, DC at the lane load | lane clocks; each pin is the outer end of its lane strip at the core's edge, where the branch spiral and the outgoing line attach (section 11) |
 | vdd | supply | 1.14 to 1.26 V | driver and test path |
 | vss | ground | returned to the chip's ground grid; every bench through 10 pH and 20 mohm | |
 | ibias | input | current into a diode-connected npn, about 0.9 V | bias reference, 1.4 mA nominal, 2 mA at most |
@@ -336,11 +346,25 @@ the replica and dummy in the north-west and south-east corners away from
 every lane route. The driver's feed reaches Ccom along the north-east
 diagonal, 53 um from the corner where the driver sits, so the core is
 mirror-symmetric about that diagonal and four-fold symmetric apart from the
-feed. Each lead longer than 20 um is a series inductance in the macro's
-netlist, by Grover's straight-bar formula from the length and width that
-layout/core.py prints: 102.0 pH from Ccom (117.08 x 2 um) and 80.1 pH from
-the lane capacitor (96.23 x 2 um) on every lane, and 37.6 pH of feed
-(53.17 x 2.2 um). The plot shows the four inductors' footprints (1.5 turns,
+feed. The lane pins are the outer ends of the lane strips at the core's
+edge, where the spirals and the outgoing lines attach; the lane capacitor,
+star resistor and detector tap sit at the strip's inner end, about 95 um
+in. layout/core.py prints the nine RF routes (the feed, four common-node
+strips and four lane strips) with their end points in the netlist's node
+order, and scripts/routes.py turns them into spice/routes.spice (`make
+routes`): each route's partial self inductance and its resistance at
+24 GHz (11 mohm per square on TopMetal2, over the share of the section
+within a skin depth of the surface), and every pair's coupling, from
+Neumann's integral over 6 x 6 filaments a bar, so each sign follows the
+drawn current directions. The common-node strips are 117.08 x 2 um
+(102.0 pH, 0.86 ohm), the lane strips 94.97 um on lanes 1 and 2 and 96.23 um
+on lanes 3 and 4 (78.8 and 80.1 pH, 0.70 ohm), the feed 53.17 x 2.2 um
+(37.7 pH, 0.37 ohm); a quarter's two strips couple at -0.66, opposite
+quarters' strips at -0.13 to +0.10, and the feed at -0.18 to +0.13. These
+are free-space partial inductances: the ground plane under the centre and
+the return currents in it are not in them. Routes at right angles (the
+strips of neighbouring quarters) do not couple. The plot shows the four
+inductors' footprints (1.5 turns,
 about 86 um across, an estimate) and the driver's place as outlines, with a
 50 um scale bar. The inductors stay lumped models; the driver, bias, mux and
 comparator are not drawn yet. The core is above its 0.05 mm2 goal.

@@ -323,3 +323,52 @@ Shown by: the ideal-supply case of `make ground-return` at tt and ff_cold,
 against which the 1 nH lead with the final decoupling (4 pF beside 10 pF and
 4.5 ohm) moves gain by -0.02 dB, isolation by +0.13 and -0.08 dB, S11 by
 -0.03 dB and S22 by -0.02 and -0.01 dB (build/runs/ground_return.txt).
+
+## 27 Strips carried uncoupled and the lane port off the drawn pin
+
+Seen: each quarter's common-node strip (117 um) and lane strip (96 um) were
+two uncoupled series elements of 102 and 80 pH, and the macro put the lane
+port at the lane capacitor, behind the lane strip, while the drawn lane pin is
+the strip's outer end. Cause: Grover's formula gives a bar's self inductance
+only, the strips run 4.2 um apart with opposite currents, and a
+capacitance-only extraction makes the whole strip one net, so LVS could not
+tell the two ports apart. With the couplings and the port at the pin, the
+divider's isolation null moved from 24 to 29 GHz: isolation 17.1 dB, S11
+-9.2 dB, load pull 0.43 dB and 2.8 degrees at VSWR 2 (sparam, tt, spirals
+still 351 pH). Fix: layout/core.py prints the nine RF routes with their end
+points in the netlist's node order; scripts/routes.py computes every signed
+self and mutual inductance by Neumann's integral over 6 x 6 filaments a bar
+and each route's resistance at 24 GHz, and writes spice/routes.spice (nine
+routes, 36 couplings); the macro's lane port is the pin; the spirals were
+retuned on the centred null. Shown by: pytest test_routes, sparam at the four
+corners with null_ghz (CI run).
+
+## 28 Feed coupling that made the lanes unequal
+
+Seen: with every coupling in the netlist and equal 500 pH spirals, lanes 3
+and 4 were 0.4 dB above lanes 1 and 2 and lanes 1 and 2 led by 1 degree
+(sparam, tt). Cause: the feed reaches Ccom on the north-east diagonal, so it
+couples -11.4 and -10.2 pH into com1 and com2 against +5.7 and +5.8 pH into
+com3 and com4, and +6.9 and +7.4 pH into lane strips 1 and 2 against -3.9 pH
+into lane strips 3 and 4. With those couplings zeroed one at a time, the com
+strips' share shifted the phase (1,2 leading by 2.4 degrees) and the lane
+strips' share the amplitude (0.39 dB). A spiral change alone trades one
+against the other: 15 pH more on lanes 1 and 2 left 0.30 degrees but
+0.63 dB. Fix: lanes 1 and 2 take 50 pH less spiral (460 against 510 pH) for
+the amplitude and a larger lane capacitor (5.3 against 4.5 um square) for the
+phase. Shown by: sparam at the four corners, 0.02 dB and 0.26 to 0.78
+degrees of nominal spread; imbalance over 40 samples (CI run).
+
+## 29 The model's blocks with a return each
+
+Seen: with the model's block runs given the macro's 10 pH return and 1 nH
+lead, model_gain rose to 1.17 dB at tt (model 3.05 dB against 4.21 dB).
+Cause: each block bench carried its own return while the macro shares one,
+which the model then left out; cutting the blocks at the common node also
+dropped the feed's coupling into the strips; and the core bench's vdd had no
+decoupling. Fix: the blocks meet at the driver's output, so the core block
+holds every route; each block's own return is taken out of its sweep and the
+model's bench returns vss through the same 10 pH; the model gained a feed and
+a stub from each lane port to its lane node, the stubs taken from
+spice/routes.spice. Shown by: model at the four corners (CI run), pytest
+test_model.
