@@ -708,3 +708,217 @@ comparator, lumped inductors).
      - the driver seen at Ccom through the feed is 32.3 ohm with 97.6 fF at
        tt (make y22)
      - met
+
+8 Findings of the fourth round: the routes as drawn
+---------------------------------------------------
+
+The fourth review found that the route elements of section 7 were not what
+the drawing is: each quarter's two strips are a coupled pair, every other
+pair of routes couples too, and the drawn lane pin was not the netlist's
+port. The netlist now carries the nine routes as layout/core.py prints them
+(spice/routes.spice, written by scripts/routes.py), the lane port is the
+drawn pin, and the divider was retuned on it. "CI run" below is the
+clean-clone CI of the commit that made the change (36 min 11 s, 271 CPU
+minutes on 8 cores), with the extracted core; the design runs are on the
+same netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 20 18 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - F1
+     - Each quarter's com strip (117 um) and lane strip (96 um) run 4.2 um
+       apart with opposite currents, but were two uncoupled elements of 102
+       and 80 pH.
+     - high
+     - scripts/routes.py computes every route's partial self inductance and
+       every pair's mutual inductance by Neumann's integral over 6 x 6
+       filaments a bar (parallel filaments in closed form, others with the
+       inner integral closed and the outer by Gauss-Legendre), from the end
+       points, width and thickness that layout/core.py prints; the nine
+       routes and 36 K elements sit in one subcircuit, routes.
+     - pytest test_routes: two 1 mm filaments 10 um apart against 0.86 nH;
+       a 96 um strip pair 4.2 um apart against Grover's parallel filaments,
+       with the sign set by direction; five bars' self inductance against
+       Grover's bar; a diagonal against a brute-force double sum; collinear
+       strips end to end in closed form; the committed subcircuit against
+       the generator run on build/layout/routes.txt. sparam at the four
+       corners (CI run).
+     - coupling -0.659 between each quarter's strips on lanes 1 and 2 and
+       -0.662 on lanes 3 and 4 (M = -59.1 and -59.9 pH); with the couplings and the port
+       at the pin and the 351 pH spirals, isolation fell to 17.1 dB, S11 to
+       -9.2 dB, the null to 29 GHz (sparam, tt, before the retune)
+     - met
+   * - F2
+     - The netlist's lane port sat at the lane capacitor, behind the lane
+       strip, while the drawn pin is the strip's outer end.
+     - high
+     - The macro's lane port is the lane strip's outer end, where the spiral
+       ends; the strip runs from there to the lane capacitor (cap1 to cap4).
+       The floorplan was weighed against the seed design's, with the
+       capacitor and detector at the pin and the strip as the star
+       resistor's lead (``make floorplan``): the drawn floorplan is kept.
+       The datasheet's pin table says where each lane's line attaches.
+     - pytest test_routes (the macro's lane port is the lane route's first
+       node, and its spiral's other end the com route's last); ``make
+       floorplan`` at tt and ff_cold (divider devices from the sheets, each
+       floorplan with its spirals centring the null at tt); sparam and
+       imbalance at the four corners (CI run).
+     - make floorplan, as drawn against capacitor at the pin: tt isolation
+       23.7 against 25.3 dB, S22 -19.1 against -14.1 dB, load pull
+       0.20 dB and 1.26 degrees against 0.17 dB and 1.06 degrees, phase
+       spread 1.6 against 2.6 degrees, gain 3.08 against 2.84 dB; ff_cold
+       isolation 22.3 against 23.3 dB, S22 -18.1 against -15.0 dB, load
+       pull 0.24 dB and 1.47 degrees against 0.20 dB and 1.37 degrees. The
+       seed floorplan would gain 1 to 1.6 dB of isolation and lose 4 to 5 dB
+       of S22 (the stretch row's -15 dB).
+     - met
+   * - F3
+     - The routes were lossless.
+     - medium
+     - Each route carries its resistance at 24 GHz: 11 mohm per square on
+       TopMetal2 (the kit's Magic deck) over the share of the section within
+       a skin depth (0.59 um) of the surface.
+     - pytest test_routes (the DC and 24 GHz resistance of a known bar);
+       sparam (CI run).
+     - 0.86 ohm on each com strip, 0.70 ohm on each lane strip, 0.37 ohm on
+       the feed (1.33 times their DC resistance)
+     - met
+   * - F4
+     - Load pulling, the divider's purpose, was not judged.
+     - medium
+     - Own rows load_pull_db (at most 0.3 dB) and load_pull_deg (at most
+       2 degrees) on scripts/sparam.py: each lane in turn at VSWR 2 at 16
+       phases, the largest change of every other lane's transmission over
+       22 to 26 GHz; VSWR 3, one lane open and one shorted printed beside.
+     - load_pull rows at the four corners (CI run); pytest test_sparam
+       (an isolated divider moves nothing, a given S_jk and S_kk give a
+       known change, unequal lanes in three orders, cut and garbled sweeps
+       and a short null window refused).
+     - VSWR 2: 0.20, 0.19, 0.20, 0.23 dB and 1.34, 1.27, 1.31, 1.52 degrees
+       at tt, ss_hot, ss_cold, ff_cold; VSWR 3: 0.29 to 0.35 dB and 1.91 to
+       2.32 degrees; one lane open 0.42 to 0.53 dB and 2.31 to 4.24
+       degrees; shorted 0.46 to 0.55 dB and 2.30 to 4.46 degrees (CI run).
+       A star resistor of lane 1 shorted or open reads 0.59 to 0.61 dB or
+       0.99 to 1.00 dB (make star-faults)
+     - met
+   * - F5
+     - 0.3 dB at VSWR 3 needs 24 dB of isolation everywhere in the band.
+     - high
+     - The rows are at VSWR 2; VSWR 3 is printed.
+     - load_pull rows (CI run).
+     - VSWR 3 reads 0.29 to 0.35 dB, so a 0.3 dB row there would miss at
+       ff_cold, as the finding predicted
+     - met at VSWR 2
+   * - F6
+     - Retuning by the loop's arithmetic misses the null's centre.
+     - high
+     - sparam.py prints null_ghz, the frequency from 15 to 35 GHz where the
+       worst lane pair leaks least; the spirals and lane capacitors were
+       retuned on it.
+     - sparam at the four corners (CI run); ``make ground-return``,
+       ``make choke-dc`` and ``make star-faults`` again (build/runs, every
+       line kept).
+     - null at 24.0, 24.0, 24.1 and 24.0 GHz (CI run). Isolation 23.2,
+       23.6, 23.4 and 22.2 dB, against the aim of 25 dB, which is listed
+       in signoff/pending (isolation_aim); S11 -11.0, -12.3, -11.1 and
+       -10.0 dB, inside the -9.5 dB aim. Ground return 0 to 25 pH at tt:
+       null 23.0 to 26.4 GHz, isolation 21.9, 23.0, 23.2, 22.3, 21.4,
+       20.5 dB, S11 -14.0 to -7.0 dB (misses -8 dB at 25 pH), load pull 0.20
+       to 0.27 dB; at ff_cold S11 misses -8 dB from 20 pH and load pull
+       reaches 0.31 dB at 25 pH. Spirals -5 and +5 percent: isolation 21.7
+       and 22.8 dB (tt), 21.1 and 22.1 dB (ff_cold). Choke at 0.5 to 3 ohm:
+       collector peak 1.381 to 1.330 V (ff_cold, -6 dBm)
+     - met; isolation aim pending
+   * - F7
+     - A sign slip in a K element is absorbed by a retune.
+     - high
+     - Each coupling's sign comes from the printed end points in the
+       netlist's node order; no sign is written by hand.
+     - pytest test_routes: signed known answers (a strip pair parallel and
+       antiparallel, a diagonal, collinear strips both ways), every K's sign
+       against the dot product of its two routes' printed directions, and
+       the committed subcircuit equal to the generator's output.
+     - all pass (CI run)
+     - met
+   * - F8
+     - A distance cut-off drops couplings that matter; the feed couples
+       unequally into the quarters.
+     - medium
+     - All 36 pairs, no cut-off. The feed couples -11.4 and -10.2 pH into
+       com1 and com2 against +5.7 and +5.9 pH into com3 and com4, and +6.8
+       and +7.2 pH into lane strips 1 and 2 against -3.9 pH into 3 and 4;
+       with equal 500 pH spirals that left lanes 3 and 4 0.4 dB higher and
+       lanes 1 and 2 one degree ahead. Lanes 1 and 2 take 460 pH and a
+       5.3 um lane capacitor, lanes 3 and 4 510 pH and 4.5 um
+       (doc/failures.md, entry 28).
+     - sparam (phase_spread_deg, nominal) and imbalance over 40 samples at
+       the four corners (CI run).
+     - nominal phase spread 0.26, 0.77, 0.78, 0.72 degrees; worst over 40
+       samples 1.24, 1.71, 1.73, 1.31 degrees; amplitude imbalance at most
+       0.041 dB (CI run)
+     - met
+   * - F9
+     - Selftest samples found their operating point by gmin stepping, and
+       some fell back to a transient operating point.
+     - medium
+     - The mux output, which has every select off until the sequencer's
+       first clock edge applies its reset, starts at the dummy's level by
+       .ic (released at time zero), in the selftest and whole benches;
+       nodesets give the driver's and reference's self-heating rise.
+     - op-only runs of the selftest deck at 40 seeds at each of ss_hot,
+       ss_cold and ff_cold (design run), and seeds 41 to 120; six full
+       ss_hot samples against the unchanged deck; the selftest logs (CI
+       run).
+     - before and after, on the same netlist: gmin stepping 85 and 64 of
+       120, gmin stepping failed 4 and 0, transient operating point 3 and
+       0; the six full samples decide the same with margins within 1 uV.
+       CI run: gmin stepping in 40, 13 and 11 samples, no failure and no
+       transient operating point
+     - met
+   * - F10
+     - The self-test's CPU time.
+     - medium
+     - Left to the self-test's rebuild (section 4.6); the route couplings
+       are weighed here.
+     - CI's CPU time, per bench from the run folders (CI run); the whole
+       bench at tt before and after the routes, two runs at once
+       (design run).
+     - CI 271 CPU minutes against 294 before (selftest 245 minutes, 123 s a
+       sample with eight at once; whole 12.3, overdrive 6.8, open_branch
+       1.9, flow 1.3 minutes). The coupled routes took the whole bench at
+       tt from 273 to 299 s and 6.6 percent more time points
+     - open (signoff/pending, ci_cpu_time)
+   * - F11
+     - The model's blocks were fitted on an ideal ground.
+     - medium
+     - The block benches feed vdd through 1 nH and return vss through 10 pH
+       and 20 mohm; each block's own return is taken out of its sweep and
+       the model's bench returns vss through the same 10 pH; the blocks meet
+       at the driver's output so the core block holds every route; the model
+       gained the feed and a stub from each lane port (doc/failures.md,
+       entry 29).
+     - model at the four corners (CI run); ``make model-band``; pytest
+       test_model.
+     - gain error 0.027, 0.043, 0.035, 0.015 dB (CI run); at most 0.20 dB
+       from 22 to 26 GHz and 0.78 dB at 28 GHz (make model-band)
+     - met
+
+The test path's runs were repeated on the corrected netlist. In the CI run
+the self-test decided right in 36 of 40 samples at ss_hot (against 31 of 40
+before) and in every sample at ss_cold and ff_cold, with median pass and
+fail margins of 6.0 and 12.7 mV at ss_hot; the threshold's centring (D2)
+still leaves test_decision pending. Over eight mismatch samples a good part
+at ss_hot and -14 dBm now passes all four lanes in every sample, at 2.65 dB
+of lane gain or more, and lane 4 with its branch open fails in all eight at
+-3.2 to -3.0 dB (``make tester-level``), so that item left signoff/pending.
+The crossings (section 5) were rerun on it: every RF row holds, and the
+test path's margins are unchanged, since testpath drives the detectors
+alone.

@@ -42,8 +42,9 @@ while not layers.at_end():
     layers.next()
 
 # Outlines of what lies around the core, for the floorplan: the four
-# branch inductors at their attach points on the core's edge (about
-# 1.5 turns, 86 um across, for 351 pH by the modified Wheeler formula),
+# branch inductors at their attach points on the core's edge (86 um
+# across: 1.5 turns give 351 pH by the modified Wheeler formula, and the
+# 460 and 510 pH spirals fit it with about two turns),
 # the driver's place at the north-east corner where the feed ends, and a
 # scale bar. They go on a layer of their own in this view only.
 INDUCTOR = 86.0

@@ -30,33 +30,35 @@ screens all four ports with DC signals while the clock runs.
 
 The table below lists the main figures from the sign-off run
 (`signoff run signoff/quadsplit.toml`, report in build/signoff/quadsplit),
-at the corners of the locked limits. In that run the divider's capacitors
-and star resistors and the six detectors are the drawn core, extracted with
-its capacitance (build/layout/core.gds from `make layout`); the driver,
-bias, mux, comparator and the lumped inductors are schematics or models.
-Every bench returns the macro's vss to node 0 through 10 pH and 20 mohm,
-feeds vdd through a 1 nH lead and carries the drawn core's route
-inductances. The Source column says which view made each figure.
+at the corners of the locked limits, from a clean-clone CI run. In that run
+the divider's capacitors and star resistors and the six detectors are the
+drawn core, extracted with its capacitance (build/layout/core.gds from `make
+layout`); the driver, bias, mux, comparator and the lumped inductors are
+schematics or models. Every bench returns the macro's vss to node 0 through
+10 pH and 20 mohm, feeds vdd through a 1 nH lead and carries the drawn
+core's nine RF routes with every pair coupled, and each lane port is the
+drawn lane pin. The Source column says which view made each figure.
 
 | Row | Limit | Worst figure | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| gain, 22 to 26 GHz | at least 0 dB | 2.09 dB | ss_hot | sparam | extracted core | met |
-| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 26.4 dB | ff_cold | sparam | extracted core | met |
-| input S11 at 24 GHz | at most -8 dB | -10.2 dB | ff_cold | sparam | extracted core | met |
-| stability mu, 0.1 to 100 GHz | at least 1 | 1.186 | ss_cold | sparam | extracted core | met |
-| output S22 (stretch) | at most -15 dB | -16.7 dB | ss_cold | sparam | extracted core | met |
-| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.013 dB, all within | ff_cold | imbalance | extracted core | met |
-| lane-to-lane phase at 24 GHz, 40 samples (own row) | at most 2 degrees | 1.38 degrees | ss_cold | imbalance | extracted core | met |
-| collector peak at -6 dBm | at most 1.5 V | 1.387 V | ff_cold | overdrive | extracted core | met |
-| mission power at -10 dBm | at most 24 mW | 21.5 mW | tt | power | extracted core | met |
-| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.83 dB) | all four | whole | extracted core | met |
-| self-test decision, 40 samples at 1.14 V | 95 % | 77.5 % (95 % at ss_cold, 100 % at ff_cold) | ss_hot | selftest | extracted core | missed, pending |
-| open branch caught at -14 dBm | lane 4 fails | fails, -3.60 dB | ff_cold | open_branch | extracted core | met |
+| gain, 22 to 26 GHz | at least 0 dB | 1.60 dB | ss_hot | sparam | extracted core | met |
+| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 22.2 dB | ff_cold | sparam | extracted core | met |
+| input S11 at 24 GHz | at most -8 dB | -10.0 dB | ff_cold | sparam | extracted core | met |
+| stability mu, 0.1 to 100 GHz | at least 1 | 1.130 | ss_cold | sparam | extracted core | met |
+| output S22 (stretch) | at most -15 dB | -21.1 dB | ss_hot | sparam | extracted core | met |
+| load pull at VSWR 2, 22 to 26 GHz (own row) | at most 0.3 dB and 2 degrees | 0.23 dB, 1.52 degrees | ff_cold | sparam | extracted core | met |
+| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.041 dB, all within | ff_cold | imbalance | extracted core | met |
+| lane-to-lane phase at 24 GHz, 40 samples (own row) | at most 2 degrees | 1.73 degrees | ss_cold | imbalance | extracted core | met |
+| collector peak at -6 dBm | at most 1.5 V | 1.361 V | ff_cold | overdrive | extracted core | met |
+| mission power at -10 dBm | at most 24 mW | 21.6 mW | tt | power | extracted core | met |
+| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.40 dB) | all four | whole | extracted core | met |
+| self-test decision, 40 samples at 1.14 V | 95 % | 90 % (100 % at ss_cold and ff_cold) | ss_hot | selftest | extracted core | missed, pending |
+| open branch caught at -14 dBm | lane 4 fails | fails, -3.04 dB | ff_cold | open_branch | extracted core | met |
 | good part passes at -14 dBm | 4 lanes | 4 lanes | ss_hot | whole | extracted core | met |
 | sequencer bench and reset test | 0 | 0 and 0 | | logic | RTL | met |
-| core isolation, kit inductors and routes outside | at least 20 dB | 23.9 dB | ss_hot | core_iso (core.toml) | extracted core | met |
+| core isolation, kit inductors and routes outside | at least 20 dB | 23.1 dB | ff_cold | core_iso (core.toml) | extracted core | met |
 | core DRC, LVS, LU.b and wide-line spacing | clean | 0, match, 0 | | core.toml | drawn core | met |
-| model gain at 24 GHz against transistors | within 1 dB | 0.52 dB | ff_cold | model | Verilog-A model and extracted core | met |
+| model gain at 24 GHz against transistors | within 1 dB | 0.043 dB | ss_hot | model | Verilog-A model and extracted core | met |
 | sequencer worst setup or hold slack, 500 MHz | at least 0 ns | 0.125 ns (hold) | fast Liberty corner | flow | routed sequencer | met |
 | sequencer routing and DRC violations | 0 | 0 | | flow | routed sequencer | met |
 
@@ -66,11 +68,12 @@ compares the Verilog-A model (models/quadsplit.va), fitted in the same run
 to the driver and the drawn core simulated alone, with the transistor
 macro. The flow rows leave out the 14 chip-level density rules of the
 flow's KLayout deck, which judge a whole chip after its fill; the bench
-prints them apart. Over mismatch,
-outside CI, one good part in eight reads 0000 at ss_hot and -14 dBm, and the
-open branch fails in all eight (`make tester-level`); both the self-test row
-and that sample miss because the threshold sits about 4.5 mV too close to the
--12 dBm rise at ss_hot (doc/design_review.rst, D2).
+prints them apart. Over mismatch, outside CI, a good part at ss_hot and
+-14 dBm passes all four lanes in eight samples, and the open branch fails
+in all eight (`make tester-level`). The self-test row misses at ss_hot
+because the threshold sits too close to the -12 dBm rise there
+(doc/design_review.rst, D2). Isolation stays under the 25 dB that the
+retune aimed at (22.2 to 23.6 dB); signoff/pending lists it.
 
 Only `SIGNOFF PASS` is signed off; the sign-off run ends `SIGNOFF OPEN`
 while the items in signoff/pending stand, each with its reason, and no
@@ -83,8 +86,9 @@ star resistor, detector and the TopMetal2 leads out to its inductor) turned
 four times, the driver's feed on the north-east diagonal, the replica and
 dummy in the free corners. The plot outlines the four inductors and the
 driver's place. Its own configuration, signoff/core.toml, runs the kit's DRC
-and LVS, the extraction and the core's isolation bench, and ends SIGNOFF PASS
-(DRC 0, LVS match, core isolation 23.9 to 24.9 dB, all own rule counts 0).
+and LVS, the extraction and the core's isolation bench with the coupled
+routes, and ends SIGNOFF PASS (DRC 0, LVS match, core isolation 23.1 to
+23.5 dB, all own rule counts 0).
 
 ![drawn core](doc/core.png)
 

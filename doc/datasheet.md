@@ -124,30 +124,36 @@ process) at ibias 1.4 mA. Unless the source says otherwise, each figure comes
 from the CI sign-off run (`signoff run signoff/quadsplit.toml`), whose
 netlist holds the drawn core extracted with its capacitance and the
 schematics of the driver, bias, mux and comparator, with vss returned through
-10 pH and 20 mohm, vdd fed through 1 nH and the core's routes as series
-inductances. Model rows come from the
+10 pH and 20 mohm, vdd fed through 1 nH, the core's nine RF routes coupled
+as drawn and each lane port at the drawn pin. Model rows come from the
 Verilog-A model of section 7, fitted in the same run.
 
 | Parameter | Conditions | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Lane gain S21 | 22 to 26 GHz, band minimum | 3.56 | 2.09 | 2.96 | 4.57 | dB | sparam |
-| Lane gain S21 | 24 GHz, worst lane | 4.60 | 3.31 | 4.16 | 5.48 | dB | model bench, transistors |
-| Lane gain S21, model | 24 GHz, worst lane | 4.09 | 2.85 | 3.64 | 4.96 | dB | model bench, Verilog-A |
-| Model gain error | 24 GHz, worst lane | 0.51 | 0.46 | 0.52 | 0.52 | dB | model bench |
-| Lane gain, large signal | -10 dBm, 24 GHz, self-test running, lowest lane | 4.20 | 2.83 | 3.74 | 5.13 | dB | whole |
-| Lane gain at -6 dBm | lane 1, 24 GHz | 2.68 | 1.48 | 1.91 | 3.67 | dB | make compression |
-| Port-to-port isolation | 22 to 26 GHz, worst pair | 27.5 | 26.8 | 26.5 | 26.4 | dB | sparam |
-| Input S11 | 24 GHz | -11.2 | -12.4 | -11.3 | -10.2 | dB | sparam |
-| Lane S22 | 22 to 26 GHz, worst lane | -19.1 | -16.9 | -16.7 | -21.9 | dB | sparam |
-| Stability mu | 0.1 to 100 GHz, each lane | 1.202 | 1.190 | 1.186 | 1.225 | | sparam |
-| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.010 | 0.007 | 0.007 | 0.013 | dB | imbalance |
-| Lane phase spread | 24 GHz, largest of 40 mismatch samples | 1.18 | 1.37 | 1.38 | 0.99 | degrees | imbalance |
-| Lane group delay | 24 GHz, all lanes over 40 mismatch samples | 33.0 to 34.2 | 35.6 to 36.6 | 35.5 to 36.6 | 30.5 to 31.7 | ps | imbalance |
-| Collector peak | -6 dBm | 1.287 | 1.190 | 1.205 | 1.387 | V | overdrive |
-| Supply ripple across the macro | -6 dBm, peak to peak | 8.1 | 7.1 | 7.5 | 9.0 | mV | overdrive |
-| Supply dip at RF turn-on | -6 dBm, through a 3 GHz probe | 36 | 24 | 29 | 48 | mV | overdrive |
-| Mission supply power | -10 dBm, bias currents counted at vdd | 21.5 | | | | mW | power |
-| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 77.5 | 95 | 100 | % | selftest |
+| Lane gain S21 | 22 to 26 GHz, band minimum | 3.12 | 1.60 | 2.48 | 4.18 | dB | sparam |
+| Lane gain S21 | 24 GHz, worst lane | 4.21 | 2.87 | 3.72 | 5.15 | dB | model bench, transistors |
+| Lane gain S21, model | 24 GHz, worst lane | 4.24 | 2.91 | 3.75 | 5.16 | dB | model bench, Verilog-A |
+| Model gain error | 24 GHz, worst lane | 0.027 | 0.043 | 0.035 | 0.015 | dB | model bench |
+| Lane gain, large signal | -10 dBm, 24 GHz, self-test running, lowest lane | 3.82 | 2.40 | 3.31 | 4.79 | dB | whole |
+| Lane gain at -6 dBm | lane 1, 24 GHz | 2.16 | 0.89 | 1.27 | 3.26 | dB | make compression |
+| Port-to-port isolation | 22 to 26 GHz, worst pair | 23.2 | 23.6 | 23.4 | 22.2 | dB | sparam |
+| Isolation null | deepest worst-pair isolation, 15 to 35 GHz | 24.0 | 24.0 | 24.1 | 24.0 | GHz | sparam |
+| Input S11 | 24 GHz | -11.0 | -12.3 | -11.1 | -10.0 | dB | sparam |
+| Lane S22 | 22 to 26 GHz, worst lane | -24.6 | -21.1 | -21.1 | -23.6 | dB | sparam |
+| Stability mu | 0.1 to 100 GHz, each lane | 1.141 | 1.133 | 1.130 | 1.156 | | sparam |
+| Load pull, VSWR 2 | 22 to 26 GHz, one lane at 16 phases, largest change of another lane | 0.20, 1.34 | 0.19, 1.27 | 0.20, 1.31 | 0.23, 1.52 | dB, degrees | sparam |
+| Load pull, VSWR 3 | as above | 0.30, 2.03 | 0.29, 1.91 | 0.30, 1.97 | 0.35, 2.32 | dB, degrees | sparam |
+| Load pull, one lane open | as above | 0.42, 3.40 | 0.51, 2.37 | 0.53, 2.31 | 0.46, 4.24 | dB, degrees | sparam |
+| Load pull, one lane shorted | as above | 0.46, 3.43 | 0.53, 2.37 | 0.55, 2.30 | 0.47, 4.46 | dB, degrees | sparam |
+| Lane phase spread, nominal | 24 GHz | 0.26 | 0.77 | 0.78 | 0.72 | degrees | sparam |
+| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.034 | 0.031 | 0.037 | 0.041 | dB | imbalance |
+| Lane phase spread | 24 GHz, largest of 40 mismatch samples | 1.24 | 1.71 | 1.73 | 1.31 | degrees | imbalance |
+| Lane group delay | 24 GHz, all lanes over 40 mismatch samples | 33.7 to 36.4 | 36.3 to 39.0 | 36.2 to 39.0 | 31.1 to 33.7 | ps | imbalance |
+| Collector peak | -6 dBm | 1.264 | 1.170 | 1.181 | 1.361 | V | overdrive |
+| Supply ripple across the macro | -6 dBm, peak to peak | 8.1 | 7.1 | 7.6 | 8.8 | mV | overdrive |
+| Supply dip at RF turn-on | -6 dBm, through a 3 GHz probe | 37 | 25 | 30 | 50 | mV | overdrive |
+| Mission supply power | -10 dBm, bias currents counted at vdd | 21.6 | | | | mW | power |
+| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 90 | 100 | 100 | % | selftest |
 | Self-test, good part | -10 dBm, lanes passed | 4 | 4 | 4 | 4 | | whole |
 
 The specification asks for 95 percent of right decisions. The ss_hot figure
@@ -156,13 +162,13 @@ runs outside CI, each at the corners it names.
 
 | Parameter | Conditions | Value | Unit | Source |
 |---|---|---|---|---|
-| Driver output capacitance | 24 GHz, seen at com through the feed, four corners | 94.0 to 105.8 | fF | make y22 (driver schematic) |
+| Driver output capacitance | 24 GHz, seen at com through the feed, four corners | 91.8 to 103.4 | fF | make y22 (driver schematic) |
 | Self-test threshold | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.9 to 25.5 | mV | make offset |
 | Self-test threshold | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 30.9 to 32.4 | mV | make offset |
 | Decision-path offset, sigma | RF off, 40 seeds | 3.0 (ss_hot), 2.63 (ff_cold) | mV | make offset |
 | ith pin current | v(ith) = 0.41 V, 1.14 V | 48 | uA | calculated from the dividers |
-| Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.47 to 14.57 | dB | make star-faults |
-| Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 12.43 to 12.68 | dB | make star-faults |
+| Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.59 to 14.90 | dB | make star-faults |
+| Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 11.85 to 12.05 | dB | make star-faults |
 
 ## 6 Curves
 
@@ -176,7 +182,7 @@ Touchstone files by `make touchstone` (section 7).
 
 Lane 1 gain against input level is shown below (`make compression`, power
 bench at -15, -12, -9 and -6 dBm, gain from the lane's peak-to-peak swing,
-extracted core). The gain falls by 1.6 to 2.0 dB from -15 to -6 dBm,
+extracted core). The gain falls by 1.7 to 2.2 dB from -15 to -6 dBm,
 most of it above -9 dBm. The run prints the mission_power row as
 missed away from tt and -10 dBm, where that row does not apply.
 
@@ -189,8 +195,10 @@ margin is the -12 dBm lane's rise above the threshold and the fail margin the
 threshold's height above the -18 dBm lane, both at the comparator's input
 and before its own offset, so a sample with a small positive margin can
 still decide wrong (crosses). At ss_hot the pass margins have a median of
-4.3 mV against 14.3 mV for the fail margins, which is the threshold's
-centring error of section 9.
+6.0 mV against 12.7 mV for the fail margins, which is the threshold's
+centring error of section 9. Before the routes were coupled and the lane
+port moved to the drawn pin, the medians were 4.3 and 14.3 mV (CI run of
+the commit before).
 
 ![Decision margins](decision_margins.png)
 
@@ -202,9 +210,9 @@ by OpenVAF (`make model`, build/models/quadsplit.osdi) and loaded in ngspice
 with `osdi` or `pre_osdi`. It is linear and holds no DC operating point,
 no compression and no self-test path.
 
-The driver is its two-port Y-parameters from rf_in to the common node, each
-written as a biquad in the normalised frequency p = s / (2 pi fn) with
-fn = 24 GHz:
+The driver is its two-port Y-parameters from rf_in to its output, where
+the core's feed starts, each written as a biquad in the normalised frequency
+p = s / (2 pi fn) with fn = 24 GHz:
 
     y(p) = (b0 + b1 p + b2 p^2) / (1 + a1 p + a2 p^2)
 
@@ -212,30 +220,48 @@ y21 carries the transconductance with the roll-off of the input match and
 the transistor, y11 the input admittance, y22 the output admittance of the
 collector, choke and back termination, and y12 the reverse transfer. Each
 biquad is realised with two internal nodes and ddt, so the model uses no
-Laplace, delay or event construct. The divider is written element by
-element. The parameters are listed below, with the values fitted at tt
-(`make model-band`).
+Laplace, delay or event construct. y11 and y22 are held at or above zero
+conductance at DC. The divider is written element by element: the feed to
+the common node, a branch from the common node to each lane port, and from
+each port a stub (the lane strip) to the lane node, which carries the lane's
+shunt and its star resistor. Every element is referred to vss; the chip's
+ground return is not in the model, so a bench returns vss through it as the
+macro's benches do. The parameters are listed below, with the values fitted
+at tt (`make model-band`, model bench, extracted core).
 
 | Parameter | Meaning | tt value |
 |---|---|---|
-| l1 to l4, r1 to r4 | branch inductance and series loss, common node to lane | 566.9 pH, 4.37 ohm |
-| rs1 to rs4 | star resistor of each lane | 57.6 ohm |
-| c_star | star node capacitance | 7.1 fF |
-| g_lane1 to g_lane4, c_lane1 to c_lane4 | lane shunt: lane capacitor, detector loading, inductor end and wiring | 0.59 mS, 88.7 fF |
-| g_com, c_com | common node shunt | 0.03 mS, 252 fF |
+| l_feed, r_feed | feed from the driver's output to the common node | 40.8 pH, 0.36 ohm |
+| g_com, c_com | common node shunt | -0.20 mS, 295 fF |
+| l1 to l4, r1 to r4 | branch, common node to lane port | 509 pH and 5.46 ohm (lanes 1, 2), 561 pH and 6.59 ohm (lanes 3, 4) |
+| l_stub1 to l_stub4, r_stub1 to r_stub4 | lane strip from the port to the lane node, taken from spice/routes.spice | 78.8 and 80.1 pH, 0.70 ohm |
+| rs1 to rs4 | star resistor of each lane | 74.9 ohm (lanes 1, 2), 67.9 ohm (lanes 3, 4) |
+| c_star | star node capacitance | 20.0 fF |
+| g_lane1 to g_lane4, c_lane1 to c_lane4 | lane node shunt: lane capacitor, detector loading, wiring | 1.28 to 1.31 mS and 92 fF (lanes 1, 2), 0.02 mS and 83 fF (lanes 3, 4) |
 | y11_b0 ... y22_a2 | driver Y-parameter biquads | per corner |
+
+The model has no element for the routes' mutual inductances (the feed's
+coupling into the strips and each quarter's strip pair), so the fitted
+shunts, branches and star resistors absorb them: g_com is slightly negative
+and the star resistors read 68 to 75 ohm against the drawn 58 ohm. The
+values describe the ports, not the devices.
 
 The model bench (`model` in signoff/quadsplit.toml, scripts/model.py) fits
 the parameters at each corner from two block runs made in the same run:
 the driver with its inductors and the bias block alone as a two-port from
-rf_in to the common node, and the drawn core with its four branch inductors
-alone as a five-port from the common node to the lanes, both from 20 to
-28 GHz. The fits use 22 to 26 GHz: each driver biquad is the lowest-error
-stable one of five orders, and the divider's elements come from the branch,
-lane-to-lane and row-sum admittances. The bench then sweeps the model and
-the transistor macro and prints the worst lane's gain difference at 24 GHz.
-The model is composed from the blocks and never fitted to the macro. The
-fitted card is written beside each run as model_card.spice.
+rf_in to its output, and the drawn core with every route and its four branch
+inductors as a five-port from the feed's start to the lanes, both from 20 to
+28 GHz. Each block bench feeds vdd through 1 nH and returns vss through
+10 pH and 20 mohm, as the macro's benches do, and each block's own return is
+taken out of its sweep before the fit. The core bench biases a second
+driver with its RF pins on vss to carry the supply decoupling that the core
+sees in the macro. The fits use 22 to 26 GHz: each driver biquad is the
+lowest-error stable one of five orders, and the divider's elements come
+from the feed, branch, lane-to-lane and row-sum admittances. The bench then
+sweeps the model and the transistor macro and prints the worst lane's gain
+difference at 24 GHz. The model is composed from the blocks and never
+fitted to the macro. The fitted card is written beside each run as
+model_card.spice.
 
 The model against the transistors over 20 to 28 GHz is listed below (`make
 model-band`, model bench at the four corners, extracted core): the largest
@@ -243,17 +269,11 @@ lane gain difference at each frequency.
 
 | Frequency | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| 20 GHz | 0.55 dB | 0.81 dB | 0.68 dB | 0.34 dB |
-| 22 GHz | 0.49 dB | 0.54 dB | 0.55 dB | 0.41 dB |
-| 24 GHz | 0.51 dB | 0.46 dB | 0.52 dB | 0.52 dB |
-| 26 GHz | 0.69 dB | 0.63 dB | 0.67 dB | 0.70 dB |
-| 28 GHz | 0.73 dB | 0.70 dB | 0.69 dB | 0.75 dB |
-
-The model's blocks are fitted with their ground on node 0, while the macro
-returns its vss through 10 pH that the driver and the divider share, so the
-model reads about 0.5 dB under the transistors in the band; a driver fit
-with the return in it alone moved the error to 0.75 to 0.82 dB (model bench
-at tt and ff_cold), since the coupling lies in the shared path.
+| 20 GHz | 0.16 dB | 0.37 dB | 0.15 dB | 0.23 dB |
+| 22 GHz | 0.02 dB | 0.10 dB | 0.02 dB | 0.08 dB |
+| 24 GHz | 0.03 dB | 0.04 dB | 0.04 dB | 0.01 dB |
+| 26 GHz | 0.12 dB | 0.17 dB | 0.20 dB | 0.01 dB |
+| 28 GHz | 0.50 dB | 0.78 dB | 0.71 dB | 0.15 dB |
 
 Outside 22 to 26 GHz the biquads are extrapolated, so the model is to be
 used in the band. `make touchstone` writes the sign-off run's transistor
@@ -299,13 +319,12 @@ The input level balances two cases (own rows tester_level and open_branch):
 a lane whose divider branch is open, fed only through the star resistors,
 must read fail at ff_cold, the highest-gain corner, and every lane of a good
 part must pass at ss_hot, the lowest. At -14 dBm lane 4 with its branch open
-reads fail at ff_cold in all eight mismatch samples, at -3.9 to -3.6 dB of
-gain, while a good part at ss_hot passes all
-four lanes in the nominal sample and in seven of eight mismatch samples; the
-eighth reads 0000 (`make tester-level`, extracted core). That sample's
-replica and comparator offsets also fail its self-test at ss_hot: the
-threshold sits closer to the -12 dBm rise than to the -18 dBm rise when hot
-(signoff/pending, tester_level_mismatch).
+reads fail at ff_cold in all eight mismatch samples, at -3.2 to -3.0 dB of
+gain, while a good part at ss_hot passes all four lanes in the nominal sample
+and in all eight mismatch samples, at 2.65 dB of lane gain or more (`make
+tester-level`, extracted core, coupled routes). Before the routes were
+coupled and the lane ports moved to the drawn pins, one of those eight
+samples read 0000.
 
 ## 10 Test coverage
 
@@ -316,17 +335,20 @@ names its run.
 
 | Defect | Lane amplitude | Self-test | Run |
 |---|---|---|---|
-| Divider branch open (lane 4) | -3.9 to -3.6 dB of gain | lane fails at -14 dBm, 8 of 8 samples at ff_cold | open_branch row, make tester-level |
+| Divider branch open (lane 4) | -3.2 to -3.0 dB of gain | lane fails at -14 dBm, 8 of 8 samples at ff_cold | open_branch row, make tester-level |
 | ith open or at vdd, ibias absent | unchanged | 0000, test_done 1 | make pin-faults |
 | ith reversed (-0.41 V) | unchanged | lanes pass or fail on a 61 mV threshold; the ith current (118 uA against 48 uA) shows it | make pin-faults |
-| Star resistor of lane 1 shorted | band minimum within 0.01 dB | not run; the detectors see the same amplitude | make star-faults |
-| Star resistor of lane 1 open | band minimum within 0.01 dB | not run; the detectors see the same amplitude | make star-faults |
+| Star resistor of lane 1 shorted | band minimum 0.22 to 0.23 dB lower | not run; the detectors see nearly the same amplitude | make star-faults |
+| Star resistor of lane 1 open | band minimum 0.11 to 0.13 dB lower | not run; the detectors see nearly the same amplitude | make star-faults |
 
-A shorted or open star resistor leaves every lane's gain where it was, but
-the isolation between lanes falls to 14.5 to 14.6 dB (shorted) or 12.4 to
-12.7 dB (open) and the lane match S22 to -7 dB or -3 dB (`make star-faults`,
-extracted core, tt, ss_hot and ff_cold). The self-test cannot see either, and nor can any
-amplitude test. The star resistors are drawn as single rppd devices with
+A shorted or open star resistor moves the lanes' band minimum gain by
+0.2 dB or less, but the isolation between lanes falls to 14.6 to 14.9 dB
+(shorted) or 11.9 to 12.1 dB (open), the lane match S22 to -6.6 dB or
+-4.0 dB, and one lane at VSWR 2 then moves another by 0.59 to 0.61 dB
+(shorted) or 0.99 to 1.00 dB (open) against 0.19 to 0.23 dB intact
+(`make star-faults`, extracted core, tt, ss_hot and ff_cold). The
+self-test cannot see either, and nor can any amplitude test at the
+tester's margins. The star resistors are drawn as single rppd devices with
 their vias checked by LVS, and a part whose lanes pull each other must be
 screened by a two-port measurement of isolation or S22.
 
@@ -364,8 +386,9 @@ quarters' strips at -0.13 to +0.10, and the feed at -0.18 to +0.13. These
 are free-space partial inductances: the ground plane under the centre and
 the return currents in it are not in them. Routes at right angles (the
 strips of neighbouring quarters) do not couple. The plot shows the four
-inductors' footprints (1.5 turns,
-about 86 um across, an estimate) and the driver's place as outlines, with a
+inductors' footprints (86 um
+across, about two turns for 460 and 510 pH by the modified Wheeler formula,
+an estimate) and the driver's place as outlines, with a
 50 um scale bar. The inductors stay lumped models; the driver, bias, mux and
 comparator are not drawn yet. The core is above its 0.05 mm2 goal.
 
@@ -373,8 +396,8 @@ comparator are not drawn yet. The core is above its 0.05 mm2 goal.
 
 The core's own sign-off (`signoff run signoff/core.toml`) runs the kit's DRC
 and LVS, extracts its capacitance and judges its isolation with the
-project's inductor model and the drawn routes' inductance outside it. In the CI run it ends SIGNOFF PASS: DRC clean,
-LVS matched, the core's isolation with its routes 23.9 dB at ss_hot to 24.9 dB at ff_cold, and
+project's inductor model and the coupled routes outside it. In the CI run it ends SIGNOFF PASS: DRC clean,
+LVS matched, the core's isolation with its coupled routes 23.1 dB at ff_cold to 23.5 dB at ss_hot, and
 the project's own LU.b and wide-line spacing counts (scripts/kit_rules.py)
 all 0.
 

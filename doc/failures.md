@@ -348,9 +348,9 @@ corners with null_ghz (CI run).
 Seen: with every coupling in the netlist and equal 500 pH spirals, lanes 3
 and 4 were 0.4 dB above lanes 1 and 2 and lanes 1 and 2 led by 1 degree
 (sparam, tt). Cause: the feed reaches Ccom on the north-east diagonal, so it
-couples -11.4 and -10.2 pH into com1 and com2 against +5.7 and +5.8 pH into
-com3 and com4, and +6.9 and +7.4 pH into lane strips 1 and 2 against -3.9 pH
-into lane strips 3 and 4. With those couplings zeroed one at a time, the com
+couples -11.4 and -10.2 pH into com1 and com2 against +5.7 and +5.9 pH into
+com3 and com4, and +6.8 and +7.2 pH into lane strips 1 and 2 against -3.9 pH
+into lane strips 3 and 4 (routes as finally drawn). With those couplings zeroed one at a time, the com
 strips' share shifted the phase (1,2 leading by 2.4 degrees) and the lane
 strips' share the amplitude (0.39 dB). A spiral change alone trades one
 against the other: 15 pH more on lanes 1 and 2 left 0.30 degrees but
