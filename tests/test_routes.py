@@ -56,10 +56,15 @@ def read_drawn():
     return routes.read_routes(ROUTES)
 
 
+def text_of(path):
+    with open(path) as handle:
+        return handle.read()
+
+
 def elements(path, subckt):
     """Statements of one subcircuit by element name, continuation lines joined."""
     lines, inside = [], subckt is None
-    for raw in open(path):
+    for raw in text_of(path).splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:].strip()
             continue
@@ -187,7 +192,7 @@ def test_missing_route_list_is_refused(tmp_path):
 
 def test_route_subcircuit_is_the_drawings():
     expected = routes.subcircuit(read_drawn(), "build/layout/routes.txt")
-    assert open(SUBCKT).read() == expected, "spice/routes.spice is stale, run make routes"
+    assert text_of(SUBCKT) == expected, "spice/routes.spice is stale, run make routes"
 
 
 def test_every_pair_is_coupled_with_the_drawings_sign():
@@ -222,7 +227,7 @@ def test_each_route_runs_between_its_drawn_nodes():
 def test_macro_port_is_the_drawn_lane_pin():
     drawn = {route.name: route for route in read_drawn()}
     top = elements(MACRO, "quadsplit")
-    header = [line for line in open(MACRO) if line.startswith(".subckt quadsplit")][0].split()
+    header = [line for line in text_of(MACRO).splitlines() if line.startswith(".subckt quadsplit")][0].split()
     ports = routes.PORTS
     instance = top["xroutes"]
     assert instance[-1] == "routes"
@@ -239,7 +244,7 @@ def test_macro_port_is_the_drawn_lane_pin():
 def test_isolation_bench_carries_the_macros_routes_and_spirals():
     top = elements(MACRO, "quadsplit")
     bench = elements(CORE_ISO, None)
-    text = open(CORE_ISO).read()
+    text = text_of(CORE_ISO)
     assert "$ROOT/spice/routes.spice" in text
     assert bench["xroutes"][1:] == top["xroutes"][1:]
     params = dict(re.findall(r"\.param\s+(\w+)=(\S+)", text))
