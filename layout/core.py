@@ -646,7 +646,7 @@ for trans, vb_name, out_name in ((north_west, "vdum", "detd"), (south_east, "vre
 # so scripts/routes.py takes the sign of every coupling from the drawing.
 # The lane pin is the lane strip's outer end, where the spiral and the
 # outgoing line attach, and the strip runs from it to the lane capacitor.
-THICKNESS = {"TopMetal2": 3.0, "Metal2": 0.49}
+THICKNESS = {"TopMetal2": 3.0}
 
 routes, short = [], []
 for k in range(1, 5):

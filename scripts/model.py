@@ -38,15 +38,14 @@ class ModelError(Exception):
 # blocks from the top level
 # ----------------------------------------------------------------------------
 
-def top_statements(path):
-    """Instance statements of the quadsplit subcircuit, by name."""
+def joined_lines(path):
+    """A netlist's lines with continuations joined, comments and blanks left out."""
     try:
         with open(path) as handle:
             lines = handle.read().split("\n")
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}")
 
-    # continuation lines joined first
     joined = []
     for line in lines:
         if line.startswith("+"):
@@ -55,9 +54,13 @@ def top_statements(path):
             joined[-1] += " " + line[1:].strip()
         elif line.strip() and not line.lstrip().startswith("*"):
             joined.append(line.strip())
+    return joined
 
+
+def top_statements(path):
+    """Instance statements of the quadsplit subcircuit, by name."""
     statements, inside = {}, False
-    for line in joined:
+    for line in joined_lines(path):
         words = line.split()
         word = words[0].lower()
         if word == ".subckt" and len(words) > 1 and words[1] == "quadsplit":
@@ -91,23 +94,16 @@ def write_blocks(root, work):
 
 def element_lines(path, subckt=None):
     """Element lines split in words, of one subcircuit or of the top level."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().lower().split("\n")
-    except OSError as error:
-        raise ModelError(f"{path}: {error.strerror}")
     elements, inside, control = [], subckt is None, False
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
+    for line in joined_lines(path):
+        words = line.lower().split()
         if words[0] in (".control", ".endc"):
             control = words[0] == ".control"
         elif words[0] == ".subckt":
             inside = len(words) > 1 and words[1] == subckt
         elif words[0] == ".ends":
             inside = subckt is None
-        elif inside and not control and not words[0].startswith((".", "+")):
+        elif inside and not control and not words[0].startswith("."):
             elements.append(words)
     return elements
 
