@@ -127,7 +127,7 @@ clean:
 # design runs outside CI
 # ----------------------------------------------------------------------------
 
-.PHONY: compression offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings \
+.PHONY: compression threshold offset comp-cm testpath y22 plots core-plot pin-faults tester-level crossings \
         model-band star-faults ground-return choke-dc floorplan touchstone gain-plot margins-plot flow sheets-check
 
 # lane gain from -15 to -6 dBm at every corner
@@ -140,6 +140,15 @@ compression: all venv
 	        --out $(BUILD)/runs/compression_$$corner; \
 	done | tee $(BUILD)/runs/compression.txt
 	grep -c '^power ' $(BUILD)/runs/compression.txt | grep -qx 16
+
+# the threshold generator and the dummy's margin from -5 to 85 C; the bench
+# sweeps temperature, so ss_hot stands for both ss corners
+threshold: all venv
+	for corner in tt ss_hot ff_cold; do \
+	    signoff sim benches/design_runs.toml threshold --corner $$corner --samples 0 \
+	        --out $(BUILD)/runs/threshold_$$corner || exit 1; \
+	done | tee $(BUILD)/runs/threshold.txt
+	grep -c '^threshold [a-z_]*: threshold_m5c_mv=' $(BUILD)/runs/threshold.txt | grep -qx 3
 
 # decision threshold and its parts over 40 seeds with RF off
 offset: all venv
@@ -208,13 +217,14 @@ tester-level: all venv
 	        --samples $(TESTER_LEVEL_SAMPLES) --out $(BUILD)/runs/tester_level_open; \
 	} | tee $(BUILD)/runs/tester_level.txt
 
-# each block's shortest bench once at the range crossings, without mismatch
+# each block's shortest bench once at the range crossings, and the self-test
+# on the bench that signs it off, without mismatch
 # A missed row or a failed run does not stop the loop. The record keeps every
 # figure from the decks' logs, because signoff sim shortens a long line. Once
 # every line is recorded, the target fails on a missed row, a failed run, a
 # run missing or a measure that did not run.
 CROSSINGS        := ss_cold_1v26 ff_hot_1v14 ss_hot_rc_bcs ff_cold_rc_wcs
-CROSSING_BENCHES := sparam testpath comp_cm offset driver_y22
+CROSSING_BENCHES := sparam testpath comp_cm offset driver_y22 selftest
 
 crossings: all venv
 	@mkdir -p $(BUILD)/runs
@@ -223,11 +233,11 @@ crossings: all venv
 	        out=$(BUILD)/runs/crossings_$${bench}_$$corner; \
 	        signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out $$out \
 	            || echo "missed or failed: $$bench at $$corner, exit $$?"; \
-	        grep -hE '^[a-z][a-z0-9_]* *= *[-+0-9.]' $$out/spec/$$bench/$$corner/*.log \
+	        grep -hE '^[a-z][a-z0-9_]* *= *[-+0-9.]' $$out/spec/$$bench/$$corner*/*.log \
 	            | sed 's/^/    /'; \
 	    done; \
 	done 2>&1 | tee $(BUILD)/runs/crossings.txt
-	grep -cE '^(sparam|testpath|comp_cm|offset|driver_y22) [a-z0-9_]+: ' $(BUILD)/runs/crossings.txt | grep -qx 20
+	grep -cE '^(sparam|testpath|comp_cm|offset|driver_y22|selftest) [a-z0-9_]+( [a-z_]+=[-0-9.]+)*: ' $(BUILD)/runs/crossings.txt | grep -qx 24
 	! grep -E '^missed or failed: |=none' $(BUILD)/runs/crossings.txt
 
 # the model's band from 20 to 28 GHz at every corner, each fitted to its own

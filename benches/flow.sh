@@ -3,9 +3,10 @@
 # flow.sh  sequencer through the stock OpenROAD flow, with its slack and DRC
 # ----------------------------------------------------------------------------
 
-# Runs OpenROAD-flow-scripts on rtl/selftest_seq.sv with flow/config.mk, then
-# the flow's KLayout DRC, then flow/report.tcl once for each Liberty corner.
-# Prints "name = number" lines; worst_slack_ns and violations are judged.
+# Runs OpenROAD-flow-scripts on rtl/selftest_seq.sv with flow/config.mk, metal
+# fill included, then the flow's KLayout DRC, then flow/report.tcl once for
+# each Liberty corner. Prints "name = number" lines; worst_slack_ns and
+# violations are judged.
 
 set -u -o pipefail
 
@@ -54,8 +55,8 @@ last_error() {
 /usr/bin/time -f '%e %U %S' -o "$work/drc.time" "${flow[@]}" drc > "$work/drc.log" 2>&1 \
     || fail "the flow's KLayout DRC stopped ($(last_error "$work/drc.log")); log: $work/drc.log"
 
-for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.json" \
-            "$logs/6_report.json" "$reports/6_drc.lyrdb"; do
+for file in "$results/6_final.odb" "$results/6_final.spef" "$results/6_final.gds" \
+            "$logs/5_2_route.json" "$logs/6_report.json" "$reports/6_drc.lyrdb"; do
     [ -s "$file" ] || fail "$file is missing or empty"
 done
 # the detailed router leaves its report empty when it ends clean
@@ -78,17 +79,19 @@ done
 # ----------------------------------------------------------------------------
 
 # Routing DRC and antennas from the router's metrics, checked against its
-# report; KLayout's findings by rule. The rules the deck runs under
-# $densityRules (global density and fill coverage: AFil.g*, GFil.g, M*.j/k,
-# M*Fil.h/k, TM*.c/d, LBE.i) judge a whole chip after its fill, so they are
-# printed apart as chip_density_rules and not counted in violations.
-python3 - "$logs/5_2_route.json" "$reports/5_route_drc.rpt" "$reports/6_drc.lyrdb" \
-          "$logs/6_report.json" "$work/flow.time" "$work/drc.time" "$work"/timing_{slow,fast}.log \
-          > "$work/figures.txt" <<'EOF' || exit 1
+# report; KLayout's findings by rule, density rules included. The global
+# Activ rules (AFil.g/g1, AFil.g2/g3) are printed apart as chip_density_rules
+# and not counted in violations, because the flow's fill draws metal only, on
+# the LEF's routing layers, and Activ fill is left to the chip. Each layer's
+# density after fill is printed from the final GDS.
+"$root/build/venv/bin/python" - "$logs/5_2_route.json" "$reports/5_route_drc.rpt" "$reports/6_drc.lyrdb" \
+          "$logs/6_report.json" "$results/6_final.gds" "$work/flow.time" "$work/drc.time" \
+          "$work"/timing_{slow,fast}.log > "$work/figures.txt" <<'EOF' || exit 1
 import json, re, sys
 import xml.etree.ElementTree as ET
+import klayout.db as kdb
 
-route_json, route_rpt, lyrdb, final_json, flow_time, drc_time, *timing = sys.argv[1:]
+route_json, route_rpt, lyrdb, final_json, final_gds, flow_time, drc_time, *timing = sys.argv[1:]
 
 def die(why):
     print(f"flow.sh: {why}", file=sys.stderr)
@@ -111,16 +114,26 @@ kinds = re.findall(r"^\s*violation type:\s*(.+?)\s*$", open(route_rpt).read(), r
 if len(kinds) != route_drc:
     die(f"{route_rpt} lists {len(kinds)} violations against the router's {route_drc}")
 
-density = re.compile(r"^(AFil\.g|GFil\.g|M[1-5]\.j/k|M[1-5]Fil\.h/k|TM[12]\.c/d|LBE\.i)")
+# every density rule of the deck must have run
+density_rules = ["AFil.g/g1", "AFil.g2/g3", "GFil.g", "LBE.i", "TM1.c/d", "TM2.c/d"] \
+    + [f"M{n}.j/k" for n in range(1, 6)] + [f"M{n}Fil.h/k" for n in range(1, 6)]
+chip_rules = re.compile(r"^AFil\.g")
 klayout, chip = {}, {}
 root = ET.parse(lyrdb).getroot()
 if root.tag != "report-database":
     die(f"{lyrdb} is no KLayout report")
+categories = root.find("categories")
+if categories is None:
+    die(f"{lyrdb} lists no rules")
+ran = {(c.findtext("name") or "").strip().strip("'") for c in categories.iter("category")}
+missing = [rule for rule in density_rules if rule not in ran]
+if missing:
+    die(f"{lyrdb} has no {', '.join(missing)}: the deck ran without its density rules")
 for item in root.iter("item"):
     rule = (item.findtext("category") or "").strip().strip("'")
     if not rule:
         die(f"{lyrdb} has an item with no rule")
-    table = chip if density.match(rule) else klayout
+    table = chip if chip_rules.match(rule) else klayout
     table[rule] = table.get(rule, 0) + 1
 
 figures = {}
@@ -140,6 +153,26 @@ for corner in ("slow", "fast"):
         slacks[name] = figures[name]
     if figures.get(f"endpoints_{corner}", 0) < 1:
         die(f"the {corner} timing report timed no endpoint")
+
+# layer density over the die, drawn and fill together, less slits
+layout = kdb.Layout()
+layout.read(final_gds)
+top = layout.top_cell()
+die_box = kdb.Region(top.bbox())
+density = {}
+for name, number in [("activ", 1), ("gatpoly", 5), ("metal1", 8), ("metal2", 10), ("metal3", 30),
+                     ("metal4", 50), ("metal5", 67), ("topmetal1", 126), ("topmetal2", 134)]:
+    region = kdb.Region()
+    for datatype in (0, 22):
+        index = layout.find_layer(number, datatype)
+        if index is not None:
+            region += kdb.Region(top.begin_shapes_rec(index))
+    slit = layout.find_layer(number, 24)
+    if slit is not None:
+        region -= kdb.Region(top.begin_shapes_rec(slit))
+    density[name] = 100 * (region.merged() & die_box).area() / die_box.area()
+if density["metal1"] <= 0:
+    die(f"{final_gds} holds no Metal1")
 
 final = json.load(open(final_json))
 cells = int(metric(final, "finish__design__instance__count__stdcell", final_json))
@@ -169,6 +202,10 @@ print(f"klayout_drc = {sum(klayout.values())}")
 for rule, count in sorted(klayout.items()):
     print(f"klayout_drc_{re.sub(r'[^a-z0-9]+', '_', rule.lower()).strip('_')} = {count}")
 print(f"chip_density_rules = {sum(chip.values())}")
+for rule, count in sorted(chip.items()):
+    print(f"chip_density_{re.sub(r'[^a-z0-9]+', '_', rule.lower()).strip('_')} = {count}")
+for name, value in density.items():
+    print(f"density_{name}_pct = {value:.1f}")
 print(f"electrical_violations = {electrical}")
 print(f"cells = {cells}")
 print(f"cell_area_um2 = {area:.1f}")

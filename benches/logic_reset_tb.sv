@@ -6,8 +6,9 @@
 
 module logic_reset_tb;
 
-    localparam int PERIOD_PS = 2000;
-    localparam int CYCLES    = 80;
+    localparam int PERIOD_PS  = 2000;
+    localparam int RUN_CYCLES = 17;
+    localparam int CYCLES     = 80;
 
     // No initial values: every register starts unknown, as at power-up
     logic       tclk;
@@ -22,6 +23,7 @@ module logic_reset_tb;
     logic [10:0] outputs;
     int          unknown_outputs = 0;
     int          edges           = 0;
+    int          runs_done       = 0;
 
     selftest_seq dut (
         .tclk       (tclk),
@@ -47,12 +49,13 @@ module logic_reset_tb;
         forever #(PERIOD_PS / 2) tclk = ~tclk;
     end
 
-    // reset for four cycles, then two runs with comp toggling
+    // reset for four cycles, then two runs with comp toggling, the second
+    // started well after the first has ended
     initial begin
         #(4 * PERIOD_PS) test_rst_n = 1'b1;
         #(6 * PERIOD_PS + 300) test_start = 1'b1;
         #(2 * PERIOD_PS) test_start = 1'b0;
-        #(30 * PERIOD_PS) test_start = 1'b1;
+        #((RUN_CYCLES + 13) * PERIOD_PS) test_start = 1'b1;
         #(2 * PERIOD_PS) test_start = 1'b0;
     end
 
@@ -77,15 +80,17 @@ module logic_reset_tb;
         end
     end
 
+    always @(posedge test_done) if (test_rst_n === 1'b1) runs_done++;
+
     initial begin
         #(CYCLES * PERIOD_PS);
         if (edges < CYCLES) begin
             unknown_outputs++;
             $display("UNKNOWN only %0d tclk edges seen", edges);
         end
-        if (test_done !== 1'b1) begin
+        if (test_done !== 1'b1 || runs_done != 2) begin
             unknown_outputs++;
-            $display("UNKNOWN no run finished after reset");
+            $display("UNKNOWN %0d of the 2 runs finished after reset", runs_done);
         end
         $display("edges = %0d", edges);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -38,4 +38,4 @@ ngspice -b open_branch.sp > open_branch.log 2>&1 || { tail -20 open_branch.log >
 [ -s whole.dat ] || { echo "open_branch.sh: no whole.dat written" >&2; exit 1; }
 
 cd "$root"
-build/venv/bin/python scripts/lane_gain.py --window 38e-9:44e-9
+build/venv/bin/python scripts/lane_gain.py --window 44e-9:50e-9

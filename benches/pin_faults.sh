@@ -3,10 +3,12 @@
 # pin_faults.sh  self-test with ith or ibias wrong or absent
 # ----------------------------------------------------------------------------
 
-# Each case is the whole-circuit bench with one bench source changed. An
-# absent ith, an ith at vdd and an absent ibias must leave test_pass at 0000
-# with test_done high through the dummy check. A reversed ith raises the
-# threshold, so it can only fail good lanes, and its pattern is printed.
+# Each case is the whole-circuit bench with one bench source changed. The
+# threshold comes from the bias block's generator and ith only trims it
+# (1 mV for each 0.2 V), so an absent ith, an ith at vdd or a reversed ith
+# moves the threshold by a few millivolts and the run still decides. An
+# absent ibias must leave test_pass at 0000 with test_done high through the
+# dummy check. Every case's pattern is printed.
 
 set -euo pipefail
 
@@ -35,7 +37,7 @@ run_case() {
     grep -q "^$ith_line\$" "$work/$name/run.sp" || { echo "pin_faults.sh: ith source not found in whole.sp" >&2; exit 1; }
     (cd "$work/$name" && ngspice -b run.sp > run.log 2>&1) || { tail -20 "$work/$name/run.log" >&2; exit 1; }
     SIGNOFF_DIR="$work/$name" "$root/build/venv/bin/python" "$root/scripts/lane_gain.py" \
-        --pin-dbm -10 --window 38e-9:44e-9 > "$work/$name/figures.txt"
+        --pin-dbm -10 --window 44e-9:50e-9 > "$work/$name/figures.txt"
     sed -n "s/^\(test_pass\|test_done\) = /${name}_\1 = /p" "$work/$name/figures.txt"
 }
 

@@ -10,13 +10,14 @@ HELM-QUADSPLIT self-test decision with each lane driven from its own source
 .param ibias=1.4m
 .param pass_dbm={port_pass_dbm}
 .param fail_dbm={port_fail_dbm}
-* The threshold is 4.4 percent of vr0 - v(ith), with vr0 near 0.98 V at 1.14 V
+* ith at 0.41 V is the 25 mV setting, and each 0.196 V lower adds 1 mV
 .param threshold={threshold_mv*1m}
-.param vith={0.98 - 22.7*threshold}
+.param vith={0.41 - 196*(threshold - 25m)}
 .param tclk={settle_ns*1n/2}
 .param apass={sqrt(8*50*1e-3*pow(10, pass_dbm/10))}
 .param afail={sqrt(8*50*1e-3*pow(10, fail_dbm/10))}
-.param tswitch={18*tclk}
+.param tswitch={21.75*tclk}
+.csparam tstop={39*tclk}
 .include $ROOT/spice/quadsplit.spice
 .include $ROOT/spice/selftest_io.spice
 .model seqcore d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/selftest_seq.vvp"]
@@ -36,13 +37,19 @@ vith    iths    0      {vith}
 rith    iths    ith    50
 cith    ith     0      20p
 
-vclk    clks    0  pulse(0 {vdd} {tclk/2} 100p 100p {tclk/2-100p} {tclk})
+* Clock, reset and start have smooth 100 ps edges (10 to 90 percent), which
+* set no breakpoints: after a pulse or pwl corner the trapezoidal rule
+* restarts, and at xtrtol 7 it rang on the bias reference's npn there, at
+* the clock edge that falls while the comparator reverses, and stopped.
+bclk    clks    0  v = {vdd}/2*(1 + tanh(7*sin(2*pi*(time - {tclk/2})/{tclk})))
 rclk    clks    tclk   50
-vrst    rsts    0  pwl(0 0 1.5n 0 1.6n {vdd})
+bres    rsts    0  v = {vdd}/2*(1 + tanh((time - 1.55n)/45p))
 rrst    rsts    test_rst_n  50
-* Two runs, each started off the tclk grid
-vstart  starts  0  pwl(0 0 {1.55*tclk} 0 {1.55*tclk+100p} {vdd} {6*tclk} {vdd}
-+ {6*tclk+100p} 0 {18.55*tclk} 0 {18.55*tclk+100p} {vdd} {23*tclk} {vdd} {23*tclk+100p} 0)
+* Two runs, each started off the tclk grid. The second start comes while
+* the first run ends, so its synchronized edge lands one cycle after the
+* first run's done, and the second run follows straight on.
+bstart  starts  0  v = {vdd}/2*(tanh((time - {1.55*tclk})/45p) - tanh((time - {6*tclk})/45p)
++ + tanh((time - {20.05*tclk})/45p) - tanh((time - {26*tclk})/45p))
 rstart  starts  test_start  50
 
 * ----------------------------------------------------------------------------
@@ -55,7 +62,10 @@ xseq tclk test_rst_n test_start comp test_en sel0 sel1 sel2 sel3 sel4
 + pass0 pass1 pass2 pass3 done vdd 0 selftest_io
 
 rin     rf_in   0      50
-* Lanes 1 to 4 carry pass, fail, pass, fail in the first run and the complement after
+* Lanes 1 to 4 carry pass, fail, pass, fail in the first run and the
+* complement after. The levels switch half a cycle after the first run's
+* last latch, which leaves the detectors 15.5 ns before the second run's
+* first decision.
 bs1     s1      0  v = (time < {tswitch} ? {apass} : {afail}) * sin(2*pi*24g*time)
 bs2     s2      0  v = (time < {tswitch} ? {afail} : {apass}) * sin(2*pi*24g*time)
 bs3     s3      0  v = (time < {tswitch} ? {apass} : {afail}) * sin(2*pi*24g*time)
@@ -75,11 +85,10 @@ cdone   done    0      50f
 * ----------------------------------------------------------------------------
 
 * One transient only, because the Icarus process cannot be restarted.
-* reltol 1e-3 stalls on the bias reference near 12 ns, so 2e-4 with looser
-* absolute tolerances. Trapezoidal integration keeps the 24 GHz peaks that
-* gear damps at a coarse step: at a 2 ps cap the detector outputs at every
-* decision point stay within 0.2 mV of a gear run at trtol 1 and a 1 ps cap,
-* at about half its CPU.
+* Trapezoidal integration keeps the 24 GHz peaks that gear damps at a coarse
+* step. reltol 2e-4 with looser absolute tolerances; at xtrtol 7 and a
+* 2.5 ps cap the decision points read within 0.7 mV of gear at trtol 1 and a
+* 1 ps cap, in a fifth of its CPU.
 .options method=trap reltol=2e-4 vntol=10u abstol=1n
 
 * operating point
@@ -96,15 +105,14 @@ cdone   done    0      50f
 * puts it, and is free from time zero.
 .ic v(xdut.muxout)=0.25
 
-* The XSPICE bridges lower trtol to 1; 3 keeps the margins as above, while 7
-* repeats time points at a select edge.
+* The XSPICE bridges lower trtol to 1, and xtrtol sets it back
 .control
-set xtrtol=3
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save xdut.muxout xdut.detr comp sel0 sel1 sel2 sel3 sel4 test_en done pass0 pass1 pass2 pass3
-* The second run's done edge comes near 33 cycles, so 68 ns at settle_ns = 4
-tran 1p 68n 0 2p
+* The second run's done edge comes 38.5 cycles in, so 78 ns at settle_ns = 4
+tran 1p $&tstop 0 2.5p
 let inp = v(xdut.muxout)
 let inn = v(xdut.detr)
 let comp = v(comp)

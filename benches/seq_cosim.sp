@@ -29,12 +29,12 @@ Vstart   start_src  0  pwl(0 0  10n 0  10.05n {vdd}  16n {vdd}  16.05n 0
 +                      50n 0  50.05n {vdd}  56n {vdd}  56.05n 0)
 Rstart   start_src  test_start  50
 
-* Run one latches the dummy at 22.6 ns and the lanes at 26.6, 30.6, 34.6 and
-* 38.6 ns: dummy fail, lanes 1010. Run two latches the dummy at 62.6 ns and
+* Run one latches the dummy at 22.6 ns and the lanes at 28.6, 34.6, 40.6 and
+* 46.6 ns: dummy fail, lanes 1010. Run two latches the dummy at 62.6 ns and
 * holds comp high, so the dummy reads pass and every lane reads pass.
-Vcomp    comp_src  0  pwl(0 0  23.6n 0  23.65n {vdd}  27.6n {vdd}  27.65n 0
-+                     31.6n 0  31.65n {vdd}  35.6n {vdd}  35.65n 0
-+                     56n 0  56.05n {vdd}  80n {vdd}  80.05n 0)
+Vcomp    comp_src  0  pwl(0 0  25.6n 0  25.65n {vdd}  29.6n {vdd}  29.65n 0
++                     37.6n 0  37.65n {vdd}  41.6n {vdd}  41.65n 0
++                     56n 0  56.05n {vdd}  90n {vdd}  90.05n 0)
 Rcomp    comp_src  comp  50
 
 * ----------------------------------------------------------------------------
@@ -64,19 +64,19 @@ Cdone    test_done   0  50f
 set num_threads=1
 save v(test_en) v(sel0) v(sel1) v(sel2) v(sel3) v(sel4) v(test_pass0)
 + v(test_pass1) v(test_pass2) v(test_pass3) v(test_done) v(comp) v(tclk) v(half)
-tran 5p 84n
+tran 5p 92n
 
-* run one ends at 38.6 ns and run two at 78.6 ns
-meas tran p0_run1   find v(test_pass0) at=44n
-meas tran p1_run1   find v(test_pass1) at=44n
-meas tran p2_run1   find v(test_pass2) at=44n
-meas tran p3_run1   find v(test_pass3) at=44n
-meas tran done_run1 find v(test_done)  at=44n
-meas tran p0_run2   find v(test_pass0) at=83n
-meas tran p1_run2   find v(test_pass1) at=83n
-meas tran p2_run2   find v(test_pass2) at=83n
-meas tran p3_run2   find v(test_pass3) at=83n
-meas tran done_run2 find v(test_done)  at=83n
+* run one ends at 46.6 ns and run two at 86.6 ns
+meas tran p0_run1   find v(test_pass0) at=52n
+meas tran p1_run1   find v(test_pass1) at=52n
+meas tran p2_run1   find v(test_pass2) at=52n
+meas tran p3_run1   find v(test_pass3) at=52n
+meas tran done_run1 find v(test_done)  at=52n
+meas tran p0_run2   find v(test_pass0) at=91n
+meas tran p1_run2   find v(test_pass1) at=91n
+meas tran p2_run2   find v(test_pass2) at=91n
+meas tran p3_run2   find v(test_pass3) at=91n
+meas tran done_run2 find v(test_done)  at=91n
 meas tran done_mid2 find v(test_done)  at=70n
 meas tran tdone1    when v(test_done)=v(half) rise=1
 meas tran tdone2    when v(test_done)=v(half) rise=2

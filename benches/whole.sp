@@ -77,7 +77,7 @@ clp2    vlp     0      53f
 * ----------------------------------------------------------------------------
 
 * One transient only, because the Icarus process cannot be restarted.
-* Lane gain is read over 38 to 44 ns, after the run has ended. Trapezoidal
+* Lane gain is read over 44 to 50 ns, after the run has ended. Trapezoidal
 * integration at xtrtol 3 and a 2 ps cap, as in the selftest bench, keeps the
 * lane gains within 0.02 dB of gear at trtol 1 and a 1 ps cap, with the same
 * pass bits at every corner, in under half the time.
@@ -97,14 +97,14 @@ set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save lane1 lane2 lane3 lane4 pass0 pass1 pass2 pass3 done comp sel1 vprb1 vlp
-tran 1p 44n 0 2p
+tran 1p 50n 0 2p
 meas tran dummy_comp_v find v(comp) when v(sel1)=0.55 rise=1
 print dummy_comp_v
 * vdd: the 24 GHz ripple and the tank's ringing over the lanes' window, and
 * the dip when the RF switches on at 0 ns
-meas tran vdd_ripple_v pp v(vprb1) from=38n to=44n
-meas tran vdd_ring_v pp v(vlp) from=38n to=44n
-meas tran vdd_lp_min_v min v(vlp) from=0 to=38n
+meas tran vdd_ripple_v pp v(vprb1) from=44n to=50n
+meas tran vdd_ring_v pp v(vlp) from=44n to=50n
+meas tran vdd_lp_min_v min v(vlp) from=0 to=44n
 let lane1 = v(lane1)
 let lane2 = v(lane2)
 let lane3 = v(lane3)

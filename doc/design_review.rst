@@ -922,3 +922,123 @@ of lane gain or more, and lane 4 with its branch open fails in all eight at
 The crossings (section 5) were rerun on it: every RF row holds, and the
 test path's margins are unchanged, since testpath drives the detectors
 alone.
+
+9 Findings of the third round: the test path
+--------------------------------------------
+
+The third review also read the whole test path, from the threshold to the
+tester's procedure and the time CI spends on it. Each finding below has its
+run. "CI run" is the clean-clone CI of the commit that made the change, with
+the extracted core; the design runs are on the same netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 20 7 20 18 20 10
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure
+     - Status
+   * - E6
+     - A lane decided after a failing lane needed about 3 mV more overdrive
+       than one decided after a pass (ss_hot, lanes at -10, -12, -18 and
+       -12 dBm).
+     - high
+     - The sequencer spends one whole cycle on the dummy before each lane,
+       so every decision starts from the dummy's fail: 3 cycles a lane, 17
+       a run, 4 ns of settle (rtl/selftest_seq.sv). The logic bench's
+       comparator model reverses in 3.0 ns from fail and 1.7 ns from pass,
+       and one case moves comp inside the latch's setup window.
+     - own row test_order at ss_hot and ff_cold (lanes at -12 dBm, lane 2
+       after a pass, lane 4 after a fail); logic and reset benches.
+     - test_order: right bits at ss_hot and ff_cold, pass margins 12.8 and 16.5 mV, the stuck lane 11.8 and 14.0 mV under the replica (nominal samples, design runs); logic 0 failures, reset 0 unknown outputs
+     - met
+   * - E7
+     - A lane whose mux gate never conducted read the previous lane's level and
+       passed with it.
+     - high
+     - As E6: the dummy cycle leaves the comparator at fail, so a lane with
+       no path reads fail.
+     - test_order, lane 3's select pin held low while its detector sees
+       -12 dBm; a logic bench case with a stuck lane gate.
+     - as E6; the logic bench read 1111 for an expected 1101 on the sequencer before the change
+     - met
+   * - E8
+     - A detector with its sink off rose 183 mV with no RF and passed.
+     - medium
+     - The tester runs the self-test once with rf_in off, which must read
+       0000, before the run at its level (datasheet section 9).
+     - own row rf_off on the whole-circuit bench at the four corners; planted
+       fault sink_gate_to_vss (lane 3's sink gate stub on the vss ring in the
+       layout script) must fail it.
+     - rf_off reads 0000 at tt; with the sink fault lane 3 reads pass (tt, design runs)
+     - met
+   * - E9
+     - The threshold followed only vr0: 23.9 to 26.1 mV at the three test
+       corners and 1.14 V, 4.8 mV more at 1.26 V, while the rises fall about
+       16 percent from -5 to 85 C.
+     - high
+     - A generator in the bias block: a follower hangs a chain a VBE below
+       vr0, a PTAT current takes a share back, and RT carries
+       (VBE - PTAT)/R, referred to the replica's bias; the coupling
+       capacitors went to 1.1 pF (doc/failures.md, entries 30 and 31, the
+       first two attempts of this direction).
+     - ``make threshold`` (the four corners, -5 to 85 C); test_decision at
+       the three test corners (CI run); ``make offset``; ``make
+       crossings``.
+     - threshold at 1.14 V from -5 to 85 C: 29.3 to 24.6 mV (ss), 30.8 to 25.6 mV (ff), 16 percent fall; 0.9 mV over 1.14 to 1.26 V; selftest margins in 24 mismatch samples 7.8 mV or more (ss_hot), 10.9 (ss_cold), 10.5 (ff_cold) (design runs)
+     - met
+   * - E12
+     - The flow left its 14 density findings out of violations.
+     - medium
+     - The flow fills metal (flow/fill.json, flow/margin_fill.tcl) and counts
+       every density rule in violations but the two global Activ rules, which
+       a metal fill cannot meet (doc/failures.md, entry 33).
+     - flow (CI run).
+     - flow: worst slack 0.125 ns, violations 0 with the density rules counted, chip_density_rules 2 (AFil.g/g1, AFil.g2/g3)
+     - met but for two Activ rules (signoff/pending, flow_activ_density)
+   * - E13
+     - The plan held two threshold circuits, both flat.
+     - high
+     - One generator, as E9. Its threshold is set by the chip's like
+       resistors; ith trims it through 300 kohm (1 mV for each 0.2 V), so
+       no ith fault can move it by more than a few millivolts. A multiplier
+       by ith was not built: a translinear product carries the kit's
+       per-instance Is spread of every device in its loop (7 percent with
+       eight devices a side).
+     - ``make threshold``; ``make pin-faults``; test_decision (CI run).
+     - ith open, at vdd or reversed: 1111 at -10 dBm at tt, ss_hot and ff_cold, three samples each; ibias absent: 0000 (make pin-faults); ith pin 1.7 to 2.6 uA at 0.41 V (make threshold)
+     - met; ith only trims
+   * - E15
+     - Half of a flat threshold left the dummy only 6.8 to 7.6 mV from
+       failing at ss_hot.
+     - high
+     - The dummy's bias is the middle of RT, so it sits half the threshold
+       below the replica at every temperature and corner.
+     - ``make threshold``; the dummy's margin in selftest (CI run).
+     - dummy margin 14.4 to 11.7 mV (ss) and 15.9 to 13.2 mV (ff) from -5 to 85 C (make threshold); 9.8 mV or more in 24 selftest samples
+     - met
+   * - E16
+     - The RF-off row sat on a bench that never drives rf_in.
+     - medium
+     - rf_off is on the whole-circuit bench, with rf_in in 50 ohm and its
+       source off.
+     - rf_off at the four corners; the sink fault (CI run).
+     - as E8
+     - met
+   * - E17
+     - With 17-cycle runs a sample lasts 78 ns; at the step settings before,
+       about 270 CPU minutes for the samples.
+     - medium
+     - The selftest bench at xtrtol 7 and a 2.5 ps cap, its clock a smooth
+       square without breakpoints, since the pulse's falling edge while the
+       comparator reverses stopped the trapezoidal rule on the bias
+       reference's npn (doc/failures.md, entry 32); it saves only the
+       vectors the post script reads.
+     - selftest at the three test corners against the settings before and
+       against gear at trtol 1 and a 1 ps cap; CI wall and CPU time.
+     - selftest at nominal samples: within 0.24 to 0.48 mV of the settings before at ss_hot, ss_cold and ff_cold, within 0.67 mV of gear at trtol 1 and a 1 ps cap at ss_hot (1.0 mV before); 37,014 time points against 64,018
+     - see the CI run below

@@ -72,3 +72,14 @@ export FASTROUTE_TCL = $(SEQ_FLOW_DIR)/fastroute.tcl
 
 # no decap cells, only fill
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
+
+# Metal fill for the deck's density rules, in the core and in the band
+# around it (margin_fill.tcl). The platform's fill rules (2 by 5 um shapes,
+# 1.2 um apart) leave Metal1 to Metal4 under 35 % even so, and flow/fill.json
+# packs 4, 2 and 1 um squares 1 um apart instead. Metal1 fill keeps 0.6 um
+# from other metal to fit between the cell rails. The platform sets
+# FILL_CONFIG after this file is read, hence the override.
+export USE_FILL             = 1
+override FILL_CONFIG       := $(SEQ_FLOW_DIR)/fill.json
+export FILL_CONFIG
+export PRE_DENSITY_FILL_TCL = $(SEQ_FLOW_DIR)/margin_fill.tcl

@@ -22,8 +22,9 @@ module selftest_seq (
     // ------------------------------------------------------------------------
 
     localparam logic [4:0] SEL_DUMMY  = 5'b00001;
+    localparam logic [4:0] SEL_LANE_1 = 5'b00010;
     localparam int         WAKE_STEPS = 4;
-    localparam int         LANE_STEPS = 2;
+    localparam int         LANE_STEPS = 3;
     localparam int         LANES      = 4;
     localparam int         LAST_STEP  = WAKE_STEPS + LANES * LANE_STEPS - 1;
 
@@ -75,6 +76,10 @@ module selftest_seq (
     // Run sequence
     // ------------------------------------------------------------------------
 
+    // Every lane spends its first step on the dummy and the next two on its
+    // own detector. The comparator then starts each decision from the
+    // dummy's fail, so no lane inherits the previous lane's decision and a
+    // lane whose mux gate never conducts reads fail.
     logic       running;
     logic [3:0] step;
     logic       dummy_fail;
@@ -104,32 +109,28 @@ module selftest_seq (
         end else begin
             step <= step + 4'd1;
 
-            case (int'(step))
-                WAKE_STEPS - 1: begin
-                    dummy_fail <= ~comp;
-                    sel        <= 5'b00010;
+            // dummy check
+            if (int'(step) == WAKE_STEPS - 1)
+                dummy_fail <= ~comp;
+
+            // lane slots, the last lane latched straight into test_pass
+            for (int lane = 0; lane < LANES; lane++) begin
+                if (int'(step) == WAKE_STEPS + lane * LANE_STEPS)
+                    sel <= SEL_LANE_1 << lane;
+                if (int'(step) == WAKE_STEPS + lane * LANE_STEPS + LANE_STEPS - 1) begin
+                    sel <= SEL_DUMMY;
+                    if (lane < LANES - 1)
+                        lanes[lane] <= comp;
                 end
-                WAKE_STEPS + LANE_STEPS - 1: begin
-                    lanes[0] <= comp;
-                    sel      <= 5'b00100;
-                end
-                WAKE_STEPS + 2 * LANE_STEPS - 1: begin
-                    lanes[1] <= comp;
-                    sel      <= 5'b01000;
-                end
-                WAKE_STEPS + 3 * LANE_STEPS - 1: begin
-                    lanes[2] <= comp;
-                    sel      <= 5'b10000;
-                end
-                LAST_STEP: begin
-                    running   <= 1'b0;
-                    test_en   <= 1'b0;
-                    sel       <= SEL_DUMMY;
-                    test_pass <= dummy_fail ? {comp, lanes} : 4'b0000;
-                    test_done <= 1'b1;
-                end
-                default: ;
-            endcase
+            end
+
+            // result
+            if (int'(step) == LAST_STEP) begin
+                running   <= 1'b0;
+                test_en   <= 1'b0;
+                test_pass <= dummy_fail ? {comp, lanes} : 4'b0000;
+                test_done <= 1'b1;
+            end
         end
     end
 

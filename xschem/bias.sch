@@ -8,6 +8,7 @@ T {bias.sch  driver base bias and test-path currents} -900 -640 0 0 0.4 0.4 {}
 T {operating points at tt (1.20 V, 27 C) with test_en high, sel1 high, ith at 0.41 V through 50 ohm and -10 dBm in} -900 -580 0 0 0.2 0.2 {layer=10}
 T {driver base reference} -900 -520 0 0 0.3 0.3 {}
 T {test-path reference} -300 -520 0 0 0.3 0.3 {}
+T {threshold generator} 1100 -520 0 0 0.3 0.3 {}
 T {detector base bias} 400 -520 0 0 0.3 0.3 {}
 T {test_en is not used inside,
 since the bias stays on
@@ -25,21 +26,22 @@ comparator tail (200/1 um) is 5/6 of it
 MP1, MN0: 160 uA into eight 10/1 um units, 20 uA each, so a
 four-unit detector sink takes 80 uA; vbn stays up in mission
 mode, so the detectors are biased before the wake} -300 560 0 0 0.2 0.2 {}
-T {Rrep, Rtap: 800 ohm carrying the four sink units (80 uA)
-and the two threshold dividers (50 uA), which puts vr0
-0.15 V below vdd at tt
+T {Rrep: 950 ohm carrying the four mirror units (125 uA) and the
+generator's chain (12 uA), which puts vr0 0.14 V below vdd at tt
 MR1 to MR4: their PTAT current lowers vr0 as the detectors'
 VBE falls, which keeps the detector outputs inside the sinks'
 headroom at ss_cold and the comparator's input window at ss_hot} 400 560 0 0 0.2 0.2 {}
-T {RT, Rth: 1 and 22.6 kohm set the threshold to 4.4 percent of
-vr0 - v(ith) with like resistors; vr0 falls with temperature, so the
-threshold has a slight negative tempco
-Rm: 3.85 kohm, four times RT || Rth, since vlane feeds four detector
-bases and vrep one, with the lane bases' time constant
-Rtap, RTd, Rthd: vr0p sits 10 to 12.5 mV above vr0 and feeds the
-dummy's own divider, so the dummy is half a threshold below the
-replica with ith and half above without it; an absent ith or one at
-vdd fails the dummy check, and a reversed ith only raises the threshold} 1100 560 0 0 0.2 0.2 {}
+T {Qf hangs the chain a VBE below vr0, and MPp's PTAT current in Rp
+takes 0.17 V of it back, so the chain carries (VBE - PTAT)/50 kohm
+and the threshold in RT falls 16 percent from -5 to 85 C, with the
+detectors' conversion; the supply drops out and rppd's spread cancels
+RT1, RT2: 1.5 kohm for 22 mV at 27 C; the dummy sits at their middle,
+so it fails by half the threshold at every temperature
+Ri: 300 kohm from vlane to ith adds 2.6 mV at 0.41 V, the 25 mV
+setting, and 1 mV for every 0.2 V lower; an open or grounded ith
+leaves the generator's threshold, so the test still decides
+MF: 40 uA, so Qf keeps 20 uA after the chain and MPp
+Rm: 3.85 kohm, since vlane feeds four detector bases and vrep one} 1100 560 0 0 0.2 0.2 {}
 T {0.98 V} -880 -350 0 0 0.2 0.2 {layer=10}
 T {1.4 mA} -700 -300 0 0 0.2 0.2 {layer=10}
 T {0.91 V} -270 -140 0 0 0.2 0.2 {layer=10}
@@ -53,22 +55,20 @@ T {190 uA} 210 -340 0 0 0.2 0.2 {layer=10}
 T {0.33 V} 150 -130 0 0 0.2 0.2 {layer=10}
 T {190 uA} 200 40 0 0 0.2 0.2 {layer=10}
 T {31 uA each} 620 180 0 0 0.2 0.2 {layer=10}
-T {180 uA} 410 -420 0 0 0.2 0.2 {layer=10}
-T {1.065 V} 1320 -300 0 0 0.2 0.2 {layer=10}
-T {152 uA} 410 -280 0 0 0.2 0.2 {layer=10}
-T {1.054 V} 300 -130 0 0 0.2 0.2 {layer=10}
-T {28 uA} 1070 -40 0 0 0.2 0.2 {layer=10}
-T {1.026 V} 1270 40 0 0 0.2 0.2 {layer=10}
-T {27 uA} 1070 120 0 0 0.2 0.2 {layer=10}
-T {0.41 V, 55 uA out of the pin} -880 450 0 0 0.2 0.2 {layer=10}
+T {137 uA} 410 -420 0 0 0.2 0.2 {layer=10}
+T {1.063 V} 300 -130 0 0 0.2 0.2 {layer=10}
 T {0.13 uA} 1320 -120 0 0 0.2 0.2 {layer=10}
-T {1.054 V} 1320 -200 0 0 0.2 0.2 {layer=10}
-T {28 uA} 1420 -310 0 0 0.2 0.2 {layer=10}
-T {1.037 V} 1600 70 0 0 0.2 0.2 {layer=10}
-T {28 uA} 1420 230 0 0 0.2 0.2 {layer=10}
-N -900 -440 500 -440 {lab=vdd}
+T {12 uA} 1170 -40 0 0 0.2 0.2 {layer=10}
+T {1.052 V} 1220 20 0 0 0.2 0.2 {layer=10}
+T {1.041 V} 1220 180 0 0 0.2 0.2 {layer=10}
+T {0.84 V} 1200 330 0 0 0.2 0.2 {layer=10}
+T {5.6 uA} 1420 330 0 0 0.2 0.2 {layer=10}
+T {0.31 V} 1520 40 0 0 0.2 0.2 {layer=10}
+T {41 uA} 1720 130 0 0 0.2 0.2 {layer=10}
+T {0.41 V, 2.2 uA out of the pin} -880 450 0 0 0.2 0.2 {layer=10}
+N -900 -440 1500 -440 {lab=vdd}
 N -900 400 100 400 {lab=vss}
-N -900 480 1500 480 {lab=ith}
+N -900 480 1000 480 {lab=ith}
 N -900 -320 -600 -320 {lab=ibias}
 N -600 -260 -600 -200 {lab=vbq}
 N -600 -200 -600 -150 {lab=vbq}
@@ -121,12 +121,6 @@ N 540 60 540 140 {lab=vbn}
 N 690 60 690 140 {lab=vbn}
 N 840 60 840 140 {lab=vbn}
 N 990 60 990 140 {lab=vbn}
-N 500 -380 500 -340 {}
-N 500 -340 500 -300 {}
-N 500 -340 1300 -340 {}
-N 1300 -340 1500 -340 {}
-N 1300 -340 1300 -310 {}
-N 500 -240 500 -150 {}
 N 500 -150 500 -60 {}
 N 500 -150 440 -150 {}
 N 500 -60 1150 -60 {}
@@ -151,16 +145,8 @@ N 1030 90 1030 110 {lab=vss}
 N 1030 60 1040 60 {lab=vss}
 N 1040 60 1040 110 {lab=vss}
 N 1040 110 1030 110 {lab=vss}
-N 1150 0 1150 50 {lab=vlane}
-N 1150 50 1150 100 {lab=vlane}
-N 1150 50 1210 50 {lab=vlane}
-N 1150 160 1150 480 {lab=ith}
 N 1300 -80 1300 -60 {}
 N 1300 -140 1300 -170 {lab=vrep}
-N 1500 -280 1500 100 {lab=vdum}
-N 1500 100 1500 200 {lab=vdum}
-N 1500 100 1800 100 {lab=vdum}
-N 1500 260 1500 480 {lab=ith}
 N 1740 -200 1800 -200 {lab=vbq}
 N 1740 -150 1800 -150 {lab=vrep}
 N 1740 -100 1800 -100 {lab=vlane}
@@ -197,9 +183,7 @@ C {lab_pin.sym} -40 -150 2 0 {name=l9 lab=vss}
 C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Re w=1e-6 l=2.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 60 0 0 {name=MN0 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 160 3 0 {name=l10 lab=vbn}
-C {sg13g2_pr/rppd.sym} 500 -410 0 0 {name=Rrep w=2e-6 l=5.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 500 -270 0 0 {name=Rtap w=4e-6 l=0.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 -310 3 0 {name=l11 lab=vr0p}
+C {sg13g2_pr/rppd.sym} 500 -410 0 0 {name=Rrep w=2e-6 l=7.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 440 -150 0 0 {name=l12 lab=vr0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 0 {name=MR1 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 110 3 0 {name=l13 lab=vss}
@@ -209,10 +193,52 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 860 60 0 0 {name=MR3 l=1u w=10u ng=1 m=1 model=sg
 C {lab_pin.sym} 880 110 3 0 {name=l15 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1010 60 0 0 {name=MR4 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1030 110 3 0 {name=l16 lab=vss}
-C {sg13g2_pr/rppd.sym} 1150 -30 0 0 {name=RT w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1150 130 0 0 {name=Rth w=1e-6 l=86.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1210 50 2 0 {name=l17 lab=vlane}
 C {sg13g2_pr/rppd.sym} 1300 -110 2 0 {name=Rm w=1e-6 l=14.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -170 1 0 {name=l18 lab=vrep}
-C {sg13g2_pr/rppd.sym} 1500 -310 0 0 {name=RTd w=1e-6 l=3.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 1500 230 0 0 {name=Rthd w=1e-6 l=86.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+N 500 -380 500 -150 {}
+N 1300 -60 1460 -60 {}
+N 1150 0 1150 50 {lab=vdum}
+N 1150 50 1150 100 {lab=vdum}
+N 1150 50 1210 50 {lab=vdum}
+N 1150 160 1150 210 {lab=vlane}
+N 1150 210 1150 260 {lab=vlane}
+N 1150 210 1210 210 {lab=vlane}
+N 1150 210 1000 210 {lab=vlane}
+N 1000 210 1000 270 {lab=vlane}
+N 1000 330 1000 480 {lab=ith}
+N 1150 320 1400 320 {}
+N 1400 320 1500 320 {}
+N 1500 -90 1500 -440 {lab=vdd}
+N 1500 -60 1540 -60 {lab=vss}
+N 1500 -30 1500 100 {}
+N 1500 100 1500 260 {}
+N 1500 100 1700 100 {}
+N 1700 100 1700 170 {}
+N 1660 200 1640 200 {lab=vbn}
+N 1700 230 1700 250 {lab=vss}
+N 1700 200 1710 200 {lab=vss}
+N 1710 200 1710 250 {lab=vss}
+N 1710 250 1700 250 {lab=vss}
+N 1400 260 1400 240 {lab=vdd}
+N 1400 290 1410 290 {lab=vdd}
+N 1410 290 1410 240 {lab=vdd}
+N 1410 240 1400 240 {lab=vdd}
+N 1360 290 1340 290 {lab=vbp}
+N 1740 100 1800 100 {lab=vdum}
+C {sg13g2_pr/rppd.sym} 1150 -30 0 0 {name=RT1 w=2e-6 l=8.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1150 130 0 0 {name=RT2 w=2e-6 l=8.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1150 290 0 0 {name=Rth w=1e-6 l=66.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 300 0 0 {name=Ri w=0.5e-6 l=577e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1500 290 0 0 {name=Rp w=1e-6 l=119e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/npn13G2.sym} 1480 -60 0 0 {name=Qf model=npn13G2 spiceprefix=X Nx=1 selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=MF l=1u w=15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 290 0 0 {name=MPp l=1u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1210 50 2 0 {name=l17 lab=vdum}
+C {lab_pin.sym} 1210 210 2 0 {name=l19 lab=vlane}
+C {lab_pin.sym} 1540 -60 2 0 {name=l20 lab=vss}
+C {lab_pin.sym} 1640 200 0 0 {name=l21 lab=vbn}
+C {lab_pin.sym} 1700 250 3 0 {name=l22 lab=vss}
+C {lab_pin.sym} 1400 240 1 0 {name=l23 lab=vdd}
+C {lab_pin.sym} 1340 290 0 0 {name=l24 lab=vbp}
+C {lab_pin.sym} 1740 100 0 0 {name=l25 lab=vdum}

@@ -8,12 +8,12 @@ T {peakdet.sch  emitter-follower peak detector} -300 -560 0 0 0.4 0.4 {}
 T {coupling and base bias} -300 -460 0 0 0.3 0.3 {}
 T {followers, eight separate devices} 160 -460 0 0 0.3 0.3 {}
 T {hold and sink} 1860 -460 0 0 0.3 0.3 {}
-T {0.3 pF: 91% coupling against the bases' 30 fF
-centres the -12 and -18 dBm rises on the 25 mV
-threshold (1.1 pF left 7 mV of fail margin cold)} -300 -60 0 0 0.2 0.2 {}
-T {1.5 kohm: under 0.3 mV of base drop
-and about 0.5 ns of base time constant
-with Cc} 60 -400 0 0 0.2 0.2 {}
+T {1.1 pF: 97% coupling against the bases' 30 fF
+lifts the -12 and -18 dBm rises by 4 and 2 mV
+over 0.3 pF, which widens the decision window} -300 -60 0 0 0.2 0.2 {}
+T {1.5 kohm: under 0.3 mV of base drop; the
+1.7 ns base time constant with Cc has settled
+long before a run, as the bias stays on} 60 -400 0 0 0.2 0.2 {}
 T {Nx 1 each and never m, since every instance draws its own 10% Is mismatch
 and eight average it to 3.5%. selft=0 because each carries only 10 uA between
 the RF peaks, where the model's self-heating stalls.} 500 -400 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ C {ipin.sym} -300 170 0 0 {name=p3 lab=vbn}
 C {opin.sym} 2280 100 0 0 {name=p4 lab=out}
 C {iopin.sym} -300 -340 2 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 260 2 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -120 -170 0 0 {name=Cc model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -120 -170 0 0 {name=Cc model=cap_cmim w=27e-6 l=27e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 -230 0 0 {name=Rb w=0.5e-6 l=2.75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}

@@ -15,10 +15,11 @@ T {181 fF: 4C for a 36 ohm source (313 fF)
 less the driver (105 fF), four inductor
 ends (23 fF) and the core wiring (14 fF),
 plus 10 fF to centre the band} -60 300 0 0 0.2 0.2 {}
-T {30 fF (C3, C4) centres the isolation null at
-24 GHz with the coupled strips; C1 and C2 take
-12 fF more, which with 50 pH less spiral evens
-lanes 1 and 2 against the feed's coupling} 200 -90 0 0 0.2 0.2 {}
+T {21 fF (C3, C4) centres the isolation null at
+24 GHz with the coupled strips and the detectors'
+1.1 pF coupling capacitors; C1 and C2 take 12 fF
+more, which with 50 pH less spiral evens lanes
+1 and 2 against the feed's coupling} 200 -90 0 0 0.2 0.2 {}
 T {58 ohm each (4/0.62 um with heads): above
 50 ohm for the inductor loss and detector load} 620 -90 0 0 0.2 0.2 {}
 T {0.58 Vpp at tt in mission mode with -10 dBm in} -300 160 0 0 0.2 0.2 {layer=10}
@@ -56,13 +57,13 @@ C {iopin.sym} 900 400 0 0 {name=p4 lab=lane3}
 C {iopin.sym} 900 600 0 0 {name=p5 lab=lane4}
 C {iopin.sym} -300 400 2 0 {name=p6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -60 230 0 0 {name=Ccom model=cap_cmim w=11.49e-6 l=11.49e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C1 model=cap_cmim w=5.3e-6 l=5.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C1 model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 60 3 0 {name=l1 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 230 0 0 {name=C2 model=cap_cmim w=5.3e-6 l=5.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 230 0 0 {name=C2 model=cap_cmim w=4.7e-6 l=4.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 260 3 0 {name=l2 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 430 0 0 {name=C3 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 430 0 0 {name=C3 model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 460 3 0 {name=l3 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 630 0 0 {name=C4 model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 630 0 0 {name=C4 model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 660 3 0 {name=l4 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 30 0 0 {name=R1 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 600 230 0 0 {name=R2 w=4e-6 l=0.62e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

@@ -18,7 +18,7 @@ screens all four ports with DC signals while the clock runs.
       |           |    E      |           |                  |               |   [tgmux 5:1]--+
      Cm          Rb    |     Rbt          +-Lc3-L3-lane3-Ls3-+--[peakdet 3]--+        |       |
       |           |    Le    Cbt          |                  |               |     sel[4:0] [comp]--comp
-     vss   [bias: npn mirror, ith divider]+-Lc4-L4-lane4-Ls4-+--[peakdet 4]--+   [dummy]--+   |
+     vss   [bias: npn mirror, threshold]  +-Lc4-L4-lane4-Ls4-+--[peakdet 4]--+   [dummy]--+   |
             ^ibias   ^ith                 lane capacitors 1-4 to a star node via R  [replica]----+
 
  tclk, test_rst_n, test_start --> [selftest_seq] --> test_en, sel[4:0]; comp --> test_pass[3:0], test_done
@@ -66,9 +66,9 @@ drawn lane pin. The Source column says which view made each figure.
 with its capacitance, and the schematics of the other blocks. The model row
 compares the Verilog-A model (models/quadsplit.va), fitted in the same run
 to the driver and the drawn core simulated alone, with the transistor
-macro. The flow rows leave out the 14 chip-level density rules of the
-flow's KLayout deck, which judge a whole chip after its fill; the bench
-prints them apart. Over mismatch, outside CI, a good part at ss_hot and
+macro. The flow rows count every density rule of the flow's KLayout deck
+after its metal fill except the two global Activ rules, which a metal fill
+cannot meet and which stand in signoff/pending. Over mismatch, outside CI, a good part at ss_hot and
 -14 dBm passes all four lanes in eight samples, and the open branch fails
 in all eight (`make tester-level`). The self-test row misses at ss_hot
 because the threshold sits too close to the -12 dBm rise there
@@ -123,17 +123,18 @@ klayout.
 Longer design runs are make targets outside CI, each recorded in
 doc/design_review.rst with its figures: `make compression` (lane gain from
 -15 to -6 dBm at every corner), `make y22` (the driver's output admittance
-for the absorption), `make offset` (the decision path's offset and its parts
+for the absorption), `make threshold` (the threshold generator and the
+dummy's margin from -5 to 85 C), `make offset` (the decision path's offset and its parts
 over 40 seeds), `make comp-cm` (the comparator's window and the sinks' and
 tail's headroom), `make pin-faults` (the self-test with ith open, reversed or
 at vdd, or ibias absent, over mismatch samples), `make tester-level` (a good
 part at ss_hot and an open branch at ff_cold at the tester's level, over
-mismatch samples), `make crossings` (each block's shortest bench at the
-crossings of the ranges, every line kept, misses too), `make model-band`
+mismatch samples), `make crossings` (each block's shortest bench and the
+self-test bench at the crossings of the ranges, every line kept, misses too), `make model-band`
 (the model against the transistors from 20 to 28 GHz at every corner),
 `make star-faults` (lane 1's star resistor shorted and open), `make ground-return` (S11, gain, isolation, mu and S22 with the ground return from 0 to 25 pH, and against an ideal supply, at tt and ff_cold), `make choke-dc` (the -6 dBm collector peak at ff_cold with the choke's DC resistance from 0.5 to 3 ohm, and the S-parameters with the branch spirals 5 percent off at tt and ff_cold), `make floorplan` (the lane capacitor behind the lane strip, as drawn, against the capacitor at the pin, at tt and ff_cold), `make flow`
 (the sequencer through the OpenROAD flow by hand), `make sheets-check`
-(each leaf sheet's netlist against the one before the redraw), `make testpath`,
+(each leaf sheet's netlist against its reference in tests/cases), `make testpath`,
 `make plots`, `make gain-plot`, `make margins-plot` and `make core-plot`.
 `make touchstone` writes the last sign-off run's five-port sweeps as
 Touchstone files under build/touchstone. `make routes` rewrites

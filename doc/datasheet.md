@@ -54,21 +54,25 @@ outside the drawn core, with 1.5 ohm per nH at DC and a skin-effect rung that
 meets a Q of 14 at 24 GHz.
 
 Every lane carries an emitter-follower peak detector: eight separate npn13G2
-devices with a 0.3 pF coupling capacitor to their common base, a 1.35 pF
+devices with a 1.1 pF coupling capacitor to their common base, a 1.35 pF
 hold capacitor and a sink sized for 80 uA (98 uA at tt, from the operating
 points on the sheet), which recovers from the mux's charge
 sharing with a time constant of about 0.45 ns.
 A dummy detector and a replica, both without RF, complete the six. The
-replica's base bias hangs from the supply through Rrep and a current mirrored
-from ibias; the lanes' base bias sits below it by a fraction of the voltage
-across an on-chip divider, RT (1 kohm) and Rth (22.6 kohm) from that node to
-the ith pin, so the threshold is 4.4 percent of (vr0 - v(ith)), where vr0 is
-about 0.98 V at 1.14 V. Being a ratio of like resistors, it does not follow
-the resistors' process spread. The dummy's base hangs from a tap 10 to
-12.5 mV above vr0 through its own equal divider, so with ith applied it sits
-below the replica by the threshold less that tap and fails, and with ith
-open or at vdd it sits above and passes, which the sequencer reads as a
-broken run. A 5:1 transmission-gate mux rests on the dummy and steps through
+replica's base bias, vr0, hangs from the supply through Rrep and a current
+mirrored from ibias. The lanes' base bias sits below it by the threshold,
+which a generator in the bias block sets: a follower hangs a resistor chain
+a VBE below vr0, and a PTAT current in part of the chain takes a share of
+that VBE back, so the chain carries (VBE - PTAT)/50 kohm and the 3 kohm RT
+between vr0 and the lanes' bias turns it into the threshold. It falls about
+16 percent from -5 to 85 C, as the detectors' conversion does, it does not
+follow the supply, since it is referred to vr0, and it does not follow the
+resistors' process spread, since it is a ratio of like resistors. ith trims
+it through 300 kohm from the lanes' bias: 0.41 V on the pin is the 25 mV
+setting, and each 0.2 V lower adds about 1 mV. The dummy's base sits at the
+middle of RT, so the dummy fails by half the threshold at every corner and
+temperature; with ibias absent the comparator rests low and every bit reads
+fail. A 5:1 transmission-gate mux rests on the dummy and steps through
 the lanes; a PMOS-input comparator (30/0.5 um pair, 4/1 um load) holds the
 selected detector against the replica. The detectors, their bias and the
 comparator tail stay on in both modes; the comparator output is clamped low
@@ -85,7 +89,7 @@ The macro has one supply. Its pins are listed below.
 | vdd | supply | 1.14 to 1.26 V | driver and test path |
 | vss | ground | returned to the chip's ground grid; every bench through 10 pH and 20 mohm | |
 | ibias | input | current into a diode-connected npn, about 0.9 V | bias reference, 1.4 mA nominal, 2 mA at most |
-| ith | input | voltage across an on-chip 23.6 kohm divider, about 0.41 V | self-test threshold: 4.4 percent of (vr0 - v(ith)); 0.41 V sets 25 mV at 1.14 V; about 48 uA flows out of the pin |
+| ith | input | voltage on a 300 kohm on-chip resistor from the lanes' bias, 0.41 V | self-test threshold trim: 0.41 V is the 25 mV setting, 1 mV more for each 0.2 V lower; 1.7 to 2.7 uA flows out of the pin |
 | tclk | input | CMOS | test clock, 500 MHz |
 | test_rst_n | input | CMOS | sequencer reset, active low, asynchronous assert, released on tclk |
 | test_start | input | CMOS, asynchronous | a rising edge starts one self-test run |
@@ -163,10 +167,12 @@ runs outside CI, each at the corners it names.
 | Parameter | Conditions | Value | Unit | Source |
 |---|---|---|---|---|
 | Driver output capacitance | 24 GHz, seen at com through the feed, four corners | 91.8 to 103.4 | fF | make y22 (driver schematic) |
-| Self-test threshold | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.9 to 25.5 | mV | make offset |
-| Self-test threshold | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 30.9 to 32.4 | mV | make offset |
-| Decision-path offset, sigma | RF off, 40 seeds | 3.0 (ss_hot), 2.63 (ff_cold) | mV | make offset |
-| ith pin current | v(ith) = 0.41 V, 1.14 V | 48 | uA | calculated from the dividers |
+| Self-test threshold, detector outputs | v(ith) = 0.41 V, 1.14 V, -5, 27 and 85 C | 29.3, 27.6, 24.6 (ss); 30.8, 29.0, 25.6 (ff) | mV | make threshold |
+| Self-test threshold, detector outputs | v(ith) = 0.41 V, tt, 1.20 V, -5, 27 and 85 C | 30.6, 28.8, 25.6 | mV | make threshold |
+| Self-test threshold, base to base | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.5 to 25.8 | mV | make offset |
+| Self-test threshold, base to base | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 31.4 to 32.9 | mV | make offset |
+| Decision-path offset, sigma | RF off, 40 seeds | 3.07 (ss_hot), 2.38 (ff_cold) | mV | make offset |
+| ith pin current | v(ith) = 0.41 V, 27 C | 1.71 (ss, 1.14 V), 2.13 (tt), 2.63 (ff, 1.26 V) | uA | make threshold |
 | Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.59 to 14.90 | dB | make star-faults |
 | Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 11.85 to 12.05 | dB | make star-faults |
 
@@ -296,35 +302,38 @@ once, and a test_start during a run is ignored.
 
 ## 9 Tester procedure
 
-The procedure below screens the four ports with DC signals.
+The procedure below screens the four ports with DC signals. Each self-test
+run lasts 17 tclk cycles: a 4-cycle wake ending in the dummy check, then
+3 cycles a lane (one on the dummy, two on the lane) and a done cycle.
+test_done falls 2 to 3 cycles after test_start's rising edge and rises 18
+to 19 cycles after it.
 
 1. Apply vdd (1.14 V for the decision as specified), ibias (1.4 mA into the
-   pin) and a voltage on ith: 0.41 V for a 25 mV threshold at 1.14 V (in
-   general v(ith) = 0.98 V - 22.7 x threshold at 1.14 V; the threshold is
-   4.4 percent of the voltage between the replica's bias, about 0.16 V
-   below vdd, and ith, so it rises by 4.4 percent of any rise of vdd).
-   Keep ith applied through the test; with 20 pF of channel capacitance
-   behind 50 ohm it settles within a microsecond.
-2. Measure the current out of the ith pin: about 48 uA at 0.41 V and
-   1.14 V. An open pin or a broken divider shows here, and the dummy check
-   fails the run as well.
-3. Apply the 24 GHz clock at rf_in at -14 dBm.
-4. Run tclk at 500 MHz, hold test_rst_n low for at least one cycle and
-   release it.
-5. Raise test_start for at least 2 cycles, then wait 16 cycles (32 ns) or
-   more.
-6. Read test_done, which must be 1, and test_pass, which must be 1111.
+   pin) and 0.41 V on ith, the 25 mV setting. The threshold comes from the
+   bias block's generator and falls with temperature like the detectors'
+   conversion; ith trims it by 1 mV for each 0.2 V below 0.41 V. Keep ith
+   applied through the test; with 20 pF of channel capacitance behind
+   50 ohm it settles within a microsecond.
+2. Measure the current out of the ith pin, which must lie between 1.2 and
+   3.2 uA (1.7 uA at ss_hot and 2.2 uA at ff_cold at 1.14 V, 2.1 uA at
+   tt; `make threshold`). An open pin reads no current.
+3. With the clock source at rf_in switched off (its 50 ohm still on the
+   pin), run tclk at 500 MHz, hold test_rst_n low for at least one cycle and
+   release it, raise test_start for at least 2 cycles and wait 20 cycles
+   (40 ns) or more. test_done must read 1 and test_pass 0000. A detector
+   whose sink is off rises with no RF and shows here as its lane's bit.
+4. Apply the 24 GHz clock at rf_in at -14 dBm, wait 20 ns for the
+   detectors, raise test_start again for at least 2 cycles and wait 20
+   cycles or more. test_done must read 1 and test_pass 1111.
 
 The input level balances two cases (own rows tester_level and open_branch):
 a lane whose divider branch is open, fed only through the star resistors,
 must read fail at ff_cold, the highest-gain corner, and every lane of a good
 part must pass at ss_hot, the lowest. At -14 dBm lane 4 with its branch open
-reads fail at ff_cold in all eight mismatch samples, at -3.2 to -3.0 dB of
+reads fail at ff_cold in all eight mismatch samples, at -3.26 to -3.09 dB of
 gain, while a good part at ss_hot passes all four lanes in the nominal sample
-and in all eight mismatch samples, at 2.65 dB of lane gain or more (`make
-tester-level`, extracted core, coupled routes). Before the routes were
-coupled and the lane ports moved to the drawn pins, one of those eight
-samples read 0000.
+and in all eight mismatch samples, at 2.59 dB of lane gain or more (`make
+tester-level`, extracted core, with the threshold generator).
 
 ## 10 Test coverage
 
@@ -335,9 +344,11 @@ names its run.
 
 | Defect | Lane amplitude | Self-test | Run |
 |---|---|---|---|
-| Divider branch open (lane 4) | -3.2 to -3.0 dB of gain | lane fails at -14 dBm, 8 of 8 samples at ff_cold | open_branch row, make tester-level |
-| ith open or at vdd, ibias absent | unchanged | 0000, test_done 1 | make pin-faults |
-| ith reversed (-0.41 V) | unchanged | lanes pass or fail on a 61 mV threshold; the ith current (118 uA against 48 uA) shows it | make pin-faults |
+| Divider branch open (lane 4) | -3.26 to -3.09 dB of gain | lane fails at -14 dBm, 8 of 8 samples at ff_cold | open_branch row, make tester-level |
+| Detector sink gate on vss (lane 3) | unchanged | lane 3 passes with rf_in off, where the run must read 0000 | rf_off row, planted fault sink_gate_to_vss |
+| Lane 3's mux gate stuck off | unchanged | lane 3 fails, the lanes after it decide as before | test_order row |
+| ibias absent | driver off, -30 dB or less | 0000, test_done 1 | make pin-faults |
+| ith open, at vdd or reversed (-0.41 V) | unchanged | 1111 at -10 dBm, since ith only trims the threshold by a few mV; the ith current check in the procedure shows it | make pin-faults |
 | Star resistor of lane 1 shorted | band minimum 0.22 to 0.23 dB lower | not run; the detectors see nearly the same amplitude | make star-faults |
 | Star resistor of lane 1 open | band minimum 0.11 to 0.13 dB lower | not run; the detectors see nearly the same amplitude | make star-faults |
 

@@ -372,3 +372,78 @@ model's bench returns vss through the same 10 pH; the model gained a feed and
 a stub from each lane port to its lane node, the stubs taken from
 spice/routes.spice. Shown by: model at the four corners (CI run), pytest
 test_model.
+
+## 30 A threshold that stayed flat while the detectors' conversion fell
+
+Seen: test_decision read 0.9 at ss_hot (CI run on the coupled routes), with
+a median pass margin of 6.0 mV against 12.7 mV to fail. The threshold was
+23.9 mV at ss_hot, 24.8 mV at ss_cold and 26.1 mV at ff_cold at 1.14 V, and
+30.9 mV at ff_cold and 1.26 V (threshold, on the sheet before), while the
+-12 and -18 dBm rises fall about 16 and 21 percent from -5 to 85 C. Cause:
+the threshold was 4.4 percent of vr0 - v(ith), and vr0 moves only 22 mV over
+temperature but follows vdd. Fix, the first attempt of the VBE-less-PTAT
+direction: a follower Qf hangs a resistor chain a VBE below vr0, and MPp's
+PTAT current in Rp takes 0.17 V of it back, so the chain carries
+(VBE - PTAT)/50 kohm and RT turns it into a threshold referred to the
+replica's bias; the dummy takes the middle of RT; ith only trims through
+300 kohm. The coupling capacitors went from 0.3 to 1.1 pF, which lifted the
+-12 and -18 dBm rises by 4.2 and 1.8 mV (testpath, tt). The threshold was
+set from testpath's settled differences, at 18.8, 22.4 and 23.5 mV (ss_hot,
+ss_cold, ff_cold at 1.14 V), and falls 16 percent from -5 to 85 C; over
+1.14 to 1.26 V it moves 0.9 mV where it moved 4.8 mV (threshold, ff_cold at
+-5 C). Shown by: threshold at the four corners; testpath at the three test
+corners, pass and fail margins 11.8 and 9.4 mV (ss_hot), 14.4 and 10.2 mV
+(ss_cold), 14.7 and 10.7 mV (ff_cold). The selftest bench then disagreed
+(entry 31).
+
+## 31 A threshold centred on a bench that does not sign it off
+
+Seen: with the threshold of entry 30, the selftest bench read pass and fail
+margins of 17.5 and 6.5 mV at ss_hot, 21.0 and 6.8 mV at ss_cold and 21.0
+and 5.5 mV at ff_cold (nominal samples at 1.14 V). Cause: testpath drives
+bare detectors from 50 ohm into 50 ohm, while the selftest bench drives each
+lane port of the macro, where the divider and the neighbouring lanes' leakage
+through it raise both rises; the threshold had been centred on testpath.
+Fix, the second attempt: RT from 2 x 5.9 to 2 x 8.1 um and MPp from 8 to
+9 um, for 24.6, 29.3 and 30.8 mV at 1.14 V and a 16 to 17 percent fall from
+-5 to 85 C (threshold). Shown by: selftest, nominal samples at 1.14 V, pass
+and fail margins 11.7 and 12.3 mV (ss_hot), 13.9 and 13.7 mV (ss_cold), 13.6
+and 12.8 mV (ff_cold), dummy margins 11.9 to 15.5 mV.
+
+## 32 The self-test bench stopping at trtol 7
+
+Seen: with xtrtol 7 the selftest bench stopped at 22.0 ns with "timestep too
+small" on the internal collector node of Qt, the bias reference's npn, at
+the clock's falling edge after the first lane's select; on the sheet before,
+it had stopped at the wake's start near 12 ns. Cause: plain trapezoidal
+integration rings on a stiff node after a breakpoint once the step is let
+grow, and Newton then fails at every step down to 2.5e-24 s. Not the cure:
+0.6 pF from vbp to vdd, an RC between vbp and the comparator's bias gates,
+rshunt 1e12 (each stopped at the same point). Fix: xmu 0.48, a slight
+damping of the trapezoidal rule, with reltol kept at 2e-4 (at 5e-4 or 1e-3 it
+stops at the same point even damped). Shown by: selftest at ss_hot, nominal
+sample: 39,572 time points and 11 rejected, against 64,018 and 8,103 at
+xtrtol 3, in 92 s of CPU against 155 s; against gear at trtol 1 and a 1 ps
+cap, every decision point within 0.81 mV (xtrtol 3 before: 1.00 mV).
+
+## 33 Metal fill short of the deck's density rules
+
+Seen: with the platform's fill on, Metal1 to Metal4 stayed under the deck's
+35 percent and the band between core and die edge had no fill. Cause: the
+flow fills the core only, and the platform's 2 by 5 um fill shapes 1.2 um
+apart cannot reach 35 percent between the cell rails. Fix: flow/fill.json
+packs 4, 2 and 1 um squares 1 um apart (Metal1 0.6 um from other metal),
+and flow/margin_fill.tcl fills the band first. The two global Activ rules
+cannot be met by a metal fill and stand in signoff/pending. Shown by: make
+flow, densities after fill 47.6, 40.2, 41.9, 49.6, 49.5, 33.5 and 33.8
+percent on Metal1 to TopMetal2, violations 0, chip_density_rules 2.
+
+## 34 Larger coupling capacitors that detuned the lanes
+
+Seen: with 1.1 pF coupling capacitors, S22 rose from -24.7 to -18.9 dB and
+the isolation null moved from 24.0 to 24.2 GHz (sparam, tt). Cause: the
+larger top plate adds capacitance at each lane node. Fix: the lane
+capacitors from 5.3 and 4.5 um to 4.7 and 3.75 um square, which keeps their
+difference of 12 fF between lanes 1 and 2 and lanes 3 and 4. Shown by:
+sparam at tt, S22 -23.6 dB, null at 24.0 GHz, isolation 23.3 dB, gain
+3.06 dB, phase spread 0.37 degrees.
