@@ -73,11 +73,14 @@ $(BUILD)/xschem/core.spice: xschem/wpd4_rc.sch xschem/peakdet.sch xschem/wpd4_rc
 
 layout: $(CORE_GDS)
 
-# device sizes are read from the leaf netlists
+# Device sizes are read from the leaf netlists. The kit's PCell library
+# writes and deletes a fixed file in the temporary folder as it loads, so two
+# builds that start together (the planted layout faults) race on it; each
+# build gets a temporary folder of its own.
 $(CORE_GDS): layout/core.py $(BUILD)/xschem/wpd4_rc.spice $(BUILD)/xschem/peakdet.spice
-	@mkdir -p $(BUILD)/layout
+	@mkdir -p $(BUILD)/layout/tmp
 	rm -f $@
-	$(KLAYOUT) -zz -r layout/core.py
+	TMPDIR=$(CURDIR)/$(BUILD)/layout/tmp $(KLAYOUT) -zz -r layout/core.py
 
 # The coupled route subcircuit is committed; this remakes it from the drawn
 # routes, and pytest holds the committed one to the drawing.
@@ -192,7 +195,8 @@ plots: all venv
 
 # layout plot of the drawn core
 core-plot: layout
-	$(KLAYOUT) -zz -r layout/render.py
+	@mkdir -p $(BUILD)/layout/tmp
+	TMPDIR=$(CURDIR)/$(BUILD)/layout/tmp $(KLAYOUT) -zz -r layout/render.py
 
 # self-test with ith absent, reversed or at vdd, and ibias absent, over
 # mismatch samples at three corners

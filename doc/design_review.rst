@@ -1042,3 +1042,18 @@ the extracted core; the design runs are on the same netlists.
        against gear at trtol 1 and a 1 ps cap; CI wall and CPU time.
      - selftest at nominal samples: within 0.24 to 0.48 mV of the settings before at ss_hot, ss_cold and ff_cold, within 0.67 mV of gear at trtol 1 and a 1 ps cap at ss_hot (1.0 mV before); 37,014 time points against 64,018
      - see the CI run below
+
+The test path's design runs were repeated on the generator. ``make
+offset`` gives a decision-path sigma of 3.07 mV at ss_hot and 2.38 mV at
+ff_cold (1.26 V), of which the threshold itself takes 0.55 and 0.36 mV.
+``make crossings`` runs the self-test bench at the four crossings as well:
+every decision is right, with pass and fail margins of 10.6 mV or more, and
+every RF row holds (S11 -8.30 dB at ff_cold_rc_wcs, the closest); the
+testpath bench, which drives bare detectors, decides right everywhere too.
+``make tester-level`` passes a good part at ss_hot and -14 dBm in all eight
+samples, at 2.59 dB of lane gain or more, and fails lane 4 with its branch
+open at ff_cold in all eight, at -3.26 to -3.09 dB. The RF design runs that
+the 1.1 pF coupling capacitors and the resized lane capacitors touch
+(``make ground-return``, ``make choke-dc``, ``make star-faults``, ``make
+floorplan``, ``make model-band``, ``make y22``) were not rerun; their
+figures above are from the netlist before.

@@ -414,17 +414,25 @@ and 12.8 mV (ff_cold), dummy margins 11.9 to 15.5 mV.
 
 Seen: with xtrtol 7 the selftest bench stopped at 22.0 ns with "timestep too
 small" on the internal collector node of Qt, the bias reference's npn, at
-the clock's falling edge after the first lane's select; on the sheet before,
-it had stopped at the wake's start near 12 ns. Cause: plain trapezoidal
-integration rings on a stiff node after a breakpoint once the step is let
-grow, and Newton then fails at every step down to 2.5e-24 s. Not the cure:
-0.6 pF from vbp to vdd, an RC between vbp and the comparator's bias gates,
-rshunt 1e12 (each stopped at the same point). Fix: xmu 0.48, a slight
-damping of the trapezoidal rule, with reltol kept at 2e-4 (at 5e-4 or 1e-3 it
-stops at the same point even damped). Shown by: selftest at ss_hot, nominal
-sample: 39,572 time points and 11 rejected, against 64,018 and 8,103 at
-xtrtol 3, in 92 s of CPU against 155 s; against gear at trtol 1 and a 1 ps
-cap, every decision point within 0.81 mV (xtrtol 3 before: 1.00 mV).
+the clock's falling edge while the comparator reversed for the first lane.
+Cause: each corner of a pulse or pwl source is a breakpoint, after which the
+trapezoidal rule restarts; with the step let grow it rang on that stiff node
+and Newton failed at every step down to 2.5e-24 s. Not the cure: 0.6 pF from
+vbp to vdd, an RC between vbp and the comparator's bias gates, rshunt 1e12
+(each stopped at the same point); xmu 0.48 ran the nominal samples, but of
+21 mismatch samples at the three test corners two stopped at ss_cold and
+five wrote 22.0 ns about thirty times over, which the post script refuses;
+xtrtol 5 ran all 24 samples but saved no time. Fix: the bench's clock, reset
+and start are smooth sources with 100 ps edges and no breakpoints, with
+plain trapezoidal integration at xtrtol 7, reltol 2e-4 and a 2.5 ps cap.
+Shown by: selftest, 24 mismatch samples at the three test corners, all run
+through and right; at ss_hot the nominal sample with the smooth clock took
+37,014 time points and 72 s of CPU against 64,018 and 155 s before; every
+decision point lies within 0.24 to 0.48 mV of the settings before at the
+three corners and within 0.67 mV of gear at trtol 1 and a 1 ps cap at ss_hot
+(1.0 mV before). reltol 5e-4 with the smooth clock alone stopped at 12.0 ns,
+the start pulse's corner, on the same node; it was not tried with every
+source smooth.
 
 ## 33 Metal fill short of the deck's density rules
 
@@ -447,3 +455,14 @@ capacitors from 5.3 and 4.5 um to 4.7 and 3.75 um square, which keeps their
 difference of 12 fF between lanes 1 and 2 and lanes 3 and 4. Shown by:
 sparam at tt, S22 -23.6 dB, null at 24.0 GHz, isolation 23.3 dB, gain
 3.06 dB, phase spread 0.37 degrees.
+
+## 35 Two layout builds racing on the kit's temporary file
+
+Seen: in the CI run, the planted fault sink_gate_to_vss did not build: the
+core's layout script found no SG13_dev library, because the kit's PCell
+library could not find /tmp/bondpad_code_pre.py. Cause: the library writes
+that file under the temporary folder as it loads and deletes it after, with
+a fixed name, and the two layout faults rebuild the core at the same time.
+Fix: the Makefile gives each layout build and the layout plot a temporary
+folder of their own under build/layout. Shown by: two copies building the
+layout together five times, all built; the CI run.
