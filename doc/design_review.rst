@@ -928,8 +928,10 @@ alone.
 
 The third review also read the whole test path, from the threshold to the
 tester's procedure and the time CI spends on it. Each finding below has its
-run. "CI run" is the clean-clone CI of the commit that made the change, with
-the extracted core; the design runs are on the same netlists.
+run. "CI run" is the clean-clone CI with HOME unset of the commits that made
+the change (32 min 22 s, 211 CPU minutes on 8 cores), with the extracted
+core, in which both configurations end SIGNOFF PASS and the four planted
+faults are caught; the design runs are on the same netlists.
 
 .. list-table::
    :header-rows: 1
@@ -954,7 +956,11 @@ the extracted core; the design runs are on the same netlists.
        and one case moves comp inside the latch's setup window.
      - own row test_order at ss_hot and ff_cold (lanes at -12 dBm, lane 2
        after a pass, lane 4 after a fail); logic and reset benches.
-     - test_order: right bits at ss_hot and ff_cold, pass margins 12.8 and 16.5 mV, the stuck lane 11.8 and 14.0 mV under the replica (nominal samples, design runs); logic 0 failures, reset 0 unknown outputs
+     - test_order right at ss_hot and ff_cold, pass margins 13.2 and
+       16.5 mV, the stuck lane 11.7 and 14.0 mV under the replica (CI run);
+       logic 0 failures over 169 runs, reset 0 unknown outputs (CI run);
+       every lane of the 120 selftest samples reverses within 2.84 ns of its
+       select (ss_hot), against the plan's 3 ns (CI run)
      - met
    * - E7
      - A lane whose mux gate never conducted read the previous lane's level and
@@ -964,7 +970,8 @@ the extracted core; the design runs are on the same netlists.
        no path reads fail.
      - test_order, lane 3's select pin held low while its detector sees
        -12 dBm; a logic bench case with a stuck lane gate.
-     - as E6; the logic bench read 1111 for an expected 1101 on the sequencer before the change
+     - as E6; the logic bench's stuck-gate case reads 1111 for an expected
+       1101 on the sequencer before the change
      - met
    * - E8
      - A detector with its sink off rose 183 mV with no RF and passed.
@@ -974,7 +981,8 @@ the extracted core; the design runs are on the same netlists.
      - own row rf_off on the whole-circuit bench at the four corners; planted
        fault sink_gate_to_vss (lane 3's sink gate stub on the vss ring in the
        layout script) must fail it.
-     - rf_off reads 0000 at tt; with the sink fault lane 3 reads pass (tt, design runs)
+     - rf_off reads 0000 at the four corners; the sink fault reads lane 3
+       as passed and is caught (CI run)
      - met
    * - E9
      - The threshold followed only vr0: 23.9 to 26.1 mV at the three test
@@ -989,7 +997,10 @@ the extracted core; the design runs are on the same netlists.
      - ``make threshold`` (the four corners, -5 to 85 C); test_decision at
        the three test corners (CI run); ``make offset``; ``make
        crossings``.
-     - threshold at 1.14 V from -5 to 85 C: 29.3 to 24.6 mV (ss), 30.8 to 25.6 mV (ff), 16 percent fall; 0.9 mV over 1.14 to 1.26 V; selftest margins in 24 mismatch samples 7.8 mV or more (ss_hot), 10.9 (ss_cold), 10.5 (ff_cold) (design runs)
+     - threshold at 1.14 V from -5 to 85 C: 29.3 to 24.6 mV (ss), 30.8 to
+       25.6 mV (ff), a 16 percent fall (make threshold); test_decision 1.0
+       at ss_hot, ss_cold and ff_cold, least pass and fail margins 7.6 and
+       7.5 mV at ss_hot, medians 10.7 and 11.4 mV (CI run)
      - met
    * - E12
      - The flow left its 14 density findings out of violations.
@@ -998,7 +1009,9 @@ the extracted core; the design runs are on the same netlists.
        every density rule in violations but the two global Activ rules, which
        a metal fill cannot meet (doc/failures.md, entry 33).
      - flow (CI run).
-     - flow: worst slack 0.125 ns, violations 0 with the density rules counted, chip_density_rules 2 (AFil.g/g1, AFil.g2/g3)
+     - worst slack 0.125 ns, violations 0 with the density rules counted,
+       chip_density_rules 2 (AFil.g/g1, AFil.g2/g3); Metal1 to TopMetal2 at
+       47.6 to 33.5 percent after fill (CI run)
      - met but for two Activ rules (signoff/pending, flow_activ_density)
    * - E13
      - The plan held two threshold circuits, both flat.
@@ -1010,7 +1023,9 @@ the extracted core; the design runs are on the same netlists.
        per-instance Is spread of every device in its loop (7 percent with
        eight devices a side).
      - ``make threshold``; ``make pin-faults``; test_decision (CI run).
-     - ith open, at vdd or reversed: 1111 at -10 dBm at tt, ss_hot and ff_cold, three samples each; ibias absent: 0000 (make pin-faults); ith pin 1.7 to 2.6 uA at 0.41 V (make threshold)
+     - ith open, at vdd or reversed: 1111 at -10 dBm at tt, ss_hot and
+       ff_cold, three samples each; ibias absent: 0000 (make pin-faults);
+       ith pin 1.7 to 2.6 uA at 0.41 V (make threshold)
      - met; ith only trims
    * - E15
      - Half of a flat threshold left the dummy only 6.8 to 7.6 mV from
@@ -1019,7 +1034,9 @@ the extracted core; the design runs are on the same netlists.
      - The dummy's bias is the middle of RT, so it sits half the threshold
        below the replica at every temperature and corner.
      - ``make threshold``; the dummy's margin in selftest (CI run).
-     - dummy margin 14.4 to 11.7 mV (ss) and 15.9 to 13.2 mV (ff) from -5 to 85 C (make threshold); 9.8 mV or more in 24 selftest samples
+     - dummy margin 14.4 to 11.7 mV (ss) and 15.9 to 13.2 mV (ff) from -5
+       to 85 C (make threshold); 8.3, 11.6 and 12.4 mV or more at ss_hot,
+       ss_cold and ff_cold over 40 samples each (CI run)
      - met
    * - E16
      - The RF-off row sat on a bench that never drives rf_in.
@@ -1040,8 +1057,13 @@ the extracted core; the design runs are on the same netlists.
        vectors the post script reads.
      - selftest at the three test corners against the settings before and
        against gear at trtol 1 and a 1 ps cap; CI wall and CPU time.
-     - selftest at nominal samples: within 0.24 to 0.48 mV of the settings before at ss_hot, ss_cold and ff_cold, within 0.67 mV of gear at trtol 1 and a 1 ps cap at ss_hot (1.0 mV before); 37,014 time points against 64,018
-     - see the CI run below
+     - nominal samples within 0.24 to 0.48 mV of the settings before at
+       ss_hot, ss_cold and ff_cold and within 0.67 mV of gear at trtol 1
+       and a 1 ps cap at ss_hot (1.0 mV before); CI 32 min 22 s and 211
+       CPU minutes on 8 cores (271 before, with 68 ns samples), of which
+       the 120 selftest samples take about 180 (105, 80 and 85 s each at
+       ss_hot, ss_cold and ff_cold with eight at once)
+     - wall time met; CPU time open (signoff/pending, ci_cpu_time)
 
 The test path's design runs were repeated on the generator. ``make
 offset`` gives a decision-path sigma of 3.07 mV at ss_hot and 2.38 mV at

@@ -41,19 +41,21 @@ drawn lane pin. The Source column says which view made each figure.
 
 | Row | Limit | Worst figure | Corner | Bench | Source | Status |
 |---|---|---|---|---|---|---|
-| gain, 22 to 26 GHz | at least 0 dB | 1.60 dB | ss_hot | sparam | extracted core | met |
-| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 22.2 dB | ff_cold | sparam | extracted core | met |
-| input S11 at 24 GHz | at most -8 dB | -10.0 dB | ff_cold | sparam | extracted core | met |
-| stability mu, 0.1 to 100 GHz | at least 1 | 1.130 | ss_cold | sparam | extracted core | met |
-| output S22 (stretch) | at most -15 dB | -21.1 dB | ss_hot | sparam | extracted core | met |
-| load pull at VSWR 2, 22 to 26 GHz (own row) | at most 0.3 dB and 2 degrees | 0.23 dB, 1.52 degrees | ff_cold | sparam | extracted core | met |
-| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.041 dB, all within | ff_cold | imbalance | extracted core | met |
-| lane-to-lane phase at 24 GHz, 40 samples (own row) | at most 2 degrees | 1.73 degrees | ss_cold | imbalance | extracted core | met |
-| collector peak at -6 dBm | at most 1.5 V | 1.361 V | ff_cold | overdrive | extracted core | met |
+| gain, 22 to 26 GHz | at least 0 dB | 1.52 dB | ss_hot | sparam | extracted core | met |
+| isolation, 22 to 26 GHz | at least 15 dB (stretch 20 dB) | 22.1 dB | ff_cold | sparam | extracted core | met |
+| input S11 at 24 GHz | at most -8 dB | -10.1 dB | ff_cold | sparam | extracted core | met |
+| stability mu, 0.1 to 100 GHz | at least 1 | 1.133 | ss_cold | sparam | extracted core | met |
+| output S22 (stretch) | at most -15 dB | -20.8 dB | ss_hot | sparam | extracted core | met |
+| load pull at VSWR 2, 22 to 26 GHz (own row) | at most 0.3 dB and 2 degrees | 0.23 dB, 1.54 degrees | ff_cold | sparam | extracted core | met |
+| imbalance at 24 GHz, 40 samples | 0.5 dB in 95 % | 0.035 dB, all within | ff_cold | imbalance | extracted core | met |
+| lane-to-lane phase at 24 GHz, 40 samples (own row) | at most 2 degrees | 1.88 degrees | ss_cold | imbalance | extracted core | met |
+| collector peak at -6 dBm | at most 1.5 V | 1.362 V | ff_cold | overdrive | extracted core | met |
 | mission power at -10 dBm | at most 24 mW | 21.6 mW | tt | power | extracted core | met |
-| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.40 dB) | all four | whole | extracted core | met |
-| self-test decision, 40 samples at 1.14 V | 95 % | 90 % (100 % at ss_cold and ff_cold) | ss_hot | selftest | extracted core | missed, pending |
-| open branch caught at -14 dBm | lane 4 fails | fails, -3.04 dB | ff_cold | open_branch | extracted core | met |
+| whole circuit, lanes passed at -10 dBm | 4 | 4 (lowest lane gain 2.35 dB) | all four | whole | extracted core | met |
+| self-test decision, 40 samples at 1.14 V | 95 % | 100 % (least margins 7.6 mV to pass, 7.5 mV to fail) | ss_hot | selftest | extracted core | met |
+| self-test after a pass, after a fail, and with a mux gate stuck off (own row) | right bits | right, 11.7 mV least margin | ss_hot | test_order | extracted core | met |
+| self-test with rf_in off (own row) | 0000 | 0000 | all four | rf_off | extracted core | met |
+| open branch caught at -14 dBm | lane 4 fails | fails, -3.12 dB | ff_cold | open_branch | extracted core | met |
 | good part passes at -14 dBm | 4 lanes | 4 lanes | ss_hot | whole | extracted core | met |
 | sequencer bench and reset test | 0 | 0 and 0 | | logic | RTL | met |
 | core isolation, kit inductors and routes outside | at least 20 dB | 23.1 dB | ff_cold | core_iso (core.toml) | extracted core | met |
@@ -65,22 +67,20 @@ drawn lane pin. The Source column says which view made each figure.
 "Extracted core" means the sign-off run's netlist: the drawn core, extracted
 with its capacitance, and the schematics of the other blocks. The model row
 compares the Verilog-A model (models/quadsplit.va), fitted in the same run
-to the driver and the drawn core simulated alone, with the transistor
-macro. The flow rows count every density rule of the flow's KLayout deck
-after its metal fill except the two global Activ rules, which a metal fill
-cannot meet and which stand in signoff/pending. Over mismatch, outside CI, a good part at ss_hot and
--14 dBm passes all four lanes in eight samples, and the open branch fails
-in all eight (`make tester-level`). The self-test row misses at ss_hot
-because the threshold sits too close to the -12 dBm rise there
-(doc/design_review.rst, D2). Isolation stays under the 25 dB that the
-retune aimed at (22.2 to 23.6 dB); signoff/pending lists it.
+to the driver and the drawn core simulated alone, with the transistor macro.
+The flow rows count every density rule of the flow's KLayout deck after its
+metal fill except the two global Activ rules, which a metal fill cannot meet
+and which stand in signoff/pending. Over mismatch, outside CI, a good part
+at ss_hot and -14 dBm passes all four lanes in eight samples, and the open
+branch fails in all eight (`make tester-level`). Isolation stays under the
+25 dB that the retune aimed at (22.1 to 23.6 dB); signoff/pending lists it.
 
-Only `SIGNOFF PASS` is signed off; the sign-off run ends `SIGNOFF OPEN`
-while the items in signoff/pending stand, each with its reason, and no
-release is cut while one does.
+Only `SIGNOFF PASS` is signed off. In that run both configurations end
+`SIGNOFF PASS`; signoff/pending still lists the project's own open items,
+each with its reason, and no release is cut while one stands.
 
 The drawn core (`make layout`, KLayout script layout/core.py) is
-245.50 x 245.50 um, 60,270 um2, four-fold symmetric about the common node:
+245.60 x 245.60 um, 60,319 um2, four-fold symmetric about the common node:
 Ccom at the centre over the star, one quarter cell per lane (its capacitor,
 star resistor, detector and the TopMetal2 leads out to its inductor) turned
 four times, the driver's feed on the north-east diagonal, the replica and

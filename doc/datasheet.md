@@ -103,8 +103,8 @@ the logic bench (benches/logic_tb.sv, Icarus).
 |---|---|---|---|
 | test_start high time | 2 | | |
 | test_start low time | 2 | | |
-| test_start rising to test_done falling | 2 | | 3.02 |
-| test_start rising to test_done rising | | 14.4 | |
+| test_start rising to test_done falling | 1.99 | | 3.03 |
+| test_start rising to test_done rising | 17.99 | 18.4 | 19.03 |
 | test_start held high after test_rst_n rises, to start a run | 4 | | |
 
 ## 4 Absolute ratings
@@ -134,35 +134,42 @@ Verilog-A model of section 7, fitted in the same run.
 
 | Parameter | Conditions | tt | ss_hot | ss_cold | ff_cold | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Lane gain S21 | 22 to 26 GHz, band minimum | 3.12 | 1.60 | 2.48 | 4.18 | dB | sparam |
-| Lane gain S21 | 24 GHz, worst lane | 4.21 | 2.87 | 3.72 | 5.15 | dB | model bench, transistors |
-| Lane gain S21, model | 24 GHz, worst lane | 4.24 | 2.91 | 3.75 | 5.16 | dB | model bench, Verilog-A |
-| Model gain error | 24 GHz, worst lane | 0.027 | 0.043 | 0.035 | 0.015 | dB | model bench |
-| Lane gain, large signal | -10 dBm, 24 GHz, self-test running, lowest lane | 3.82 | 2.40 | 3.31 | 4.79 | dB | whole |
-| Lane gain at -6 dBm | lane 1, 24 GHz | 2.16 | 0.89 | 1.27 | 3.26 | dB | make compression |
-| Port-to-port isolation | 22 to 26 GHz, worst pair | 23.2 | 23.6 | 23.4 | 22.2 | dB | sparam |
-| Isolation null | deepest worst-pair isolation, 15 to 35 GHz | 24.0 | 24.0 | 24.1 | 24.0 | GHz | sparam |
-| Input S11 | 24 GHz | -11.0 | -12.3 | -11.1 | -10.0 | dB | sparam |
-| Lane S22 | 22 to 26 GHz, worst lane | -24.6 | -21.1 | -21.1 | -23.6 | dB | sparam |
-| Stability mu | 0.1 to 100 GHz, each lane | 1.141 | 1.133 | 1.130 | 1.156 | | sparam |
-| Load pull, VSWR 2 | 22 to 26 GHz, one lane at 16 phases, largest change of another lane | 0.20, 1.34 | 0.19, 1.27 | 0.20, 1.31 | 0.23, 1.52 | dB, degrees | sparam |
-| Load pull, VSWR 3 | as above | 0.30, 2.03 | 0.29, 1.91 | 0.30, 1.97 | 0.35, 2.32 | dB, degrees | sparam |
-| Load pull, one lane open | as above | 0.42, 3.40 | 0.51, 2.37 | 0.53, 2.31 | 0.46, 4.24 | dB, degrees | sparam |
-| Load pull, one lane shorted | as above | 0.46, 3.43 | 0.53, 2.37 | 0.55, 2.30 | 0.47, 4.46 | dB, degrees | sparam |
-| Lane phase spread, nominal | 24 GHz | 0.26 | 0.77 | 0.78 | 0.72 | degrees | sparam |
-| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.034 | 0.031 | 0.037 | 0.041 | dB | imbalance |
-| Lane phase spread | 24 GHz, largest of 40 mismatch samples | 1.24 | 1.71 | 1.73 | 1.31 | degrees | imbalance |
-| Lane group delay | 24 GHz, all lanes over 40 mismatch samples | 33.7 to 36.4 | 36.3 to 39.0 | 36.2 to 39.0 | 31.1 to 33.7 | ps | imbalance |
-| Collector peak | -6 dBm | 1.264 | 1.170 | 1.181 | 1.361 | V | overdrive |
-| Supply ripple across the macro | -6 dBm, peak to peak | 8.1 | 7.1 | 7.6 | 8.8 | mV | overdrive |
-| Supply dip at RF turn-on | -6 dBm, through a 3 GHz probe | 37 | 25 | 30 | 50 | mV | overdrive |
+| Lane gain S21 | 22 to 26 GHz, band minimum | 3.05 | 1.52 | 2.40 | 4.12 | dB | sparam |
+| Lane gain S21 | 24 GHz, worst lane | 4.16 | 2.81 | 3.66 | 5.10 | dB | model bench, transistors |
+| Lane gain S21, model | 24 GHz, worst lane | 4.19 | 2.85 | 3.70 | 5.12 | dB | model bench, Verilog-A |
+| Model gain error | 24 GHz, worst lane | 0.027 | 0.043 | 0.035 | 0.014 | dB | model bench |
+| Lane gain, large signal | -10 dBm, 24 GHz, after a self-test run, lowest lane | 3.77 | 2.35 | 3.27 | 4.75 | dB | whole |
+| Lane gain at -6 dBm | lane 1, 24 GHz | 2.09 | 0.82 | 1.21 | 3.19 | dB | make compression |
+| Port-to-port isolation | 22 to 26 GHz, worst pair | 23.2 | 23.6 | 23.3 | 22.1 | dB | sparam |
+| Isolation null | deepest worst-pair isolation, 15 to 35 GHz | 24.1 | 24.0 | 24.1 | 24.0 | GHz | sparam |
+| Input S11 | 24 GHz | -11.1 | -12.4 | -11.2 | -10.1 | dB | sparam |
+| Lane S22 | 22 to 26 GHz, worst lane | -23.6 | -20.8 | -20.9 | -23.0 | dB | sparam |
+| Stability mu | 0.1 to 100 GHz, each lane | 1.142 | 1.136 | 1.133 | 1.154 | | sparam |
+| Load pull, VSWR 2 | 22 to 26 GHz, one lane at 16 phases, largest change of another lane | 0.20, 1.35 | 0.19, 1.28 | 0.20, 1.32 | 0.23, 1.54 | dB, degrees | sparam |
+| Load pull, VSWR 3 | as above | 0.30, 2.05 | 0.29, 1.92 | 0.30, 1.98 | 0.35, 2.34 | dB, degrees | sparam |
+| Load pull, one lane open | as above | 0.41, 3.39 | 0.51, 2.37 | 0.53, 2.31 | 0.44, 4.24 | dB, degrees | sparam |
+| Load pull, one lane shorted | as above | 0.47, 3.46 | 0.54, 2.39 | 0.56, 2.32 | 0.46, 4.50 | dB, degrees | sparam |
+| Lane phase spread, nominal | 24 GHz | 0.37 | 0.80 | 0.81 | 0.81 | degrees | sparam |
+| Lane imbalance | 24 GHz, largest of 40 mismatch samples | 0.033 | 0.034 | 0.034 | 0.035 | dB | imbalance |
+| Lane phase spread | 24 GHz, largest of 40 mismatch samples | 1.45 | 1.85 | 1.88 | 1.54 | degrees | imbalance |
+| Lane group delay | 24 GHz, all lanes over 40 mismatch samples | 33.8 to 36.6 | 36.4 to 39.2 | 36.3 to 39.2 | 31.3 to 33.9 | ps | imbalance |
+| Collector peak | -6 dBm | 1.265 | 1.171 | 1.183 | 1.362 | V | overdrive |
+| Supply ripple across the macro | -6 dBm, peak to peak | 8.6 | 7.6 | 8.1 | 9.4 | mV | overdrive |
+| Supply dip at RF turn-on | -6 dBm, through a 3 GHz probe | 40 | 27 | 33 | 53 | mV | overdrive |
 | Mission supply power | -10 dBm, bias currents counted at vdd | 21.6 | | | | mW | power |
-| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 90 | 100 | 100 | % | selftest |
+| Self-test decisions right | 1.14 V, 40 mismatch samples, -12 and -18 dBm ports | | 100 | 100 | 100 | % | selftest |
+| Self-test pass margin | as above, least and median of 40 samples | | 7.6, 10.7 | 10.2, 13.3 | 10.5, 12.6 | mV | selftest |
+| Self-test fail margin | as above, least and median of 40 samples | | 7.5, 11.4 | 9.9, 13.5 | 9.4, 12.4 | mV | selftest |
+| Dummy check margin | as above, least of 40 samples | | 8.3 | 11.6 | 12.4 | mV | selftest |
+| Comparator reversal | select to output, as above, slowest of 40 samples | | 2.84 | 2.28 | 2.19 | ns | selftest |
+| Self-test with rf_in off | lanes passed | 0 | 0 | 0 | 0 | | rf_off |
 | Self-test, good part | -10 dBm, lanes passed | 4 | 4 | 4 | 4 | | whole |
 
-The specification asks for 95 percent of right decisions. The ss_hot figure
-misses it (section 9 and signoff/pending). The rows below come from design
-runs outside CI, each at the corners it names.
+The specification asks for 95 percent of right decisions; every sample at
+the three test corners decided right. The margins are read at the
+comparator's inputs at the end of each slot, before the comparator's own
+offset. The rows below come from design runs outside CI, each at the
+corners it names.
 
 | Parameter | Conditions | Value | Unit | Source |
 |---|---|---|---|---|
@@ -188,7 +195,7 @@ Touchstone files by `make touchstone` (section 7).
 
 Lane 1 gain against input level is shown below (`make compression`, power
 bench at -15, -12, -9 and -6 dBm, gain from the lane's peak-to-peak swing,
-extracted core). The gain falls by 1.7 to 2.2 dB from -15 to -6 dBm,
+extracted core). The gain falls by 1.7 to 2.3 dB from -15 to -6 dBm,
 most of it above -9 dBm. The run prints the mission_power row as
 missed away from tt and -10 dBm, where that row does not apply.
 
@@ -201,10 +208,9 @@ margin is the -12 dBm lane's rise above the threshold and the fail margin the
 threshold's height above the -18 dBm lane, both at the comparator's input
 and before its own offset, so a sample with a small positive margin can
 still decide wrong (crosses). At ss_hot the pass margins have a median of
-6.0 mV against 12.7 mV for the fail margins, which is the threshold's
-centring error of section 9. Before the routes were coupled and the lane
-port moved to the drawn pin, the medians were 4.3 and 14.3 mV (CI run of
-the commit before).
+10.7 mV against 11.4 mV for the fail margins, and every sample decided
+right. With the threshold that followed only vr0 the medians were 6.0 and
+12.7 mV (CI run on the coupled routes).
 
 ![Decision margins](decision_margins.png)
 
@@ -295,8 +301,9 @@ sequencer is idle. The detectors and their bias stay on, so the lanes load
 the divider alike in both modes. A rising test_start passes a two-flop
 synchronizer, sets test_en with the mux on the dummy and waits out a 4-cycle
 wake. The comparator is then latched as the dummy check, which must read
-fail. Each lane is selected for 2 cycles and latched at the end of its slot,
-and after the last lane test_en falls and test_done rises. If the dummy read
+fail. Each lane then takes 3 cycles: one with the mux back on the dummy, so
+the comparator starts from a known fail, and two on the lane, at whose end
+it is latched. After the last lane test_en falls and test_done rises. If the dummy read
 pass, test_pass reports 0000. test_rst_n clears test_pass and test_done at
 once, and a test_start during a run is ignored.
 
@@ -367,8 +374,8 @@ screened by a two-port measurement of isolation or S22.
 
 The core (the divider's capacitors and star resistors and the six
 detectors) is drawn by layout/core.py, a KLayout script run by `make layout`,
-with the kit's own npn13G2, rppd and cap_cmim cells. It is 245.50 x
-245.50 um (60,270 um2) and four-fold symmetric about the common node: Ccom
+with the kit's own npn13G2, rppd and cap_cmim cells. It is 245.60 x
+245.60 um (60,319 um2) and four-fold symmetric about the common node: Ccom
 sits at the centre over the star node, and each lane's quarter (its
 capacitor, star resistor, detector and the two TopMetal2 leads from Ccom and
 from the lane capacitor out to the inductor's attach points at the core's
@@ -420,13 +427,15 @@ the flow bench are listed below.
 
 | Figure | Value |
 |---|---|
-| Cells | 137 (25 flip-flops), 2,250 um2 |
+| Cells | 139, 2,348 um2 |
 | Die | 140.64 x 147.42 um, core 100.32 x 102.06 um |
-| Worst setup slack | 0.367 ns (slow: 1.08 V, 125 C) |
+| Worst setup slack | 0.206 ns (slow: 1.08 V, 125 C) |
 | Worst hold slack | 0.125 ns (fast: 1.32 V, -40 C) |
-| Routing DRC, antenna and KLayout DRC violations | 0 |
+| Routing DRC, antenna and KLayout DRC violations, density rules included | 0 |
+| Metal density after fill, Metal1 to Metal5 | 47.6, 40.2, 41.9, 49.6, 49.5 percent |
+| Metal density after fill, TopMetal1 and TopMetal2 | 33.5, 33.8 percent |
 
-The flow's KLayout deck also runs 14 chip-level density rules (minimum
-metal and active density after fill), which an almost empty block of this
-size cannot meet on its own. They are printed by the bench and are left to
-the chip's fill.
+The flow fills metal in the core and in the band around it. The deck's two
+global Activ density rules (AFil.g/g1, AFil.g2/g3) ask for 35 to 55 percent
+of Activ, and the block's cells give 15.6 percent; a metal fill cannot meet
+them, so they are printed apart and left to the chip's Activ fill.
