@@ -5,7 +5,7 @@
 
 # Each case is the whole-circuit bench with one bench source changed. The
 # threshold comes from the bias block's generator and ith only trims it
-# (1 mV for each 0.2 V), so an absent ith, an ith at vdd or a reversed ith
+# (1 mV for each 0.15 V), so an absent ith, an ith at vdd or a reversed ith
 # moves the threshold by a few millivolts and the run still decides. An
 # absent ibias must leave test_pass at 0000 with test_done high through the
 # dummy check. Every case's pattern is printed.

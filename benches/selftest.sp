@@ -10,9 +10,9 @@ HELM-QUADSPLIT self-test decision with each lane driven from its own source
 .param ibias=1.4m
 .param pass_dbm={port_pass_dbm}
 .param fail_dbm={port_fail_dbm}
-* ith at 0.41 V is the 25 mV setting, and each 0.196 V lower adds 1 mV
+* ith at 0.41 V is the 25 mV setting, and each 0.146 V lower adds 1 mV (tt)
 .param threshold={threshold_mv*1m}
-.param vith={0.41 - 196*(threshold - 25m)}
+.param vith={0.41 - 146*(threshold - 25m)}
 .param tclk={settle_ns*1n/2}
 .param apass={sqrt(8*50*1e-3*pow(10, pass_dbm/10))}
 .param afail={sqrt(8*50*1e-3*pow(10, fail_dbm/10))}

@@ -78,9 +78,10 @@ clp2    vlp     0      53f
 
 * One transient only, because the Icarus process cannot be restarted.
 * Lane gain is read over 44 to 50 ns, after the run has ended. Trapezoidal
-* integration at xtrtol 3 and a 2 ps cap, as in the selftest bench, keeps the
-* lane gains within 0.02 dB of gear at trtol 1 and a 1 ps cap, with the same
-* pass bits at every corner, in under half the time.
+* integration at xtrtol 3 and a 2 ps cap keeps the lane gains within 0.02 dB
+* of gear at trtol 1 and a 1 ps cap, with the same pass bits at every corner,
+* in under half the time. The selftest bench's xtrtol 7 and 2.5 ps cap moved
+* the lane gains by 0.11 dB here (tt), so this bench keeps the tighter step.
 .options method=trap reltol=1e-4
 
 * operating point

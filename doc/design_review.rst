@@ -1017,7 +1017,7 @@ faults are caught; the design runs are on the same netlists.
      - The plan held two threshold circuits, both flat.
      - high
      - One generator, as E9. Its threshold is set by the chip's like
-       resistors; ith trims it through 300 kohm (1 mV for each 0.2 V), so
+       resistors; ith trims it through 300 kohm (1 mV for each 0.15 V), so
        no ith fault can move it by more than a few millivolts. A multiplier
        by ith was not built: a translinear product carries the kit's
        per-instance Is spread of every device in its loop (7 percent with

@@ -27,18 +27,18 @@ MP1, MN0: 160 uA into eight 10/1 um units, 20 uA each, so a
 four-unit detector sink takes 80 uA; vbn stays up in mission
 mode, so the detectors are biased before the wake} -300 560 0 0 0.2 0.2 {}
 T {Rrep: 950 ohm carrying the four mirror units (125 uA) and the
-generator's chain (12 uA), which puts vr0 0.14 V below vdd at tt
+generator's chain with ith (14 uA), which puts vr0 0.14 V below vdd at tt
 MR1 to MR4: their PTAT current lowers vr0 as the detectors'
 VBE falls, which keeps the detector outputs inside the sinks'
 headroom at ss_cold and the comparator's input window at ss_hot} 400 560 0 0 0.2 0.2 {}
 T {Qf hangs the chain a VBE below vr0, and MPp's PTAT current in Rp
-takes 0.17 V of it back, so the chain carries (VBE - PTAT)/50 kohm
+takes 0.19 V of it back, so the chain carries (VBE - PTAT)/50 kohm
 and the threshold in RT falls 16 percent from -5 to 85 C, with the
 detectors' conversion; the supply drops out and rppd's spread cancels
-RT1, RT2: 1.5 kohm for 22 mV at 27 C; the dummy sits at their middle,
-so it fails by half the threshold at every temperature
-Ri: 300 kohm from vlane to ith adds 2.6 mV at 0.41 V, the 25 mV
-setting, and 1 mV for every 0.2 V lower; an open or grounded ith
+RT1, RT2: 2.1 kohm in all for 29 mV at 27 C (tt); the dummy sits at
+their middle, so it fails by half the threshold at every temperature
+Ri: 300 kohm from vlane to ith adds 4.5 mV at 0.41 V, the 25 mV
+setting, and 1 mV for every 0.15 V lower; an open or grounded ith
 leaves the generator's threshold, so the test still decides
 MF: 40 uA, so Qf keeps 20 uA after the chain and MPp
 Rm: 3.85 kohm, since vlane feeds four detector bases and vrep one} 1100 560 0 0 0.2 0.2 {}
@@ -58,14 +58,14 @@ T {31 uA each} 620 180 0 0 0.2 0.2 {layer=10}
 T {137 uA} 410 -420 0 0 0.2 0.2 {layer=10}
 T {1.063 V} 300 -130 0 0 0.2 0.2 {layer=10}
 T {0.13 uA} 1320 -120 0 0 0.2 0.2 {layer=10}
-T {12 uA} 1170 -40 0 0 0.2 0.2 {layer=10}
-T {1.052 V} 1220 20 0 0 0.2 0.2 {layer=10}
-T {1.041 V} 1220 180 0 0 0.2 0.2 {layer=10}
+T {14 uA} 1170 -40 0 0 0.2 0.2 {layer=10}
+T {1.049 V} 1220 20 0 0 0.2 0.2 {layer=10}
+T {1.034 V} 1220 180 0 0 0.2 0.2 {layer=10}
 T {0.84 V} 1200 330 0 0 0.2 0.2 {layer=10}
-T {5.6 uA} 1420 330 0 0 0.2 0.2 {layer=10}
+T {6.3 uA} 1420 330 0 0 0.2 0.2 {layer=10}
 T {0.31 V} 1520 40 0 0 0.2 0.2 {layer=10}
 T {41 uA} 1720 130 0 0 0.2 0.2 {layer=10}
-T {0.41 V, 2.2 uA out of the pin} -880 450 0 0 0.2 0.2 {layer=10}
+T {0.41 V, 2.1 uA out of the pin} -880 450 0 0 0.2 0.2 {layer=10}
 N -900 -440 1500 -440 {lab=vdd}
 N -900 400 100 400 {lab=vss}
 N -900 480 1000 480 {lab=ith}

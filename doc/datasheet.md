@@ -63,13 +63,13 @@ replica's base bias, vr0, hangs from the supply through Rrep and a current
 mirrored from ibias. The lanes' base bias sits below it by the threshold,
 which a generator in the bias block sets: a follower hangs a resistor chain
 a VBE below vr0, and a PTAT current in part of the chain takes a share of
-that VBE back, so the chain carries (VBE - PTAT)/50 kohm and the 3 kohm RT
+that VBE back, so the chain carries (VBE - PTAT)/50 kohm and the 2.1 kohm RT
 between vr0 and the lanes' bias turns it into the threshold. It falls about
 16 percent from -5 to 85 C, as the detectors' conversion does, it does not
 follow the supply, since it is referred to vr0, and it does not follow the
 resistors' process spread, since it is a ratio of like resistors. ith trims
 it through 300 kohm from the lanes' bias: 0.41 V on the pin is the 25 mV
-setting, and each 0.2 V lower adds about 1 mV. The dummy's base sits at the
+setting, and each 0.15 V lower adds about 1 mV. The dummy's base sits at the
 middle of RT, so the dummy fails by half the threshold at every corner and
 temperature; with ibias absent the comparator rests low and every bit reads
 fail. A 5:1 transmission-gate mux rests on the dummy and steps through
@@ -89,7 +89,7 @@ The macro has one supply. Its pins are listed below.
 | vdd | supply | 1.14 to 1.26 V | driver and test path |
 | vss | ground | returned to the chip's ground grid; every bench through 10 pH and 20 mohm | |
 | ibias | input | current into a diode-connected npn, about 0.9 V | bias reference, 1.4 mA nominal, 2 mA at most |
-| ith | input | voltage on a 300 kohm on-chip resistor from the lanes' bias, 0.41 V | self-test threshold trim: 0.41 V is the 25 mV setting, 1 mV more for each 0.2 V lower; 1.7 to 2.7 uA flows out of the pin |
+| ith | input | voltage on a 300 kohm on-chip resistor from the lanes' bias, 0.41 V | self-test threshold trim: 0.41 V is the 25 mV setting, 1 mV more for each 0.15 V lower; 1.7 to 2.7 uA flows out of the pin |
 | tclk | input | CMOS | test clock, 500 MHz |
 | test_rst_n | input | CMOS | sequencer reset, active low, asynchronous assert, released on tclk |
 | test_start | input | CMOS, asynchronous | a rising edge starts one self-test run |
@@ -318,7 +318,7 @@ to 19 cycles after it.
 1. Apply vdd (1.14 V for the decision as specified), ibias (1.4 mA into the
    pin) and 0.41 V on ith, the 25 mV setting. The threshold comes from the
    bias block's generator and falls with temperature like the detectors'
-   conversion; ith trims it by 1 mV for each 0.2 V below 0.41 V. Keep ith
+   conversion; ith trims it by 1 mV for each 0.15 V below 0.41 V. Keep ith
    applied through the test; with 20 pF of channel capacitance behind
    50 ohm it settles within a microsecond.
 2. Measure the current out of the ith pin, which must lie between 1.2 and
