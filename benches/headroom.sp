@@ -8,7 +8,7 @@ HELM-QUADSPLIT test path headroom: sinks and comparator tail at the detector lev
 * ----------------------------------------------------------------------------
 
 .param ibias = 1.4m
-* 0.41 V on ith sets the 25 mV threshold
+* ith at its untrimmed setting
 .param vith  = 0.41
 
 * ----------------------------------------------------------------------------

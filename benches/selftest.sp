@@ -10,7 +10,8 @@ HELM-QUADSPLIT self-test decision with each lane driven from its own source
 .param ibias=1.4m
 .param pass_dbm={port_pass_dbm}
 .param fail_dbm={port_fail_dbm}
-* ith at 0.41 V is the 25 mV setting, and each 0.146 V lower adds 1 mV (tt)
+* threshold_mv 25 maps to ith's untrimmed 0.41 V, not to a 25 mV threshold;
+* each 1 mV above it lowers ith by 0.146 V (tt)
 .param threshold={threshold_mv*1m}
 .param vith={0.41 - 146*(threshold - 25m)}
 .param tclk={settle_ns*1n/2}

@@ -8,7 +8,7 @@ HELM-QUADSPLIT self-test decisions after a pass, after a fail and with a mux gat
 * ----------------------------------------------------------------------------
 
 .param ibias=1.4m
-* 0.41 V on ith is the 25 mV setting
+* ith at its untrimmed setting
 .param vith=0.41
 .param tclk=2n
 .param pdbm={port_dbm}

@@ -8,7 +8,7 @@ HELM-QUADSPLIT decision threshold against temperature with RF off
 * ----------------------------------------------------------------------------
 
 .param ibias = 1.4m
-* 0.41 V on ith is the 25 mV setting
+* ith at its untrimmed setting
 .param vith  = 0.41
 
 * ----------------------------------------------------------------------------

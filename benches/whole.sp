@@ -8,7 +8,7 @@ HELM-QUADSPLIT whole circuit at the nominal input with the self-test running
 * ----------------------------------------------------------------------------
 
 .param ibias=1.4m
-* 0.41 V on ith sets the 25 mV threshold
+* ith at its untrimmed setting
 .param vith=0.41
 .param pin={pin_dbm}
 .param vsrc={sqrt(8*50*1e-3*pow(10, pin/10))}

@@ -68,12 +68,13 @@ between vr0 and the lanes' bias turns it into the threshold. It falls about
 16 percent from -5 to 85 C, as the detectors' conversion does, it does not
 follow the supply, since it is referred to vr0, and it does not follow the
 resistors' process spread, since it is a ratio of like resistors. ith trims
-it through 300 kohm from the lanes' bias: 0.41 V on the pin is the 25 mV
-setting, and each 0.15 V lower adds about 1 mV. The dummy's base sits at the
-middle of RT, so the dummy fails by half the threshold at every corner and
-temperature; with ibias absent the comparator rests low and every bit reads
-fail. A 5:1 transmission-gate mux rests on the dummy and steps through
-the lanes; a PMOS-input comparator (30/0.5 um pair, 4/1 um load) holds the
+it through 300 kohm from the lanes' bias. 0.41 V on the pin is the untrimmed
+setting (its threshold over temperature is in section 5), and each 0.15 V
+lower adds about 1 mV. The dummy's base sits at the middle of RT, so the
+dummy fails by half the threshold at every corner and temperature; with
+ibias absent the comparator rests low and every bit reads fail. A 5:1
+transmission-gate mux rests on the dummy and steps through the lanes; a
+PMOS-input comparator (30/0.5 um pair, 4/1 um load) holds the
 selected detector against the replica. The detectors, their bias and the
 comparator tail stay on in both modes; the comparator output is clamped low
 while test_en is low.
@@ -89,7 +90,7 @@ The macro has one supply. Its pins are listed below.
 | vdd | supply | 1.14 to 1.26 V | driver and test path |
 | vss | ground | returned to the chip's ground grid; every bench through 10 pH and 20 mohm | |
 | ibias | input | current into a diode-connected npn, about 0.9 V | bias reference, 1.4 mA nominal, 2 mA at most |
-| ith | input | voltage on a 300 kohm on-chip resistor from the lanes' bias, 0.41 V | self-test threshold trim: 0.41 V is the 25 mV setting, 1 mV more for each 0.15 V lower; 1.7 to 2.7 uA flows out of the pin |
+| ith | input | voltage on a 300 kohm on-chip resistor from the lanes' bias, 0.41 V | self-test threshold trim: 0.41 V is the untrimmed setting, 24.6 to 30.8 mV at the detector outputs from 85 C to -5 C (section 5); 1 mV more for each 0.15 V lower; 1.7 to 2.7 uA flows out of the pin |
 | tclk | input | CMOS | test clock, 500 MHz |
 | test_rst_n | input | CMOS | sequencer reset, active low, asynchronous assert, released on tclk |
 | test_start | input | CMOS, asynchronous | a rising edge starts one self-test run |
@@ -174,8 +175,8 @@ corners it names.
 | Parameter | Conditions | Value | Unit | Source |
 |---|---|---|---|---|
 | Driver output capacitance | 24 GHz, seen at com through the feed, four corners | 91.8 to 103.4 | fF | make y22 (driver schematic) |
-| Self-test threshold, detector outputs | v(ith) = 0.41 V, 1.14 V, -5, 27 and 85 C | 29.3, 27.6, 24.6 (ss); 30.8, 29.0, 25.6 (ff) | mV | make threshold |
-| Self-test threshold, detector outputs | v(ith) = 0.41 V, tt, 1.20 V, -5, 27 and 85 C | 30.6, 28.8, 25.6 | mV | make threshold |
+| Self-test threshold, detector outputs | v(ith) = 0.41 V, 1.14 V, -5, 27 and 85 C | 29.3, 27.6, 24.6 (ss); 30.8, 29.0, 25.6 (ff) | mV | make threshold (schematic) |
+| Self-test threshold, detector outputs | v(ith) = 0.41 V, tt, 1.20 V, -5, 27 and 85 C | 30.6, 28.8, 25.6 | mV | make threshold (schematic) |
 | Self-test threshold, base to base | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.5 to 25.8 | mV | make offset |
 | Self-test threshold, base to base | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 31.4 to 32.9 | mV | make offset |
 | Decision-path offset, sigma | RF off, 40 seeds | 3.07 (ss_hot), 2.38 (ff_cold) | mV | make offset |
@@ -316,11 +317,12 @@ test_done falls 2 to 3 cycles after test_start's rising edge and rises 18
 to 19 cycles after it.
 
 1. Apply vdd (1.14 V for the decision as specified), ibias (1.4 mA into the
-   pin) and 0.41 V on ith, the 25 mV setting. The threshold comes from the
-   bias block's generator and falls with temperature like the detectors'
-   conversion; ith trims it by 1 mV for each 0.15 V below 0.41 V. Keep ith
-   applied through the test; with 20 pF of channel capacitance behind
-   50 ohm it settles within a microsecond.
+   pin) and 0.41 V on ith, the untrimmed setting, whose threshold is given
+   in section 5. The threshold comes from the bias block's generator and
+   falls with temperature like the detectors' conversion; ith trims it by
+   1 mV for each 0.15 V below 0.41 V. Keep ith applied through the test;
+   with 20 pF of channel capacitance behind 50 ohm it settles within a
+   microsecond.
 2. Measure the current out of the ith pin, which must lie between 1.2 and
    3.2 uA (1.7 uA at ss_hot and 2.2 uA at ff_cold at 1.14 V, 2.1 uA at
    tt; `make threshold`). An open pin reads no current.
