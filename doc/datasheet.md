@@ -177,10 +177,10 @@ corners it names.
 | Driver output capacitance | 24 GHz, seen at com through the feed, four corners | 91.8 to 103.4 | fF | make y22 (driver schematic) |
 | Self-test threshold, detector outputs | v(ith) = 0.41 V, 1.14 V, -5, 27 and 85 C | 29.3, 27.6, 24.6 (ss); 30.8, 29.0, 25.6 (ff) | mV | make threshold (schematic) |
 | Self-test threshold, detector outputs | v(ith) = 0.41 V, tt, 1.20 V, -5, 27 and 85 C | 30.6, 28.8, 25.6 | mV | make threshold (schematic) |
-| Self-test threshold, base to base | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.5 to 25.8 | mV | make offset |
-| Self-test threshold, base to base | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 31.4 to 32.9 | mV | make offset |
-| Decision-path offset, sigma | RF off, 40 seeds | 3.07 (ss_hot), 2.38 (ff_cold) | mV | make offset |
-| ith pin current | v(ith) = 0.41 V, 27 C | 1.71 (ss, 1.14 V), 2.13 (tt), 2.63 (ff, 1.26 V) | uA | make threshold |
+| Self-test threshold, base to base | v(ith) = 0.41 V, 1.14 V, ss_hot, 40 seeds | 23.5 to 25.8 | mV | make offset (schematic) |
+| Self-test threshold, base to base | v(ith) = 0.41 V, 1.26 V, ff_cold, 40 seeds | 31.4 to 32.9 | mV | make offset (schematic) |
+| Decision-path offset, sigma | RF off, 40 seeds | 3.07 (ss_hot), 2.38 (ff_cold) | mV | make offset (schematic) |
+| ith pin current | v(ith) = 0.41 V, 27 C | 1.71 (ss, 1.14 V), 2.13 (tt), 2.63 (ff, 1.26 V) | uA | make threshold (schematic) |
 | Isolation, lane 1 star resistor shorted | 22 to 26 GHz, tt, ss_hot, ff_cold | 14.59 to 14.90 | dB | make star-faults |
 | Isolation, lane 1 star resistor open | 22 to 26 GHz, tt, ss_hot, ff_cold | 11.85 to 12.05 | dB | make star-faults |
 
